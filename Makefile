@@ -1,0 +1,42 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/ribtriwave.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all netlists rtl deps test calibration signoff clean
+
+all: netlists rtl
+
+# one .subckt for each leaf schematic
+netlists: $(NETLISTS)
+
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
+	@test -s $@
+
+# calibration sequencer for d_cosim
+rtl: build/tw_seq.vvp
+
+build/tw_seq.vvp: rtl/tw_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+test: deps all
+	$(PYTHON) -m pytest -q tests
+
+# the main job: calibration in the 10 us range at the typical corner
+calibration: deps all
+	$(SIGNOFF) sim $(CONFIG) calib_fast --corner tt
+
+signoff: deps all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+Design notes
+============
+
+Each design failure met on the way is kept here with its cause and its fix.

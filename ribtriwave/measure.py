@@ -1,0 +1,132 @@
+"""Period, slope-linearity and swing measurements on a sampled triangle wave."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The record cannot give the figure asked for."""
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file of (time, value) column pairs.
+
+    Returns the time vector of the first pair and one value vector for each
+    of the named columns, in order.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if data.shape[1] != 2 * len(columns):
+        raise MeasurementError(
+            f"{path}: {data.shape[1]} columns, expected {2 * len(columns)} for {columns}")
+    if data.shape[0] < 3 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: too few or non-finite samples")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time is not increasing")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+def _check(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasurementError("time and value must be equal 1-D vectors of 3 samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not increasing")
+    return time, value
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in one direction, interpolated linearly."""
+    time, value = _check(time, value)
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(time, value, level):
+    """Periods between successive rising crossings of level."""
+    edges = crossings(time, value, level, rising=True)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two rising crossings")
+    return np.diff(edges)
+
+
+def period_errors_pct(time, value, level, reference):
+    """Each period's error against the reference period, in percent (signed)."""
+    if reference <= 0:
+        raise MeasurementError("reference period must be positive")
+    return 100.0 * (periods(time, value, level) - reference) / reference
+
+
+def _segments(time, value, level):
+    """Index ranges of the whole slopes, cut at the peaks and valleys between crossings."""
+    rise = crossings(time, value, level, rising=True)
+    fall = crossings(time, value, level, rising=False)
+    marks = sorted([(t, True) for t in rise] + [(t, False) for t in fall])
+    turns = []
+    for (start, rising), (stop, _) in zip(marks[:-1], marks[1:]):
+        window = np.nonzero((time >= start) & (time <= stop))[0]
+        if window.size == 0:
+            continue
+        pick = np.argmax(value[window]) if rising else np.argmin(value[window])
+        turns.append(window[pick])
+    return list(zip(turns[:-1], turns[1:]))
+
+
+def slope_errors_pct(time, value, level, central=0.9):
+    """Largest deviation of each whole slope from its best-fit line.
+
+    The fit covers the central share of the slope's own span in voltage.
+    Each result is a share of that slope's span, in percent. Only slopes
+    bounded by two turning points are measured.
+    """
+    time, value = _check(time, value)
+    results = []
+    for first, last in _segments(time, value, level):
+        t = time[first:last + 1]
+        v = value[first:last + 1]
+        low, high = min(v[0], v[-1]), max(v[0], v[-1])
+        span = high - low
+        if span <= 0:
+            raise MeasurementError("flat slope")
+        margin = 0.5 * (1.0 - central) * span
+        keep = (v >= low + margin) & (v <= high - margin)
+        if np.count_nonzero(keep) < 8:
+            raise MeasurementError("too few samples on a slope")
+        fit = np.polyfit(t[keep], v[keep], 1)
+        residual = v[keep] - np.polyval(fit, t[keep])
+        results.append(100.0 * np.max(np.abs(residual)) / span)
+    if not results:
+        raise MeasurementError("no whole slope in the record")
+    return np.array(results)
+
+
+def swings(time, value, level):
+    """Peak-to-peak value in each period between rising crossings of level."""
+    time, value = _check(time, value)
+    edges = crossings(time, value, level, rising=True)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two rising crossings")
+    result = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        window = (time >= start) & (time <= stop)
+        result.append(np.max(value[window]) - np.min(value[window]))
+    return np.array(result)
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to pick from")
+    return values[np.argmax(np.abs(values))]
