@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists rtl deps test calibration signoff clean
+.PHONY: all netlists rtl seq-test deps test calibration signoff clean
 
 all: netlists rtl
 
@@ -19,11 +19,28 @@ build/spice/%.spice: xschem/%.sch
 	@test -s $@
 
 # calibration sequencer for d_cosim
-rtl: build/tw_seq.vvp
+rtl: build/tw_seq.vvp build/calib_sequencer.vvp
 
 build/tw_seq.vvp: rtl/tw_seq.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
+
+build/calib_sequencer.vvp: rtl/tw_seq.sv benches/calib_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# sequencer testbench and reset test in Icarus
+seq-test: build/tw_seq_tb.vvp build/tw_seq_reset_tb.vvp
+	vvp -n build/tw_seq_tb.vvp
+	vvp -n build/tw_seq_reset_tb.vvp
+
+build/tw_seq_tb.vvp: rtl/tw_seq.sv tests/seq/tw_seq_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/tw_seq_reset_tb.vvp: rtl/tw_seq.sv tests/seq/tw_seq_reset_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -62,11 +62,11 @@ module tw_seq #(
     wire cmp_rise = cmp_sync[1] & ~cmp_seen;
     wire range_now = range_sync[1];
 
-    // rising edges of cmp are counted over the window, seen two cycles late
-    // through the synchroniser, so the count runs two cycles into the guard
-    // and restart that follow
-    logic counting;
-    logic [1:0] count_delay;
+    // rising edges of cmp are counted up to the guard cycle's clock edge, so an
+    // edge just after the shifted capture still counts, while the forced edge of
+    // the restart (after that clock edge) does not. The synchroniser and the
+    // edge detector add two cycles, so the window flag is delayed by three.
+    logic [2:0] count_delay;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -87,7 +87,6 @@ module tw_seq #(
             fast <= 1'b0;
             lock <= 1'b0;
             fail <= 1'b0;
-            counting <= 1'b0;
             count_delay <= '0;
         end else if (range_now != fast) begin
             // a range change starts calibration again from the hold reset
@@ -107,7 +106,6 @@ module tw_seq #(
             fast <= range_now;
             lock <= 1'b0;
             fail <= 1'b0;
-            counting <= 1'b0;
             count_delay <= '0;
         end else if (phase != FROZEN) begin
             elapsed <= elapsed + 1'b1;
@@ -123,8 +121,8 @@ module tw_seq #(
                 cycle <= cycle + 1'b1;
 
                 // edge count, delayed by the synchroniser
-                count_delay <= {count_delay[0], phase == WINDOW};
-                if (count_delay[1] && cmp_rise && edges != 2'd3)
+                count_delay <= {count_delay[1:0], phase == WINDOW};
+                if (count_delay[2] && cmp_rise && edges != 2'd3)
                     edges <= edges + 1'b1;
 
                 case (phase)

@@ -1,0 +1,55 @@
+* whole circuit in its calibration loop: supplies, clock, reset, bias, sequencer, load
+* needs .param tref (reference period) and rng (1: 10 us range) from the deck
+
+.include $ROOT/spice/tw_core.spice
+.include $ROOT/spice/tw_analog.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tclk={tref/32}
+.param trelease=1u
+
+* the reference period as a node, so the record carries it
+vtref tref 0 {tref}
+
+* supplies: vdd and vddd pins of the macro, the bias source and the logic apart
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+vbias bsup 0 {vdd}
+vdig vdig 0 {vddd}
+vvss vss 0 0
+
+* bias current with a source impedance of 1 Gohm
+ibias bsup ibias dc 1u
+rbias bsup ibias 1g
+
+* clock, reset and range through 1 kohm with 2 ns edges
+vclk clks 0 pulse(0 {vddd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+rclk clks clk 1k
+cclk clk 0 5f
+vrst rsts 0 pwl(0 0 {trelease} 0 {trelease+2n} {vddd})
+rrst rsts rst_n 1k
+crst rst_n 0 5f
+vrng rngs 0 {vddd*rng}
+rrng rngs range 1k
+
+* sequencer in Icarus
+aadc [clk rst_n range dec cmp] [dclk drst drng ddec dcmp] adcb
+aseq [dclk drst drng ddec dcmp] [drestart dprecharge dshare dcoarse dhold dcal dfast dlock dfail ddone] seq
+adac [drestart dprecharge dshare dcoarse dhold dcal dfast dlock dfail ddone] [srestart sprecharge sshare scoarse shold scal sfast lock fail done] dacb
+.model adcb adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd})
+.model dacb dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/calib_sequencer.vvp"]
+
+* the sequencer's outputs through standard-cell buffers at vddd
+xbrestart restart srestart vdig vss sg13g2_buf_2
+xbprecharge precharge sprecharge vdig vss sg13g2_buf_2
+xbshare share sshare vdig vss sg13g2_buf_2
+xbcoarse coarse scoarse vdig vss sg13g2_buf_2
+xbhold hold_reset shold vdig vss sg13g2_buf_2
+xbcal cal scal vdig vss sg13g2_buf_2
+xbfast fast sfast vdig vss sg13g2_buf_2
+
+xdut vdd vss vddd ibias out restart precharge share coarse hold_reset cal fast dec cmp tw_analog
+
+* the ADC's sampling capacitor
+xcload out vss cap_cmim w=36u l=36u

@@ -1,0 +1,76 @@
+"""Figures of a whole-circuit calibration run, read from calib.dat in the run folder."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from ribtriwave import measure  # noqa: E402
+
+COLUMNS = ["out", "lock", "fail", "rst_n", "tref", "vh", "i_vdd", "i_vddd", "i_bias"]
+PERIODS = 13
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    time, wave = measure.read_table(os.path.join(folder, "calib.dat"), COLUMNS)
+    tref = float(np.median(wave["tref"]))
+
+    # reset release and lock
+    release = measure.crossings(time, wave["rst_n"], 0.5 * vddd, rising=True)
+    if release.size == 0:
+        raise measure.MeasurementError("reset is never released")
+    if np.any(wave["fail"] > 0.5 * vddd):
+        raise measure.MeasurementError("the sequencer raised fail")
+    lock = measure.crossings(time, wave["lock"], 0.5 * vddd, rising=True)
+    if lock.size == 0:
+        raise measure.MeasurementError("no lock by the end of the run")
+    lock_time = lock[0]
+
+    # the free-running periods after lock, at the follower output
+    out = wave["out"]
+    middle = 0.375 * vdd
+    rising = measure.crossings(time, out, middle, rising=True)
+    rising = rising[rising > lock_time]
+    if rising.size < PERIODS + 1:
+        raise measure.MeasurementError(
+            f"{rising.size - 1} whole periods after lock, {PERIODS} needed")
+    first, last = rising[0], rising[PERIODS]
+    errors = 100.0 * (np.diff(rising[:PERIODS + 1]) - tref) / tref
+
+    # whole slopes from the valley before the first period
+    span = (time >= first - 0.6 * tref) & (time <= last + 0.6 * tref)
+    slopes = measure.slope_errors_pct(time[span], out[span], middle)
+    if slopes.size < 2 * PERIODS:
+        raise measure.MeasurementError(f"{slopes.size} whole slopes, {2 * PERIODS} needed")
+    slopes = slopes[:2 * PERIODS]
+
+    around = (time >= first - 0.1 * tref) & (time <= last + 0.1 * tref)
+    swing = 100.0 * measure.swings(time[around], out[around], middle)[:PERIODS] / vdd
+
+    # supply current: the sources deliver negative current
+    record = (time >= first) & (time <= last)
+    supply = -(wave["i_vdd"] + wave["i_vddd"] + wave["i_bias"])
+    idd = np.trapezoid(supply[record], time[record]) / (time[record][-1] - time[record][0])
+
+    print(f"lock_periods = {(lock_time - release[0]) / tref:.3f}")
+    print(f"lock_error_pct = {abs(errors[0]):.4f}")
+    for value in errors:
+        print(f"period_error_pct = {abs(value):.4f}")
+    for value in slopes:
+        print(f"slope_error_pct = {value:.5f}")
+    for value in swing:
+        print(f"swing_pct = {value:.3f}")
+    print(f"idd_ua = {idd * 1e6:.3f}")
+    print(f"vh_lock_v = {np.interp(lock_time, time, wave['vh']):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, KeyError) as error:
+        print(f"calib_post: {error}", file=sys.stderr)
+        sys.exit(1)
