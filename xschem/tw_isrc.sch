@@ -436,8 +436,14 @@ C {lab_pin.sym} 1220 3330 0 0 {name=l279 lab=sinkc}
 C {lab_pin.sym} 1220 3300 0 1 {name=l280 lab=vss}
 T {small, to limit charge at release} 1260 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3300 0 0 {name=MN14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3270 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} 1620 3270 0 0 {name=l281 lab=dumpn}
 C {lab_pin.sym} 1580 3300 0 0 {name=l282 lab=rst}
 C {lab_pin.sym} 1620 3330 0 0 {name=l283 lab=sinkc}
 C {lab_pin.sym} 1620 3300 0 1 {name=l284 lab=vss}
-T {dump to vdd during restart} 1660 3240 0 0 0.2 0.2 {}
+T {switch to the dump} 1660 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3300 0 0 {name=MN15 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3270 0 0 {name=l285 lab=vdd}
+C {lab_pin.sym} 1980 3300 0 0 {name=l286 lab=vnc}
+C {lab_pin.sym} 2020 3330 0 0 {name=l287 lab=dumpn}
+C {lab_pin.sym} 2020 3300 0 1 {name=l288 lab=vss}
+T {follower holds the dump near vinit} 2060 3240 0 0 0.2 0.2 {}
