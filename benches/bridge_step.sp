@@ -40,7 +40,7 @@ cdec2 dec2 0 10f
 
 .control
 set num_threads=1
-save vh1 vh2 vh3 dec1 dec2
+save vdd vh1 vh2 vh3 dec1 dec2
 tran 2n 13u
 meas tran supply find v(vdd) at=1u
 foreach hold 1 2
@@ -66,8 +66,8 @@ echo "step_coarse_dn_mv_2v1 = $&step_coarse_dn_mv_2"
 * dec read as a logic level after captures with cmpo = 0 and cmpo = 1
 meas tran dec_low find v(dec1) at=3.4u
 meas tran dec_high find v(dec1) at=6.4u
-let dec_after_cmpo0 = dec_low > supply/2
-let dec_after_cmpo1 = dec_high > supply/2
+let dec_after_cmpo0 = dec_low gt supply/2
+let dec_after_cmpo1 = dec_high gt supply/2
 echo "dec_after_cmpo0 = $&dec_after_cmpo0"
 echo "dec_after_cmpo1 = $&dec_after_cmpo1"
 

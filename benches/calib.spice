@@ -11,15 +11,18 @@
 * the reference period as a node, so the record carries it
 vtref tref 0 {tref}
 
-* supplies: vdd and vddd pins of the macro, the bias source and the logic apart
-vvdd vdd 0 {vdd}
-vvddd vddd 0 {vddd}
-vbias bsup 0 {vdd}
-vdig vdig 0 {vddd}
+* supplies: vdd and vddd pins of the macro, the bias source and the logic apart.
+* They ramp up from 0 V, so the run starts from a trivial operating point: the
+* loop's floating capacitors and the Schmitt trigger leave the full one singular.
+.param tramp=0.5u
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vvddd vddd 0 pwl(0 0 {tramp} {vddd})
+vbias bsup 0 pwl(0 0 {tramp} {vdd})
+vdig vdig 0 pwl(0 0 {tramp} {vddd})
 vvss vss 0 0
 
 * bias current with a source impedance of 1 Gohm
-ibias bsup ibias dc 1u
+ibias bsup ibias pwl(0 0 {tramp} 1u)
 rbias bsup ibias 1g
 
 * clock, reset and range through 1 kohm with 2 ns edges
@@ -36,7 +39,9 @@ rrng rngs range 1k
 aadc [clk rst_n range dec cmp] [dclk drst drng ddec dcmp] adcb
 aseq [dclk drst drng ddec dcmp] [drestart dprecharge dshare dcoarse dhold dcal dfast dlock dfail ddone] seq
 adac [drestart dprecharge dshare dcoarse dhold dcal dfast dlock dfail ddone] [srestart sprecharge sshare scoarse shold scal sfast lock fail done] dacb
-.model adcb adc_bridge(in_low={0.4*vddd} in_high={0.6*vddd})
+* one threshold: a band between in_low and in_high reads as unknown, and
+* 0 to x to 1 is two rising edges to the sequencer
+.model adcb adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
 .model dacb dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/calib_sequencer.vvp"]
 

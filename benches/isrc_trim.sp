@@ -63,12 +63,14 @@ print idd_isrc_ua bias_ua
 
 * output range at vh = vdd/2
 alter vhold dc = $&half
-dc vsink1 0.42 1.83 0.01
+dc vsink1 0.4 1.83 0.01
 let isink = -i(vsink1)
+meas dc s_sat find isink at=0.4
 meas dc s_lo find isink at=0.42
 meas dc s_hi find isink at=1.83
 let sink_change_pct = 100*abs(s_hi - s_lo)/s_lo
-print sink_change_pct
+let sink_040_pct = 100*(s_sat - s_hi)/s_hi
+print sink_change_pct sink_040_pct
 dc vsrc1 0.42 1.83 0.01
 let isrc = i(vsrc1)
 meas dc p_lo find isrc at=0.42

@@ -1,4 +1,46 @@
 Design notes
 ============
 
-Each design failure met on the way is kept here with its cause and its fix.
+Each design failure met on the way is kept here with its cause and its fix. The figures come from block benches on the schematic at the typical corner unless a corner is named.
+
+Current sources (tw_isrc)
+-------------------------
+
+Sink dumped to vdd
+   During restart the sink's internal node rose to 2.26 V and its charge went into vint at release, a +3.8 mV release offset. The sink now dumps into an NMOS follower held near vinit.
+
+Dump follower biased from the cascode line
+   With its gate on the cascode bias (0.94 V) the dump sat at 0.22 V, the sink cascodes fell into triode, and their channel charge pulled vint down 3.4 mV within 2 ns of release. The follower has its own bias of about 1.1 V (a 0.1 uA leg into a long diode), so the dump sits at 0.42 V and the offset is under 1 mV.
+
+NMOS cascode bias too low
+   At 0.81 V the mirror drains sat at 0.15 V and I changed by 0.9% over the output range. The bias was raised to 0.94 V, giving 0.067%.
+
+Output range at ff_hot
+   With 2u/2u cascodes the sink changed by 0.106% over vint at ff_hot. 3u/3u cascodes give 0.069% (0.041% at tt).
+
+Schmitt trigger and follower (tw_schmitt, tw_follower)
+------------------------------------------------------
+
+Comparator delay
+   The first cut, with 2u/4u devices in the mirror load and second stage, took 114 ns at vL, dominated by the recovery of the first stage's output from the rail. 1.3u/2.6u devices give 82 ns.
+
+Follower phase margin
+   The first cut had 49 degrees at 2 pF with a 5 kohm nulling resistor. A 3 uA tail, a 15 uA second stage and 25 kohm give 78 degrees.
+
+Calibration bridge (tw_bridge)
+------------------------------
+
+Hold droop through a drifting Cs
+   A frozen Cs drifted to a rail through a 0.45 um precharge switch, and the share switch's PMOS then leaked at zero Vgs, 9.4 pA at ff_hot. Every Cs switch now has L = 1 um, so Cs drifts only a few hundred mV in 1.3 ms, and the droop is 1.9 pA.
+
+Hold reset leaking through its tap
+   With the divider off, the tap sat near a rail and a reset-switch device had zero Vgs. The divider is switched at its bottom, so the tap rises to vdd when off, and the reset switch is a single NMOS whose junction leaks about 0.02 pA.
+
+Whole circuit
+-------------
+
+Operating point of the closed loop
+   The full operating point of the whole circuit with the sequencer in reset was singular (floating Cs behind open switches and the bistable Schmitt trigger), and gmin and source stepping failed. The whole-circuit benches ramp their supplies from 0 V over 0.5 us, as at power-up, so the run starts from a trivial operating point.
+
+Double clock edges into the sequencer
+   The sequencer's windows came out 19 to 21 clock cycles long instead of 32 in the whole circuit, while it counted correctly alone. The adc_bridge read its input as unknown between in_low and in_high, and wherever a time point fell inside that band, a clock edge reached the sequencer as 0 to x and x to 1, two rising edges. The bridges now have one threshold at half of vddd.

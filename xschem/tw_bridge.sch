@@ -30,25 +30,25 @@ C {lab_pin.sym} -20 -40 0 0 {name=l6 lab=cmpo}
 C {lab_pin.sym} 20 -10 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -40 0 1 {name=l8 lab=vss}
 T {logic at vdd} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MN2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MN2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=cs}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=pch}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=cmpob}
 C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=vss}
-T {small to keep injection off fine Cs} 460 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -40 0 0 {name=MP2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long, slows the drift of a frozen Cs} 460 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -40 0 0 {name=MP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 0 {name=l13 lab=cmpob}
 C {lab_pin.sym} 380 -40 0 0 {name=l14 lab=pchb}
 C {lab_pin.sym} 420 -10 0 0 {name=l15 lab=cs}
 C {lab_pin.sym} 420 -40 0 1 {name=l16 lab=vdd}
 T {matched to MN2 to cancel injection} 460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MN3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l17 lab=csc}
 C {lab_pin.sym} 780 -200 0 0 {name=l18 lab=crs}
 C {lab_pin.sym} 820 -170 0 0 {name=l19 lab=cs}
 C {lab_pin.sym} 820 -200 0 1 {name=l20 lab=vss}
-T {small to keep injection off fine Cs} 860 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -40 0 0 {name=MP3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long, slows the drift of a frozen Cs} 860 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -40 0 0 {name=MP3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -70 0 0 {name=l21 lab=cs}
 C {lab_pin.sym} 780 -40 0 0 {name=l22 lab=crsb}
 C {lab_pin.sym} 820 -10 0 0 {name=l23 lab=csc}
@@ -66,11 +66,11 @@ C {lab_pin.sym} 1180 -40 0 0 {name=l30 lab=shrb}
 C {lab_pin.sym} 1220 -10 0 0 {name=l31 lab=vh}
 C {lab_pin.sym} 1220 -40 0 1 {name=l32 lab=vdd}
 T {long, subthreshold leakage of the hold} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=C1 model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=C1 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 0 {name=l33 lab=cs}
 C {lab_pin.sym} 1600 -170 0 0 {name=l34 lab=vss}
 T {fine Cs, step of about 6.5 mV at 1.65 V} 1660 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=8.9e-6 l=8.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=8.96e-6 l=8.96e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l35 lab=csc}
 C {lab_pin.sym} 1600 30 0 0 {name=l36 lab=vss}
 T {coarse Cs, three fine ones} 1660 -20 0 0 0.2 0.2 {}
@@ -79,28 +79,28 @@ C {lab_pin.sym} 2000 -230 0 0 {name=l37 lab=vh}
 C {lab_pin.sym} 2000 -170 0 0 {name=l38 lab=vss}
 T {10 pF hold} 2060 -220 0 0 0.2 0.2 {}
 T {hold reset} 0 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MP5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l40 lab=hrstb}
-C {lab_pin.sym} 20 430 0 0 {name=l41 lab=top}
-C {lab_pin.sym} 20 400 0 1 {name=l42 lab=vdd}
-T {wide, its drop moves the tap} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 370 0 0 {name=l43 lab=top}
-C {lab_pin.sym} 400 430 0 0 {name=l44 lab=tap}
-T {100 kohm} 460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 570 0 0 {name=l45 lab=tap}
-C {lab_pin.sym} 400 630 0 0 {name=l46 lab=vss}
-T {100 kohm} 460 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MP6 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 0 {name=l47 lab=tap}
-C {lab_pin.sym} 780 400 0 0 {name=l48 lab=hrstb}
-C {lab_pin.sym} 820 430 0 0 {name=l49 lab=vh}
-C {lab_pin.sym} 820 400 0 1 {name=l50 lab=vdd}
-T {PMOS alone and minimum width, see note} 860 380 0 0 0.2 0.2 {}
-T {The tap falls to vss when the divider is off, so the reset switch is a PMOS only.} 800 560 0 0 0.3 0.3 {}
-T {Its gate then sits above both terminals and leaves only its drain junction on the hold.} 800 590 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 0 430 0 0 {name=l40 lab=tap}
+T {100 kohm} 60 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l41 lab=tap}
+C {lab_pin.sym} 0 630 0 0 {name=l42 lab=bottom}
+T {100 kohm} 60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MN5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l43 lab=bottom}
+C {lab_pin.sym} 380 600 0 0 {name=l44 lab=hrst}
+C {lab_pin.sym} 420 630 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=l46 lab=vss}
+T {wide, its drop moves the tap} 460 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 0 {name=l47 lab=vh}
+C {lab_pin.sym} 780 400 0 0 {name=l48 lab=hrst}
+C {lab_pin.sym} 820 430 0 0 {name=l49 lab=tap}
+C {lab_pin.sym} 820 400 0 1 {name=l50 lab=vss}
+T {NMOS alone, see note} 860 380 0 0 0.2 0.2 {}
+T {The tap rises to vdd when the divider is off, so the reset switch is an NMOS alone.} 800 560 0 0 0.3 0.3 {}
+T {Its gate then sits below both terminals, and an NMOS junction leaks far less than a PMOS one.} 800 590 0 0 0.3 0.3 {}
 T {decision latch, falling edge of pch} 0 800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MP7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l51 lab=vdd}

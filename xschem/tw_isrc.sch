@@ -129,7 +129,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l74 lab=vpc}
 C {lab_pin.sym} 20 930 0 0 {name=l75 lab=ng}
 C {lab_pin.sym} 20 900 0 1 {name=l76 lab=vdd}
 T {cascode unit} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MN11 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MN11 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l77 lab=ng}
 C {lab_pin.sym} 380 900 0 0 {name=l78 lab=vnc}
 C {lab_pin.sym} 420 930 0 0 {name=l79 lab=nxm}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 780 900 0 0 {name=l82 lab=ng}
 C {lab_pin.sym} 820 930 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 820 900 0 1 {name=l84 lab=vss}
 T {master unit, 0.18 uA} 860 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MN12 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MN12 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l85 lab=ng}
 C {lab_pin.sym} 1180 900 0 0 {name=l86 lab=vnc}
 C {lab_pin.sym} 1220 930 0 0 {name=l87 lab=nxm}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 1980 900 0 0 {name=l94 lab=ng}
 C {lab_pin.sym} 2020 930 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l96 lab=vss}
 T {leg 1, always on} 2060 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MN401 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MN401 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l97 lab=sinkc}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=vnc}
 C {lab_pin.sym} 20 1230 0 0 {name=l99 lab=nx1}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 380 1200 0 0 {name=l102 lab=ngf}
 C {lab_pin.sym} 420 1230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 420 1200 0 1 {name=l104 lab=vss}
 T {leg 2, fast only} 460 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MN402 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MN402 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l105 lab=sinkc}
 C {lab_pin.sym} 780 1200 0 0 {name=l106 lab=vnc}
 C {lab_pin.sym} 820 1230 0 0 {name=l107 lab=nx2}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=ngf}
 C {lab_pin.sym} 1220 1230 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l112 lab=vss}
 T {leg 3, fast only} 1260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN403 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN403 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l113 lab=sinkc}
 C {lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vnc}
 C {lab_pin.sym} 1620 1230 0 0 {name=l115 lab=nx3}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l118 lab=ngf}
 C {lab_pin.sym} 2020 1230 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2020 1200 0 1 {name=l120 lab=vss}
 T {leg 4, fast only} 2060 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MN404 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MN404 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l121 lab=sinkc}
 C {lab_pin.sym} -20 1500 0 0 {name=l122 lab=vnc}
 C {lab_pin.sym} 20 1530 0 0 {name=l123 lab=nx4}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 380 1500 0 0 {name=l126 lab=ngf}
 C {lab_pin.sym} 420 1530 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 420 1500 0 1 {name=l128 lab=vss}
 T {leg 5, fast only} 460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MN405 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MN405 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 0 {name=l129 lab=sinkc}
 C {lab_pin.sym} 780 1500 0 0 {name=l130 lab=vnc}
 C {lab_pin.sym} 820 1530 0 0 {name=l131 lab=nx5}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l134 lab=ngf}
 C {lab_pin.sym} 1220 1530 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1220 1500 0 1 {name=l136 lab=vss}
 T {leg 6, fast only} 1260 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MN406 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MN406 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 0 {name=l137 lab=sinkc}
 C {lab_pin.sym} 1580 1500 0 0 {name=l138 lab=vnc}
 C {lab_pin.sym} 1620 1530 0 0 {name=l139 lab=nx6}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 1980 1500 0 0 {name=l142 lab=ngf}
 C {lab_pin.sym} 2020 1530 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 2020 1500 0 1 {name=l144 lab=vss}
 T {leg 7, fast only} 2060 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MN407 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MN407 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l145 lab=sinkc}
 C {lab_pin.sym} -20 1800 0 0 {name=l146 lab=vnc}
 C {lab_pin.sym} 20 1830 0 0 {name=l147 lab=nx7}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 380 1800 0 0 {name=l150 lab=ngf}
 C {lab_pin.sym} 420 1830 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 420 1800 0 1 {name=l152 lab=vss}
 T {leg 8, fast only} 460 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MN408 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MN408 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l153 lab=sinkc}
 C {lab_pin.sym} 780 1800 0 0 {name=l154 lab=vnc}
 C {lab_pin.sym} 820 1830 0 0 {name=l155 lab=nx8}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l158 lab=ngf}
 C {lab_pin.sym} 1220 1830 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1220 1800 0 1 {name=l160 lab=vss}
 T {leg 9, fast only} 1260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MN409 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MN409 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 0 {name=l161 lab=sinkc}
 C {lab_pin.sym} 1580 1800 0 0 {name=l162 lab=vnc}
 C {lab_pin.sym} 1620 1830 0 0 {name=l163 lab=nx9}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1980 1800 0 0 {name=l166 lab=ngf}
 C {lab_pin.sym} 2020 1830 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 2020 1800 0 1 {name=l168 lab=vss}
 T {leg 10, fast only} 2060 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MN410 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MN410 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l169 lab=sinkc}
 C {lab_pin.sym} -20 2100 0 0 {name=l170 lab=vnc}
 C {lab_pin.sym} 20 2130 0 0 {name=l171 lab=nx10}
@@ -443,7 +443,19 @@ C {lab_pin.sym} 1620 3300 0 1 {name=l284 lab=vss}
 T {switch to the dump} 1660 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3300 0 0 {name=MN15 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 3270 0 0 {name=l285 lab=vdd}
-C {lab_pin.sym} 1980 3300 0 0 {name=l286 lab=vnc}
+C {lab_pin.sym} 1980 3300 0 0 {name=l286 lab=vdump}
 C {lab_pin.sym} 2020 3330 0 0 {name=l287 lab=dumpn}
 C {lab_pin.sym} 2020 3300 0 1 {name=l288 lab=vss}
 T {follower holds the dump near vinit} 2060 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MP6 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 0 {name=l289 lab=vdd}
+C {lab_pin.sym} -20 3600 0 0 {name=l290 lab=pbias}
+C {lab_pin.sym} 20 3630 0 0 {name=l291 lab=vdump}
+C {lab_pin.sym} 20 3600 0 1 {name=l292 lab=vdd}
+T {0.1 uA to vdump} 60 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3600 0 0 {name=MN16 l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3570 0 0 {name=l293 lab=vdump}
+C {lab_pin.sym} 380 3600 0 0 {name=l294 lab=vdump}
+C {lab_pin.sym} 420 3630 0 0 {name=l295 lab=vss}
+C {lab_pin.sym} 420 3600 0 1 {name=l296 lab=vss}
+T {weak w/l, vdump about 1.1 V} 460 3540 0 0 0.2 0.2 {}

@@ -415,6 +415,7 @@ C {lab_pin.sym} 1300 1430 0 0 {name=l254 lab=string34}
 C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=R86 w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l255 lab=string34}
 C {lab_pin.sym} 1400 1430 0 0 {name=l256 lab=bottom1}
+T {string unit, 7.8 kohm} 1460 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 1400 0 0 {name=R87 w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 1370 0 0 {name=l257 lab=bottom1}
 C {lab_pin.sym} 1500 1430 0 0 {name=l258 lab=bottom2}
