@@ -21,8 +21,8 @@ vbias bsup 0 pwl(0 0 {tramp} {vdd})
 vdig vdig 0 pwl(0 0 {tramp} {vddd})
 vvss vss 0 0
 
-* bias current with a source impedance of 1 Gohm
-ibias bsup ibias pwl(0 0 {tramp} 1u)
+* bias current with a source impedance of 1 Gohm, arriving once the supply is up
+ibias bsup ibias pwl(0 0 {tramp} 0 {2*tramp} 1u)
 rbias bsup ibias 1g
 
 * clock, reset and range through 1 kohm with 2 ns edges

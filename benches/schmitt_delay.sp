@@ -28,7 +28,9 @@ rcalb calb_s calb 1k
 rfast fast_s fast 1k
 rfastb fastb_s fastb 1k
 
-xdut vdd 0 nb vint rst rstb cal calb fast fastb cmpo cmpob vinit tw_schmitt
+* ammeter for the charge kicked back into vint
+vkick vint vint_pin 0
+xdut vdd 0 nb vint_pin rst rstb cal calb fast fastb cmpo cmpob vinit tw_schmitt
 
 * next-stage loads
 xloado cmpo 0 cap_cmim w=5e-6 l=5e-6 m=1
@@ -40,7 +42,7 @@ xloadi vinit 0 cap_cmim w=63e-6 l=63e-6 m=1
 
 .control
 set num_threads=1
-save vdd vint cmpo vinit xdut.vp vsupply#branch
+save vdd vint cmpo vinit xdut.vp vsupply#branch vkick#branch
 run
 
 let supply = v(vdd)[0]
@@ -55,6 +57,12 @@ meas tran vinit_slow_v avg v(vinit) from=29u to=30u
 let settled = vinit_fast_v - 1m
 meas tran vinit_settle when v(vinit)=$&settled rise=1
 meas tran forced find v(cmpo) at=16.9u
+let kick_start = tl - 0.1u
+let kick_stop = tl + 0.3u
+meas tran kick_vl integ vkick#branch from=$&kick_start to=$&kick_stop
+let kick_start = th - 0.1u
+let kick_stop = th + 0.3u
+meas tran kick_vh integ vkick#branch from=$&kick_start to=$&kick_stop
 meas tran idd_a avg i(vsupply) from=1u to=15u
 let vl_pct = 100*vl_v/supply
 let vh_pct = 100*vh_v/supply
@@ -63,6 +71,8 @@ let vinit_fast_pct = 100*vinit_fast_v/supply
 let vinit_slow_pct = 100*vinit_slow_v/supply
 let vinit_settle_ns = (vinit_settle - 18u)*1e9
 let idd_ua = -1e6*idd_a
+let kick_vl_fc = 1e15*kick_vl
+let kick_vh_fc = 1e15*kick_vh
 let forced_pct = 100*forced/supply
 
 echo "vl_pct = $&vl_pct"
@@ -73,5 +83,7 @@ echo "vinit_slow_pct = $&vinit_slow_pct"
 echo "vinit_settle_ns = $&vinit_settle_ns"
 echo "idd_ua = $&idd_ua"
 echo "forced_pct = $&forced_pct"
+echo "kick_vl_fc = $&kick_vl_fc"
+echo "kick_vh_fc = $&kick_vh_fc"
 .endc
 .end

@@ -6,11 +6,11 @@ startup: supply ramp in the 10 us range, hold at its reset level, triangle runni
 
 .param tstart=1u tramp=20u
 
-* supplies and bias ramp together
+* supplies ramp together, the bias current follows within 1 us
 vvdd vdd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 vvddd vddd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vddd})
 vvss vss 0 0
-ibias vdd ibias pwl(0 0 {tstart} 0 {tstart+tramp} 1u)
+ibias vdd ibias pwl(0 0 {tstart+tramp} 0 {tstart+tramp+1u} 1u)
 rbias vdd ibias 1g
 
 * controls as a sequencer in reset leaves them, with the 10 us range selected:

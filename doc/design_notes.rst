@@ -44,3 +44,12 @@ Operating point of the closed loop
 
 Double clock edges into the sequencer
    The sequencer's windows came out 19 to 21 clock cycles long instead of 32 in the whole circuit, while it counted correctly alone. The adc_bridge read its input as unknown between in_low and in_high, and wherever a time point fell inside that band, a clock edge reached the sequencer as 0 to x and x to 1, two rising edges. The bridges now have one threshold at half of vddd.
+
+Comparator kickback into vint
+   The rising slopes of the whole circuit bowed by 0.085% of the swing against 0.015% for the falling ones. When the mirror side of the comparator's input pair turned off at vL, the tail current drove stage1 and the tail up to about 2.6 V, the vint-side device went into deep triode, and about 130 fC of channel charge came out of vint in the 300 ns after the trip. An NMOS diode now clamps stage1 near 1.3 V, so the input device stays saturated. A second kick of about 60 fC at vH came from the input devices' gate-to-bulk capacitance with their bulks on the tail, which drops 1.1 to 1.5 V at that trip, so the bulks moved to vdd. The pair went from 20u/1u to 6u/1u, and the mirror and second-stage devices to 2.4u/1.2u to keep the delay at vL near 80 ns. The kick is now 3 to 4 fC at either trip.
+
+src following vint
+   The steering PMOS, its gate driven to 0 V, was in saturation for low vint but entered triode above about 1.4 V, and src then followed vint. Its capacitance took current from 2I in the upper part of each rising slope only. The steering gates now swing between an on level and the src level, set by a replica of the steering device in a resistor string, so the devices stay saturated and src moves by 2 to 4 mV over a slope at every corner.
+
+Time step too small at ibias
+   The whole circuit stopped with "timestep too small, trouble with node ibias" early in the supply ramp at some corners, the bias current being forced into an unpowered master. A 0.2 pF cmim on ibias in tw_isrc and a bias current that arrives after the supply in the benches cure it.

@@ -459,3 +459,7 @@ C {lab_pin.sym} 380 3600 0 0 {name=l294 lab=vdump}
 C {lab_pin.sym} 420 3630 0 0 {name=l295 lab=vss}
 C {lab_pin.sym} 420 3600 0 1 {name=l296 lab=vss}
 T {weak w/l, vdump about 1.1 V} 460 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -30 0 0 {name=l297 lab=ibias}
+C {lab_pin.sym} 2400 30 0 0 {name=l298 lab=vss}
+T {0.2 pF, steadies the input diode node at the comparator edges} 2440 -60 0 0 0.2 0.2 {}

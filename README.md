@@ -40,4 +40,4 @@ Two commands set up and run everything on a fresh machine with the tools below:
 
 ## Tools
 
-The project needs the kit ihp-sg13g2 under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Icarus Verilog, Python 3 with numpy, scipy and pytest (`requirements.txt`), and `signoff`, the project's sign-off command. Only a run of `signoff run signoff/ribtriwave.toml` whose last line is SIGNOFF PASS is signed off. Any other last line (SIGNOFF OPEN while rows stand in `signoff/pending`) is not.
+The project needs the kit ihp-sg13g2 under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Icarus Verilog, Python 3 with numpy, pytest and matplotlib (`requirements.txt`), and `signoff`, the project's sign-off command. Only a run of `signoff run signoff/ribtriwave.toml` whose last line is SIGNOFF PASS is signed off. Any other last line (SIGNOFF OPEN while rows stand in `signoff/pending`) is not.
