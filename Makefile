@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists rtl seq-test deps test calibration signoff clean
+.PHONY: all netlists rtl seq-test deps test calibration blocks signoff clean
 
 all: netlists rtl
 
@@ -51,6 +51,14 @@ test: deps all
 # the main job: calibration in the 10 us range at the typical corner
 calibration: deps all
 	$(SIGNOFF) sim $(CONFIG) calib_fast --corner tt
+
+# block benches outside the rows, at each corner of the locked file
+BLOCK_BENCHES := schmitt_delay follower_settle bridge_step shifter_delay isrc_trim integ_ramp
+CORNERS := tt ss_cold ff_hot
+
+blocks: deps all
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
 signoff: deps all
 	$(SIGNOFF) run $(CONFIG)

@@ -6,7 +6,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk={tref/32}
-.param trelease=1u
+* reset is held for four clock cycles, so the sequencer's flops see clock edges
+* in reset: an asynchronous reset that is low from time 0 gives no edge in Icarus
+.param trelease={4*tclk}
 
 * the reference period as a node, so the record carries it
 vtref tref 0 {tref}

@@ -53,3 +53,6 @@ src following vint
 
 Time step too small at ibias
    The whole circuit stopped with "timestep too small, trouble with node ibias" early in the supply ramp at some corners, the bias current being forced into an unpowered master. A 0.2 pF cmim on ibias in tw_isrc and a bias current that arrives after the supply in the benches cure it.
+
+Sequencer never reset in the 100 us range
+   In the slow range the sequencer's outputs stayed at 0 for the whole run, and the hold was never reset. The reset input was low from time 0, which gives Icarus no falling edge, and it was released after 1 us, before the first clock edge at 1.56 us, so no flop ever took its reset branch. The benches now hold reset for four clock cycles, so the flops see clock edges in reset.
