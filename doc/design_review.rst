@@ -5,7 +5,7 @@ The plan was reviewed before design from the specification and the architecture 
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 10 26 20
+   :widths: 4 34 10 26 26
 
    * - #
      - failing case
@@ -16,54 +16,56 @@ The plan was reviewed before design from the specification and the architecture 
      - With the comparator forced up during restart, the net current I flowed through the restart switch into the tap, so vint sat about 74 mV above vinit at release (+3% period at tt in the 10 us range).
      - serious
      - Both currents go to dumps during restart and are released together, so the tap settles only the 6 pF.
-     - open
+     - integ_ramp: vint at release minus vinit after an 8-cycle restart is 0.003, 0.005 and 0.001 mV at tt, ss_cold and ff_hot. calib_fast meets period_fast at every corner.
    * - 2
      - One restart tap cannot cancel the comparator delay in both ranges (0.87% residual at ss_cold in the 10 us range).
      - serious
      - One tap for each range, one 80 ns comparator delay of ramp below vL (0.72% and 0.07% of vdd), and the delay at vL held to 80 +- 40 ns.
-     - open
+     - schmitt_delay: delay at vL 81.5, 75.8 and 89.3 ns at tt, ss_cold and ff_hot, taps at 14.279% and 14.928% of vdd. calib_fast at every corner, calib_slow at tt.
    * - 3
      - The sequencer sampled cmp one shifter delay away from the capture of Cs, so near lock it counted a different decision from the one shared and never locked.
      - serious
      - A decision latch in the vdd domain is clocked by the same shifted precharge edge that captures Cs, and the sequencer reads dec through a synchroniser during the next restart.
-     - open
+     - The sequencer testbench presents dec with shifted capture timing. calib_fast locks at every corner and under mismatch.
    * - 4
      - One step size cannot meet both the lock time and the dither.
      - serious
      - Coarse Cs in parallel until dec first changes sign, then the fine Cs alone.
-     - open
+     - bridge_step: the coarse step is 5.4 times the fine one. lock_time and lock_time_mismatch rows. Runs from the untrimmed extremes (ibias +-10%, cap corners) have not been made.
    * - 5
      - The hold step is a*vh down and a*(vdd - vh) up, so away from mid-supply the larger step sets the dither.
      - moderate
-     - The larger step sets the trim gain, and vh locks within 1.2 to 2.1 V.
-     - open
+     - The fine Cs is sized for 0.5% of period at vh = 2.1 V with the largest trim gain (ss_cold), and vh locks within 1.2 to 2.1 V.
+     - bridge_step and isrc_trim: the largest fine step is 0.42%, 0.48% and 0.35% of period at tt, ss_cold and ff_hot (at vh = 2.1 V). The coarse step spans 1.3% to 2.7%, a little wider than the planned 1.5% to 2.5%.
    * - 6
      - CI time had no margin for about 14 whole-circuit runs.
      - moderate
      - Coarse acquisition, an agreement run from a preset hold, faults on short benches, and the CPU time of each whole-circuit run reported.
-     - open
+     - One calib_fast run at tt takes about 5 minutes of CPU. The agreement bench is not built yet.
    * - 7
      - An untrimmed period under 0.67 Tref settles on Tref/2 and raises a false lock.
      - serious
      - The sequencer counts rising edges of cmp in each window and raises fail on two or more.
-     - open
+     - Sequencer testbench case with an untrimmed period of 0.6 Tref: fail raised, lock withheld.
    * - 8
      - A fixed 2 pF load never tests the follower's recovery when the sampling capacitor connects charged to the far end of the range.
      - moderate
      - A follower bench connects 2 pF charged to the far end and reports the settling time to 0.5 LSB.
-     - open
+     - follower_settle: 468, 510 and 430 ns to 0.5 LSB after a 2 pF capacitor at 0.42 V connects to an output near 1.5 V, at tt, ss_cold and ff_hot.
    * - 9
      - Hold droop in the 100 us range over 1.3 ms frozen at ff_hot.
      - moderate
      - Hold leakage at most 5 pA at ff_hot, and the model carries droop.
-     - open
+     - bridge_step: 0.25 mV over 1.3 ms at ff_hot (1.9 pA). The model is not built yet.
    * - A
      - Restart forces the comparator up on the clock edge where precharge falls. With a fast restart shifter and a slow precharge shifter, Cs captures the forced state, so a period that is too slow reads as too fast every cycle.
      - serious
      - The sequencer keeps restart and share low for one clock cycle after precharge falls. Release to capture stays exactly 32 cycles.
-     - open
+     - The sequencer testbench checks the guard cycle and the 32-cycle window with unequal shifter delays, and a planted fault that drops the guard cycle must fail it.
    * - B
      - The period, lock and slope rows are required on extracted transistors, but no bench put the extracted tw_core into the calibration loop, so a layout error on vint would pass.
      - serious
      - calib_fast is to simulate the extracted tw_core netlist at every corner and fail when it is missing.
-     - open: tw_core is not drawn yet
+     - Open: tw_core is not drawn yet, and the rows are met on the schematic only. The rule stands in the pending list.
+
+Findings 1 to 9 come from the review of the plan. A and B come from a second review of the plan. The block figures are from `make blocks` on the schematic, and the row figures from `signoff run signoff/ribtriwave.toml` on the schematic.

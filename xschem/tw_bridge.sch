@@ -66,14 +66,14 @@ C {lab_pin.sym} 1180 -40 0 0 {name=l30 lab=shrb}
 C {lab_pin.sym} 1220 -10 0 0 {name=l31 lab=vh}
 C {lab_pin.sym} 1220 -40 0 1 {name=l32 lab=vdd}
 T {long, subthreshold leakage of the hold} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=C1 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=C1 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 0 {name=l33 lab=cs}
 C {lab_pin.sym} 1600 -170 0 0 {name=l34 lab=vss}
-T {fine Cs, step of about 6.5 mV at 1.65 V} 1660 -220 0 0 0.2 0.2 {}
+T {fine Cs, a = 1/360: 0.5% of period at vh = 2.1 V, ss_cold} 1660 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=8.96e-6 l=8.96e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l35 lab=csc}
 C {lab_pin.sym} 1600 30 0 0 {name=l36 lab=vss}
-T {coarse Cs, three fine ones} 1660 -20 0 0 0.2 0.2 {}
+T {coarse Cs, about 1.5% of period at vh = 1.2 V} 1660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=C3 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -230 0 0 {name=l37 lab=vh}
 C {lab_pin.sym} 2000 -170 0 0 {name=l38 lab=vss}
