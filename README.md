@@ -25,7 +25,26 @@ ribtriwave is a self-calibrating triangle-wave stimulus generator for the histog
 
 ## Results
 
-No figure of the specification is met yet. The open rows and the parts not yet built are listed in `signoff/pending`, which CI prints.
+The figures below come from one run of `signoff run signoff/ribtriwave.toml` in CI on a clean clone (commit c29b626), with every block simulated from its schematic netlist. The limits are the specification's. Each figure is the worst over the corners and runs named, and none comes from an extracted layout or from the model yet.
+
+| row | figure | limit | value | corner | run |
+|---|---|---|---|---|---|
+| function_typical | calibrated period error, 10 us range | at most 2% | 0.057% | tt | calib_fast |
+| period_fast | calibrated period error, 10 us range | at most 2% | 0.198% | ss_cold (tt, ss_cold, ff_hot) | calib_fast |
+| period_slow | calibrated period error, 100 us range | at most 2% | 0.327% | tt | calib_slow |
+| lock_time | reference periods from reset to lock | at most 128 | 25.5 | ss_cold (tt, ss_cold, ff_hot) | calib_fast |
+| lock_error | error of the first period after lock | at most 2% | 0.196% | ss_cold (tt, ss_cold, ff_hot) | calib_fast |
+| slope | slope deviation from its line, central 90% | at most 0.05% of swing | 0.0165% | ff_hot (tt, ss_cold, ff_hot) | calib_fast |
+| swing | swing at the follower output | 43% to 49% of vdd | 45.84% to 45.95% | all three | calib_fast |
+| supply_current | vdd, vddd and bias current after lock | at most 60 uA | 38.3 uA | tt | calib_fast |
+| follower_stability | follower phase margin, 0.2 pF and 2 pF | at least 60 deg | 71.8 deg | ff_hot, 2 pF | follower_loop |
+| startup | supply at 90% to the fourth comparator transition | at most 60 us | 26.3 us | ss_cold (tt, ss_cold, ff_hot) | startup |
+| period_fast_mismatch | calibrated period error under mismatch | at most 2% | 0.441% | tt, 4 samples | calib_fast |
+| lock_time_mismatch | reference periods to lock under mismatch | at most 128 | 17.8 | tt, 4 samples | calib_fast |
+| sequencer_bench | failed checks of the sequencer testbench | 0 | 0 | logic | seq |
+| sequencer_reset | outputs unknown after reset | 0 | 0 | logic | seq |
+
+The rows on the model (period_slow_model, inl, model_agreement) and on the sequencer's layout flow (flow_violations, flow_slack_slow, flow_slack_fast) are not measured yet, because the model and the flow script are not built. The specification asks for the period, lock and slope rows on extracted transistors, and tw_core is not drawn yet, so those rows are met on the schematic only. Every open item is listed in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.rst`) gives the block figures.
 
 ## Use
 
