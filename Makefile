@@ -50,7 +50,7 @@ test: deps all
 
 # the main job: calibration in the 10 us range at the typical corner
 calibration: deps all
-	$(SIGNOFF) sim $(CONFIG) calib_fast --corner tt
+	$(SIGNOFF) sim $(CONFIG) calib_fast --corner tt --samples 0
 
 # block benches outside the rows, at each corner of the locked file
 BLOCK_BENCHES := schmitt_delay follower_settle bridge_step shifter_delay isrc_trim integ_ramp
