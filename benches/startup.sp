@@ -13,8 +13,9 @@ vvss vss 0 0
 ibias vdd ibias pwl(0 0 {tstart+tramp} 0 {tstart+tramp+1u} 1u)
 rbias vdd ibias 1g
 
-* controls as a sequencer in reset leaves them, with the 10 us range selected:
-* restart, precharge and share low, coarse, hold_reset and cal high
+* controls at the levels of a sequencer held in reset (restart, precharge and
+* share low, coarse, hold_reset and cal high), except fast, which is held high
+* for the 10 us range: the sequencer itself clears fast in reset
 vlow low 0 0
 xbrestart restart low vddd vss sg13g2_buf_2
 xbprecharge precharge low vddd vss sg13g2_buf_2
