@@ -68,7 +68,7 @@ A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycle
 Characteristics
 ---------------
 
-The rows of the specification, from one CI run of ``signoff run signoff/ribtriwave.toml`` (commit c29b626) at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), with four mismatch samples at tt:
+The rows of the specification, from one CI run of ``signoff run signoff/ribtriwave.toml`` (commit 3249d13) at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), with four mismatch samples at tt:
 
 .. list-table::
    :header-rows: 1

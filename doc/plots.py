@@ -11,10 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, ".")
+sys.path[:0] = [".", "benches"]
+from calib_post import COLUMNS  # noqa: E402
 from ribtriwave import measure  # noqa: E402
-
-COLUMNS = ["out", "lock", "fail", "rst_n", "tref", "vh", "i_vdd", "i_vddd", "i_bias"]
 
 
 def main(folder, output):

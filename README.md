@@ -25,7 +25,7 @@ ribtriwave is a self-calibrating triangle-wave stimulus generator for the histog
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/ribtriwave.toml` in CI on a clean clone (commit c29b626), with every block simulated from its schematic netlist. The limits are the specification's. Each figure is the worst over the corners and runs named, and none comes from an extracted layout or from the model yet.
+The figures below come from one run of `signoff run signoff/ribtriwave.toml` in CI on a clean clone (commit 3249d13), with every block simulated from its schematic netlist. The limits are the specification's. Each figure is the worst over the corners and runs named, and none comes from an extracted layout or from the model yet.
 
 | row | figure | limit | value | corner | run |
 |---|---|---|---|---|---|
