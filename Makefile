@@ -65,3 +65,58 @@ signoff: deps all
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the ranges, outside CI. Every run is kept
+# with its exit status, and the target fails at the end if any run failed.
+CROSSING_CONFIG := sweeps/crossings.toml
+CROSSING_DIR ?= build/crossings
+CROSSING_BENCHES := schmitt_delay integ_ramp isrc_trim bridge_step shifter_delay follower_settle follower_loop fixed_hold trim_level
+CROSSING_CORNERS := $(foreach side,ss_3v6_cold ff_3v0_hot,$(foreach passives,wcs bcs,$(foreach bias,0u9 1u1,$(side)_$(passives)_$(bias)))) trim_long trim_short
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_DIR)/$(bench)/$(corner).log))
+
+.PHONY: crossings
+crossings: deps netlists
+	@rm -rf $(CROSSING_DIR)
+	@$(MAKE) --no-print-directory $(CROSSING_RUNS)
+	$(PYTHON) sweeps/crossing_table.py $(CROSSING_DIR) | tee $(CROSSING_DIR)/table.md
+	@! grep -L '^exit 0$$' $(CROSSING_RUNS) | sed 's/^/failed: /' | grep .
+
+$(CROSSING_DIR)/%.log:
+	@mkdir -p $(@D)
+	@$(SIGNOFF) sim $(CROSSING_CONFIG) $(*D) --corner $(*F) --out $(CROSSING_DIR)/$* > $@.part 2>&1; \
+		echo "exit $$?" >> $@.part; mv $@.part $@; head -1 $@
+
+# drawn tw_core: layout, and the netlist that its LVS compares
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+all: layout
+
+layout: build/layout/tw_core.gds build/spice/tw_core.spice
+
+build/layout/tw_core.gds: layout/tw_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -rf build/layout/cells
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tw_core.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@grep -q "^tw_core bbox" build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+build/spice/tw_core.spice: spice/tw_core.spice build/spice/tw_isrc.spice build/spice/tw_integ.spice build/spice/tw_bridge.spice
+	cat $^ > $@
+
+# mismatch spread at tt, outside CI: each bench into its own folder, then mean, sigma and worst
+MISMATCH_BLOCKS := schmitt_delay integ_ramp bridge_step
+MISMATCH_CORES ?= $(shell nproc)
+
+.PHONY: mismatch mismatch-blocks mismatch-calib
+
+mismatch: mismatch-blocks mismatch-calib
+
+mismatch-blocks: deps netlists
+	@status=0; for bench in $(MISMATCH_BLOCKS); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 30 -j $(MISMATCH_CORES) --out build/mismatch/$$bench || status=1; done; \
+	$(PYTHON) benches/sample_stats.py $(MISMATCH_BLOCKS:%=build/mismatch/%) && exit $$status
+
+mismatch-calib: deps all
+	@status=0; $(SIGNOFF) sim $(CONFIG) calib_fast --corner tt --samples 16 -j $(MISMATCH_CORES) --out build/mismatch/calib_fast || status=1; \
+	$(PYTHON) benches/sample_stats.py build/mismatch/calib_fast && exit $$status

@@ -23,14 +23,22 @@ vbias bsup 0 pwl(0 0 {tramp} {vdd})
 vdig vdig 0 pwl(0 0 {tramp} {vddd})
 vvss vss 0 0
 
-* bias current with a source impedance of 1 Gohm, arriving once the supply is up
-ibias bsup ibias pwl(0 0 {tramp} 0 {2*tramp} 1u)
+* bias current with a source impedance of 1 Gohm, arriving once the supply is up;
+* a corner's own ibias parameter, repeated after the deck, overrides this one
+.param ibias=1u
+ibias bsup ibias pwl(0 0 {tramp} 0 {2*tramp} {ibias})
 rbias bsup ibias 1g
 
-* clock, reset and range through 1 kohm with 2 ns edges
-vclk clks 0 pulse(0 {vddd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+* clock, reset and range through 1 kohm with 2 ns edges. The clock is an
+* XSPICE square source, whose edges are temporary breakpoints: a pulse source's
+* permanent ones cut the step tenfold at both ends of every edge. The clock node
+* carries no capacitor: the sequencer in Icarus draws nothing from it, and a 5 fF
+* load added about 14 time points to every edge through its truncation error.
+aclk clkctl clks clkgen
+vclkctl clkctl 0 0
+.model clkgen square(cntl_array=[-1 1] freq_array=[{1/tclk} {1/tclk}] out_low=0 out_high={vddd}
++ duty_cycle=0.5 rise_time=2n fall_time=2n)
 rclk clks clk 1k
-cclk clk 0 5f
 vrst rsts 0 pwl(0 0 {trelease} 0 {trelease+2n} {vddd})
 rrst rsts rst_n 1k
 crst rst_n 0 5f

@@ -7,7 +7,8 @@ calib_fast: whole circuit, 10 us range, reset to lock and 13 periods after
 set num_threads=1
 save v(out) v(lock) v(fail) v(done) v(rst_n) v(tref) v(xdut.xcore.vh) i(vvdd) i(vvddd) i(vbias)
 stop when v(done) > 0.6
-tran 5n 1.6m 0 20n
+tran 5n 1.6m 0 50n
+rusage tranpoints accept rejected traniter trantime
 wrdata calib.dat v(out) v(lock) v(fail) v(rst_n) v(tref) v(xdut.xcore.vh) i(vvdd) i(vvddd) i(vbias)
 .endc
 .end

@@ -51,6 +51,10 @@ def main():
     around = (time >= first - 0.1 * tref) & (time <= last + 0.1 * tref)
     swing = 100.0 * measure.swings(time[around], out[around], middle)[:PERIODS] / vdd
 
+    # histogram of the same periods through an ideal 10-bit converter
+    samples = measure.coherent_record(time[around], out[around], middle, periods=PERIODS)
+    _, dnl, inl = measure.histogram_linearity(samples, vdd, periods=PERIODS)
+
     # supply current: the sources deliver negative current
     record = (time >= first) & (time <= last)
     supply = -(wave["i_vdd"] + wave["i_vddd"] + wave["i_bias"])
@@ -66,6 +70,8 @@ def main():
         print(f"swing_pct = {value:.3f}")
     print(f"idd_ua = {idd * 1e6:.3f}")
     print(f"vh_lock_v = {np.interp(lock_time, time, wave['vh']):.4f}")
+    print(f"hist_inl_lsb = {abs(measure.worst(inl)):.4f}")
+    print(f"hist_dnl_lsb = {abs(measure.worst(dnl)):.4f}")
 
 
 if __name__ == "__main__":

@@ -3,10 +3,11 @@ tw_follower loop gain in unity feedback
 
 .param cload=2p
 .param vin=1.2
+.param ibias=1u
 .param side='sqrt(cload/1.5e-3)'
 
 vsupply vdd 0 {vdd}
-ibias 0 nb 1u
+ibias 0 nb {ibias}
 xdiode nb nb 0 0 sg13_hv_nmos w=2u l=4u
 
 vinp inp_s 0 {vin}

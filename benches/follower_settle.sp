@@ -1,23 +1,47 @@
-tw_follower recovery after the sampling switch connects a charged 2 pF
+tw_follower recovery from a real integrator node after the sampling switch connects a charged 2 pF
+.include ../build/spice/tw_isrc.spice
+.include ../build/spice/tw_integ.spice
 .include ../build/spice/tw_follower.spice
 
+.param ibias=1u
 .param vfar=0.42
-.param slope=0.30e6
-.param tstart=0.5u tend=2.6u
-.param tprecharge=1.4u tconnect=1.5u
+.param trelease=2.5u
+.param tprecharge='trelease+1.4u' tconnect='trelease+1.5u' tend='tconnect+1.5u'
 .param side='sqrt(2p/1.5e-3)'
+.csparam tconnect={tconnect} tend={tend}
 
 vsupply vdd 0 {vdd}
-ibias 0 nb 1u
-xdiode nb nb 0 0 sg13_hv_nmos w=2u l=4u
+vhold hold 0 {vdd/2}
+rhold hold vh 1k
 
-vramp ramp 0 pwl(0 1.2 {tstart} 1.2 {tend} {1.2+slope*(tend-tstart)})
-rramp ramp inp 1k
+* restart, then a rising slope of I into each 6 pF
+vrst rst_s 0 pwl(0 {vdd} {trelease} {vdd} {trelease+3n} 0)
+vrstb rstb_s 0 pwl(0 0 {trelease} 0 {trelease+3n} {vdd})
+vup up_s 0 {vdd}
+rrst rst_s rst 1k
+rrstb rstb_s rstb 1k
+rup up_s up 1k
 
-* disturbed follower and its undisturbed twin
-xdut vdd 0 nb inp out out tw_follower
-xref vdd 0 nb inp ref ref tw_follower
+* restart tap, 40 kohm at 0.3 vdd
+rtop vdd vinit 133k
+rbot vinit 0 57.1k
+
+* disturbed chain on vint
+iref vdd ib {ibias}
+xisrc vdd 0 ib vh vdd 0 rst rstb nb vint src tw_isrc
+xinteg vdd 0 src vint vinit up rst rstb tw_integ
+xdut vdd 0 nb vint out out tw_follower
+cwvint vint 0 20f
+cwnb nb 0 10f
 xload out 0 cap_cmim w={side} l={side} m=1
+
+* undisturbed twin
+irefref vdd ibref {ibias}
+xisrcref vdd 0 ibref vh vdd 0 rst rstb nbref vintref srcref tw_isrc
+xintegref vdd 0 srcref vintref vinit up rst rstb tw_integ
+xref vdd 0 nbref vintref ref ref tw_follower
+cwvintref vintref 0 20f
+cwnbref nbref 0 10f
 xloadref ref 0 cap_cmim w={side} l={side} m=1
 
 * sampling capacitor precharged to the far end, then connected
@@ -42,21 +66,30 @@ xrefn ref vdd refsample 0 sg13_hv_nmos w=4u l=0.45u
 xrefp ref 0 refsample vdd sg13_hv_pmos w=8u l=0.45u
 xrefsample refsample 0 cap_cmim w={side} l={side} m=1
 
+* both integrators start at the restart level, as after a full window
+.ic v(vint)={0.3*vdd} v(vintref)={0.3*vdd}
 .option reltol=1e-4 method=gear
-.tran 1n 3u
+.tran 1n {tend}
 
 .control
 set num_threads=1
-save vdd out ref sample
+save vdd vint vintref out ref
 run
 
 let supply = v(vdd)[0]
 let bound = 0.5*supply/1024
 let error = abs(v(out) - v(ref))
-meas tran dip max error from=1.5u to=3u
+let kick = abs(v(vint) - v(vintref))
+meas tran vint_connect find v(vint) at=$&tconnect
+meas tran dip max error from=$&tconnect to=$&tend
+meas tran vint_kick max kick from=$&tconnect to=$&tend
 meas tran last when error=$&bound fall=last
-let settle_ns = (last - 1.5u)*1e9
+let settle_ns = (last - tconnect)*1e9
 let dip_mv = dip*1e3
+let vint_kick_mv = vint_kick*1e3
+let vint_connect_pct = 100*vint_connect/supply
+echo "vint_connect_pct = $&vint_connect_pct"
+echo "vint_kick_mv = $&vint_kick_mv"
 echo "dip_mv = $&dip_mv"
 echo "settle_ns = $&settle_ns"
 .endc

@@ -2,9 +2,11 @@ tw_isrc and tw_integ ramp slopes and restart release
 .include ../build/spice/tw_isrc.spice
 .include ../build/spice/tw_integ.spice
 
+.param ibias=1u
+
 vdd vdd 0 {vdd}
 vhold vh 0 {vdd/2}
-iref vdd ib 1u
+iref vdd ib {ibias}
 
 * restart for 8 cycles of 3.2 MHz, then a bench-driven up square wave
 vrst rstsrc 0 pulse({vdd} 0 2.5u 3n 3n 20u 40u)

@@ -1,11 +1,13 @@
 tw_isrc trim curve, range ratio and output resistance
 .include ../build/spice/tw_isrc.spice
 
+.param ibias=1u
+
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vhold vh 0 {vdd/2}
-iref1 vdd ib1 1u
-iref2 vdd2 ib2 1u
+iref1 vdd ib1 {ibias}
+iref2 vdd2 ib2 {ibias}
 
 * outputs held at mid-swing by fixture sources
 vsink1 sink1 0 0.8

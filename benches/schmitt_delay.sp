@@ -2,12 +2,13 @@ tw_schmitt thresholds, delay at vL and restart taps
 .include ../build/spice/tw_schmitt.spice
 
 .param slope=0.30e6
+.param ibias=1u
 .param tfall='0.6*vdd/slope'
 .param trise='0.6*vdd/slope'
 .param t1=0.5u t2='t1+tfall' t3='t2+trise'
 
 vsupply vdd 0 {vdd}
-ibias 0 nb 1u
+ibias 0 nb {ibias}
 xdiode nb nb 0 0 sg13_hv_nmos w=2u l=4u
 
 * vint starts above vH, where only the low state exists

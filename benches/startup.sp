@@ -10,7 +10,8 @@ startup: supply ramp in the 10 us range, hold at its reset level, triangle runni
 vvdd vdd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 vvddd vddd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vddd})
 vvss vss 0 0
-ibias vdd ibias pwl(0 0 {tstart+tramp} 0 {tstart+tramp+1u} 1u)
+.param ibias=1u
+ibias vdd ibias pwl(0 0 {tstart+tramp} 0 {tstart+tramp+1u} {ibias})
 rbias vdd ibias 1g
 
 * controls at the levels of a sequencer held in reset (restart, precharge and

@@ -51,6 +51,9 @@ Comparator kickback into vint
 src following vint
    The steering PMOS, its gate driven to 0 V, was in saturation for low vint but entered triode above about 1.4 V, and src then followed vint. Its capacitance took current from 2I in the upper part of each rising slope only. The steering gates now swing between an on level and the src level, set by a replica of the steering device in a resistor string, so the devices stay saturated and src moves by 2 to 4 mV over a slope at every corner.
 
+Cost of a whole-circuit run
+   One calib_fast run at tt took 318 s of CPU for 74,591 accepted time points and 229,096 Newton iterations, and 62% of the points after lock lay within 10 ns after a clock edge. Two things cut the step at every edge. The pulse source set a permanent breakpoint at each end of each 2 ns ramp, after which ngspice cuts the step to a tenth of the shorter of the last step and the next interval. A 5 fF capacitor on the clock node added about 14 points to every edge through its truncation error (measured on the clock network alone, 32 cycles). The clock is now an XSPICE square source, whose edges are temporary breakpoints that cut only the integration order, and its node has no capacitor, because the sequencer in Icarus draws nothing from it. The source resistance of 1 kohm and the 2 ns edges stay. With a largest step of 50 ns in place of 20 ns, the same run takes 31,908 points, 133,348 iterations and 207 s, with every figure unchanged within 0.002% (period) and 0.0005% of swing (slope). About half of the remaining points lie within 3 ns of each comparator transition, where the steps fall to 10 to 50 ps, and neither trtol nor the Newton iteration limit changes them.
+
 Time step too small at ibias
    The whole circuit stopped with "timestep too small, trouble with node ibias" early in the supply ramp at some corners, the bias current being forced into an unpowered master. A 0.2 pF cmim on ibias in tw_isrc and a bias current that arrives after the supply in the benches cure it.
 

@@ -1,4 +1,4 @@
-"""Period, slope-linearity and swing measurements on a sampled triangle wave."""
+"""Period, slope-linearity, swing and histogram measurements on a sampled triangle wave."""
 
 import numpy as np
 
@@ -130,3 +130,64 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasurementError("no finite values to pick from")
     return values[np.argmax(np.abs(values))]
+
+
+def coherent_record(time, value, level, periods=13, samples=65536):
+    """Resample exactly the given number of periods onto an even grid.
+
+    The record starts at the first rising crossing of level and ends one
+    sample before the crossing that closes the last period, so the samples
+    fall at a different phase in every period. Values between the
+    simulator's points are interpolated linearly.
+    """
+    time, value = _check(time, value)
+    if periods < 1 or samples < 2 * periods:
+        raise MeasurementError("too few periods or samples asked for")
+    edges = crossings(time, value, level, rising=True)
+    if edges.size < periods + 1:
+        raise MeasurementError(
+            f"{max(edges.size - 1, 0)} whole periods in the record, {periods} needed")
+    start, stop = edges[0], edges[periods]
+    grid = start + (stop - start) * np.arange(samples) / samples
+    return np.interp(grid, time, value)
+
+
+def histogram_linearity(record, vdd, periods=13, bits=10):
+    """DNL and INL in LSB from a coherent record quantised by an ideal converter.
+
+    The converter spans 0 to vdd in 2**bits codes. The record must start on a
+    rising crossing and hold the given number of whole periods. Codes that
+    hold a valley or a peak of any period are only partly covered and are
+    dropped, with every code beyond them. Every kept code is expected to get
+    the mean count of the kept codes. Returns the kept codes, their DNL and
+    the running sum of the DNL as INL.
+    """
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or record.size < 16 * periods:
+        raise MeasurementError(f"record of {record.size} samples is too short for {periods} periods")
+    if not np.all(np.isfinite(record)):
+        raise MeasurementError("non-finite sample in the record")
+    if not vdd > 0:
+        raise MeasurementError("supply must be positive")
+    full = 2 ** bits
+    codes = np.clip(np.floor(record / vdd * full), 0, full - 1).astype(int)
+
+    # end codes of each period
+    bounds = np.round(np.arange(periods + 1) * record.size / periods).astype(int)
+    valleys, peaks = [], []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        part = record[first:last]
+        low, high = np.argmin(part), np.argmax(part)
+        if low in (0, part.size - 1) or high in (0, part.size - 1):
+            raise MeasurementError("a period of the record has no inner valley and peak")
+        valleys.append(codes[first + low])
+        peaks.append(codes[first + high])
+    bottom, top = max(valleys) + 1, min(peaks) - 1
+    if top - bottom < 2:
+        raise MeasurementError("fewer than three codes covered by both slopes")
+
+    kept = np.arange(bottom, top + 1)
+    counts = np.bincount(codes, minlength=full)[kept].astype(float)
+    expected = np.mean(counts)
+    dnl = counts / expected - 1.0
+    return kept, dnl, np.cumsum(dnl)

@@ -105,3 +105,114 @@ def test_read_table_missing_or_garbled(tmp_path):
     path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n2e-9 1 2e-9 2\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_table(path, ["a"])
+
+
+VDD = 3.3
+LSB = VDD / 1024
+
+
+def vertex_wave(valleys, peaks, period=10e-6, points=2000):
+    # piecewise-linear wave through the given valley and peak codes, starting at a valley
+    levels = np.ravel(np.column_stack([valleys, peaks])) * LSB
+    levels = np.append(levels, valleys[0] * LSB)
+    corners = np.arange(levels.size) * period / 2
+    time = np.linspace(0.0, corners[-1], (levels.size - 1) * points // 2 + 1)
+    return time, np.interp(time, corners, levels)
+
+
+def shaped_wave(profile, low=153.5, high=614.5, cycles=14, period=10e-6, points=2000):
+    # both slopes follow profile(p), the share of the swing reached after a share p of the slope
+    time = np.linspace(0.0, cycles * period, cycles * points + 1)
+    position = (time / period) % 1.0
+    share = np.where(position < 0.5, profile(2 * position), profile(2 - 2 * position))
+    return time, (low + (high - low) * share) * LSB
+
+
+def linearity(time, value):
+    record = measure.coherent_record(time, value, 384 * LSB)
+    return measure.histogram_linearity(record, VDD)
+
+
+def test_coherent_record_starts_on_rising_crossing():
+    time, value = triangle(cycles=14)
+    record = measure.coherent_record(time, value, 1.2)
+    assert record.size == 65536
+    assert record[0] == pytest.approx(1.2, abs=1e-6)
+    assert record[1] > record[0]
+    # sample n lies n*13/65536 of a period after the crossing
+    position = (0.5 * (1.2 - 0.495) / 1.485 + 1000 * 13 / 65536) % 1.0
+    expected = 0.495 + 1.485 * (2 * position if position < 0.5 else 2 - 2 * position)
+    assert record[1000] == pytest.approx(expected, abs=1e-6)
+
+
+def test_ideal_triangle_has_no_inl():
+    time, value = shaped_wave(lambda p: p)
+    codes, dnl, inl = linearity(time, value)
+    assert codes[0] == 154 and codes[-1] == 613
+    assert np.max(np.abs(dnl)) < 0.03
+    assert np.max(np.abs(inl)) < 0.02
+
+
+def test_bowed_slopes_give_their_bow_as_inl():
+    # a slope bowed up by 2 LSB at its middle reaches each code early, so the
+    # codes below the middle are short of hits by 2 LSB in all
+    bow = 2.0 / 461
+    time, value = shaped_wave(lambda p: p + 4 * bow * p * (1 - p))
+    codes, dnl, inl = linearity(time, value)
+    assert np.min(inl) == pytest.approx(-2.0, abs=0.05)
+    assert np.max(inl) < 0.05
+    assert abs(codes[np.argmin(inl)] - 384) <= 3
+
+
+def test_slope_step_gives_known_inl():
+    # the lower half of the swing takes 1% more than its share of each slope:
+    # DNL +0.01 over its 230 kept codes, INL 2.30 LSB at code 383
+    share = 0.505
+
+    def profile(p):
+        return np.where(p < share, 0.5 * p / share, 0.5 + 0.5 * (p - share) / (1 - share))
+
+    time, value = shaped_wave(profile)
+    codes, dnl, inl = linearity(time, value)
+    assert codes[np.argmax(inl)] == 383
+    assert np.max(inl) == pytest.approx(2.30, abs=0.05)
+    assert np.mean(dnl[codes < 384]) == pytest.approx(0.01, abs=0.002)
+    assert np.mean(dnl[codes >= 384]) == pytest.approx(-0.01, abs=0.002)
+    assert inl[-1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_end_codes_follow_the_highest_valley_and_lowest_peak():
+    valleys = np.full(14, 153.5)
+    peaks = np.full(14, 614.5)
+    for shift in (1, 12):
+        low, high = valleys.copy(), peaks.copy()
+        low[shift] = 155.5
+        high[13 - shift] = 612.5
+        codes, _, _ = linearity(*vertex_wave(low, high))
+        assert codes[0] == 156 and codes[-1] == 611
+        low, high = valleys.copy(), peaks.copy()
+        low[shift] = 150.5
+        high[13 - shift] = 617.5
+        codes, _, _ = linearity(*vertex_wave(low, high))
+        assert codes[0] == 154 and codes[-1] == 613
+
+
+def test_histogram_rejects_bad_records():
+    time, value = shaped_wave(lambda p: p)
+    record = measure.coherent_record(time, value, 384 * LSB)
+    with pytest.raises(measure.MeasurementError):
+        measure.coherent_record(time[:5 * 2000], value[:5 * 2000], 384 * LSB)
+    with pytest.raises(measure.MeasurementError):
+        measure.histogram_linearity(record[:100], VDD)
+    garbled = record.copy()
+    garbled[500] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.histogram_linearity(garbled, VDD)
+    with pytest.raises(measure.MeasurementError):
+        measure.histogram_linearity(record, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.histogram_linearity(np.full(65536, 1.2), VDD)
+    # a record that starts at a valley splits a valley between two periods
+    start = np.argmin(record[:65536 // 13])
+    with pytest.raises(measure.MeasurementError):
+        measure.histogram_linearity(np.roll(record, -start), VDD)

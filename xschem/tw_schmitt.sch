@@ -43,30 +43,30 @@ C {lab_pin.sym} 180 -300 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 220 -270 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 220 -300 0 1 {name=l16 lab=vdd}
 T {tail, two units} 260 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M5 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M5 l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 -100 0 0 {name=l18 lab=vp}
 C {lab_pin.sym} 20 -70 0 0 {name=l19 lab=first}
 C {lab_pin.sym} 20 -100 0 1 {name=l20 lab=vdd}
-T {small pair, bulk on vdd so the tail swing at vH stays off vint} 60 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M6 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {12 um2 against offset, small enough to keep the kick into vint under 8 fC. Bulk on vdd so the tail swing at vH stays off vint} 60 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M6 l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=vint}
 C {lab_pin.sym} 220 -70 0 0 {name=l23 lab=stage1}
 C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=vdd}
-T {small pair, bulk on vdd so the tail swing at vH stays off vint} 260 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M7 l=1.2u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {12 um2 against offset, small enough to keep the kick into vint under 8 fC. Bulk on vdd so the tail swing at vH stays off vint} 260 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M7 l=6.4u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l25 lab=first}
 C {lab_pin.sym} -20 100 0 0 {name=l26 lab=first}
 C {lab_pin.sym} 20 130 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l28 lab=vss}
-T {gate area sets 80 ns at vL} 60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M8 l=1.2u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long L takes the mirror out of the offset, narrow W keeps 80 ns at vL} 60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M8 l=6.4u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l29 lab=stage1}
 C {lab_pin.sym} 180 100 0 0 {name=l30 lab=first}
 C {lab_pin.sym} 220 130 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l32 lab=vss}
-T {gate area sets 80 ns at vL} 260 50 0 0 0.2 0.2 {}
+T {long L takes the mirror out of the offset, narrow W keeps 80 ns at vL} 260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M26 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 0 {name=l281 lab=stage1}
 C {lab_pin.sym} 180 250 0 0 {name=l282 lab=stage1}
@@ -91,13 +91,13 @@ C {lab_pin.sym} 420 70 0 0 {name=l41 lab=stage2}
 C {lab_pin.sym} 380 100 0 0 {name=l42 lab=stage1}
 C {lab_pin.sym} 420 130 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l44 lab=vss}
-T {same density as M7, no systematic offset} 460 50 0 0 0.2 0.2 {}
+T {switches with stage1 near 0.55 V, where M8 is still saturated} 460 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M12 l=1.2u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l45 lab=stage2}
 C {lab_pin.sym} 580 100 0 0 {name=l46 lab=stage1}
 C {lab_pin.sym} 620 130 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l48 lab=vss}
-T {same density as M7, no systematic offset} 660 50 0 0 0.2 0.2 {}
+T {switches with stage1 near 0.55 V, where M8 is still saturated} 660 50 0 0 0.2 0.2 {}
 T {force-up gate and output} 800 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M13 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l49 lab=vdd}
