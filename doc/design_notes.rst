@@ -24,6 +24,9 @@ Schmitt trigger and follower (tw_schmitt, tw_follower)
 Comparator delay
    The first cut, with 2u/4u devices in the mirror load and second stage, took 114 ns at vL, dominated by the recovery of the first stage's output from the rail. 1.3u/2.6u devices give 82 ns.
 
+Comparator offset under mismatch
+   With 30 mismatch samples at tt the delay at vL had a sigma of 20.3 ns (34.6 to 121.5 ns), so the 80 +- 40 ns bound failed at 3 sigma. Enlarging only the 2.4u/1.2u NMOS load mirror four times cut the sigma to 11.5 ns, so most of the offset came from the mirror. In strong inversion the mirror's share of the offset falls with its length, so it became 1.6u/6.4u. The input pair went from 6u/1u to 12u/1u. A pair enlarged in both W and L (12u/2u) raised the delay at vL to 96.7 ns, because its capacitance grew with no gain in gm. The sigma is now 6.2 ns (69.1 to 91.2 ns) and the nominal delay at vL 80.0 ns at tt. The charge that schmitt_delay integrates into vint over 0.4 us at each trip rose from 3 to 4 fC to 5 to 8 fC. About a third of it is the ramp's steady current through the pair's gate capacitance, and the charge added at the trip itself is 3.1 fC at vL and 5.3 fC at vH (0.9 uV on 6 pF).
+
 Follower phase margin
    The first cut had 49 degrees at 2 pF with a 5 kohm nulling resistor. A 3 uA tail, a 15 uA second stage and 25 kohm give 78 degrees.
 
@@ -35,6 +38,30 @@ Hold droop through a drifting Cs
 
 Hold reset leaking through its tap
    With the divider off, the tap sat near a rail and a reset-switch device had zero Vgs. The divider is switched at its bottom, so the tap rises to vdd when off, and the reset switch is a single NMOS whose junction leaks about 0.02 pA.
+
+Layout of tw_core
+-----------------
+
+pSD spacing at the guard rings
+   With only the top gate contact drawn, the generator's guard ring sat 0.22 um from the gate and failed pSD.i and pSD.j (0.3 and 0.4 um). Both gate contacts are now drawn, which moves the ring far enough away.
+
+Metal1 area and Via1 enclosure on small devices
+   At L = 0.45 um the gate contact's Metal1 is 0.41 x 0.16 um, and at W = 0.3 um the source and drain Metal1 is 0.16 um square. Both are under the 0.09 um2 minimum and cannot enclose a Via1 (M1.d, V1.c, V1.c1). A 0.21 um landing is added at every gate, and devices under 0.5 um wide get their guard ring moved out by 1 um and their via landed on a pad beside the contact.
+
+vint coupled to the restart lines
+   The row holding the restart switch sat 115 um below its routing channel, and the switch verticals ran beside vint for 112 um, coupling 28 to 32 fF to rst and rstb. The cap rows now fill that height and the row sits under its channel. vint now sees 2.6 fF to rstb and 1.2 fF to rst. A vss track separates vint from von, and vh from top and csc, in the capacitor channels.
+
+Fine step through the wiring of Cs
+   With the Cs plates facing down, cs carried 83 fF and csc 78 fF of wiring against about 28 fF of drawn fine Cs, the fine hold step grew several times, and the calibrated period error at tt rose to 1.06%. The Cs plates now face the bridge switches with their own short spines, cs carries 19.5 fF and csc 10.7 fF, and the error is 0.29%.
+
+MIM plates over the kit's size
+   The kit's generator stops at 30 um and the DRC deck at 5625 um2 for one MIM, so the 31.5 um integrator plates are drawn as five plates of 28.175 um and the 81.6 um hold as nine plates of 27.2 um, with the same total area.
+
+Untrimmed period of the extracted core
+   The untrimmed period at the hold reset level is 3.9% longer on the extracted core than on the schematic (1.070 against 1.029 Tref at tt). Removing extracted capacitances one group at a time puts about 1.4% on the vint wiring and about 2.2% on the wiring of the mirror gates (ng, ngf, pg, pgf, sinkc, 136 to 157 fF each). The loop trims it out.
+
+rppd without EXTBlock
+   Magic writes rppd without the EXTBlock layer, so the build adds it to the GDS over each resistor body and its heads. An rppd drawn without its guard ring has no fixed outline, so the ring is kept and tied to vss.
 
 Whole circuit
 -------------
@@ -59,3 +86,13 @@ Time step too small at ibias
 
 Sequencer never reset in the 100 us range
    In the slow range the sequencer's outputs stayed at 0 for the whole run, and the hold was never reset. The reset input was low from time 0, which gives Icarus no falling edge, and it was released after 1 us, before the first clock edge at 1.56 us, so no flop ever took its reset branch. The benches now hold reset for four clock cycles, so the flops see clock edges in reset.
+
+Decision latch in the hold step bench
+   Under mismatch the transient operating point of bridge_step stopped on the bistable slave of a decision latch in 4 of 30 samples ("timestep too small" at masterb). The bench now starts each latch from a known state with .ic.
+
+Trim gain from a dc sweep
+   A dc sweep of the trim input also solved the bridges' latches at every point, and stopped with "timestep too small" at the fast, cold crossing. bridge_step now takes the trim gain from operating points 10 mV either side of each end of the lock range.
+
+Histogram INL at the vertices
+   The integrator's own vertices are sharp: on a free-running record at tt, vint gives a histogram INL of 0.08 LSB. The follower output gives 0.37 LSB on the same record and 0.83 LSB on a calib_fast record, because the follower's closed-loop lag of about 21 ns rounds each vertex, and the extra dwell lands in the last kept code when the vertex lies just past a code edge. An ideal triangle through a 21 ns lag gives 0.37 to 1.10 LSB, depending on where the vertex falls in its code, and stays under 0.5 LSB at the worst position only for a lag of about 11 ns or less.
+

@@ -66,6 +66,52 @@ The plan was reviewed before design from the specification and the architecture 
      - The period, lock and slope rows are required on extracted transistors, but no bench put the extracted tw_core into the calibration loop, so a layout error on vint would pass.
      - serious
      - calib_fast is to simulate the extracted tw_core netlist at every corner and fail when it is missing.
-     - Open: tw_core is not drawn yet, and the rows are met on the schematic only. The rule stands in the pending list.
+     - Closed. signoff/ribtriwave.toml lists tw_core with its layout, so calib_fast, calib_slow, startup and the mismatch rows simulate the extracted tw_core at every corner, and a missing layout or extraction fails the run.
 
-Findings 1 to 9 come from the review of the plan. A and B come from a second review of the plan. The block figures are from `make blocks` on the schematic, and the row figures from `signoff run signoff/ribtriwave.toml` on the schematic.
+Findings 1 to 9 come from the review of the plan. A and B come from a second review of the plan. The block figures are from ``make blocks`` on the schematic, and the row figures from ``signoff run signoff/ribtriwave.toml``.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed from its netlists, benches and records. Each finding names its failing case and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - A clean clone ended SIGNOFF FAIL on a slower machine of the same class: calib_fast at ss_cold had not finished after its 20-minute time-out. Two thirds of all time points lay within 10 ns after a clock edge, after lock too.
+     - serious
+     - The clock is an XSPICE square source, whose edges are temporary breakpoints, with no capacitor on its node, and the largest step is 50 ns. Every whole-circuit bench has a time-out of at least twice its slowest run with all eight cores busy.
+     - calib_fast alone, schematic core, before and after: 318 s and 207 s of CPU at tt (74,591 and 31,908 accepted points), 561 s and 349 s at ss_cold (104,587 and 46,628 points), every figure unchanged within 0.002%. @CI_TIMES@
+   * - C2
+     - The comparator's input offset spread the delay at vL over 34.6 to 121.5 ns in 30 mismatch samples, outside 80 +- 40 ns.
+     - moderate
+     - Input pair 12u/1u (was 6u/1u) and load mirror 1.6u/6.4u (was 2.4u/1.2u).
+     - ``make mismatch-blocks``, schmitt_delay with 30 samples at tt: delay at vL 81.3 ns mean, sigma 6.2 ns, 69.1 to 91.2 ns, so 62.6 to 100.1 ns at 3 sigma. The charge into vint at the trips is 3.1 and 5.3 fC (5.2 and 7.4 fC with the ramp's displacement current), on the schematic at every corner.
+   * - C3
+     - vh locked outside its planned range of 1.2 to 2.1 V at the crossings of the trim extremes.
+     - low
+     - The lock range is restated from the crossing runs as 1.2 to 2.4 V. The fine step stays under 0.5% of the period wherever vh locks.
+     - ``make crossings``: trim_level and fixed_hold give 1.13 to 2.31 V on the schematic. calib_fast at trim_long and trim_short on the extracted core locks at 2.368 and 1.277 V. bridge_step at 1.13 and 2.31 V: the largest fine step where vh locks is 0.26% up at 1.13 V (trim_short) and 0.37% down at 2.31 V (trim_long).
+   * - C4
+     - follower_settle drove the follower from 1 kohm and could not see the kick into vint when the ADC's 2 pF connects.
+     - low
+     - follower_settle drives the follower from a real 6 pF integrator node (tw_isrc and tw_integ) and prints the kick into vint.
+     - follower_settle at tt, ss_cold and ff_hot: vint kick 2.79, 2.04 and 3.75 mV, settling to 0.5 LSB in 438, 410 and 434 ns.
+   * - C5
+     - The turnaround at each vertex is a stimulus error that the histogram sees, and an ideal model would not show it.
+     - serious
+     - The histogram measurement is product code, and calib_post prints hist_inl_lsb for the transistor record. @C5_FIX@
+     - @C5_RUN@
+   * - C6
+     - The leaf schematics have no wires.
+     - moderate
+     - Open: the redrawing comes with the datasheet work.
+     - Open.
+

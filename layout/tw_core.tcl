@@ -389,7 +389,7 @@ proc draw_spines {} {
         vwire metal4 $spine_x($net) [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] 0.3
     }
 
-    # grounded lines beside the vh and src spines, tied to every vss track they cross
+    # grounded lines beside the vh, src and sinkc spines, tied to every vss track they cross
     foreach x $shield_spines {
         set ys $rails
         foreach y $rails { cut via3 $x $y 0.2 }
@@ -452,7 +452,7 @@ up $row1
 lappend links [finish_row $row1 vss]
 take 1
 set top [channel 1 [expr {[row_top $row1] + $margin}] {
-    {vh} {shield} {vss} {vdd} {ibias} {pbias} {nb} {vnc} {vpc} {vdump} {dumpn} {pg} {ng} {ngf} {pgf} {sinkc} {fast} {fastb} {rst}
+    {vh} {shield} {vss} {vdd} {ibias} {pbias} {nb} {vnc} {vpc} {vdump} {dumpn} {pg} {ng} {ngf} {pgf} {fast} {fastb} {sinkc} {rst}
 }]
 
 # row 2: nmos sink units, common centroid with the reference pair in the middle
@@ -472,7 +472,7 @@ up $row3 $skip
 down [lrange $row3 1 end-1] S
 lappend links [finish_row $row3 vss]
 take 3
-set top [channel 3 [expr {[row_top $row3] + $margin}] {{vss} {vnc} {ng} {sinkc}}]
+set top [channel 3 [expr {[row_top $row3] + $margin}] {{ng} {vnc} {vss} {sinkc}}]
 
 # rows 4 and 5: pmos cascodes under the pmos source units
 set row5 {dMP3 iMP402 iMP403 iMP404 iMP405 iMP401 iMP11 iMP12 iMP31 iMP13 iMP406 iMP407 iMP408 iMP409 iMP410 dMP4}
@@ -527,15 +527,17 @@ proc place_cap {name w x y {side down}} {
 }
 
 # the Cs plates of the bridge face up: their own spines rise straight to the switches in rows 7 and 8,
-# because every femtofarad on cs or csc adds to the hold step
+# because every femtofarad on cs or csc adds to the hold step. The lead capacitor faces up the same way,
+# its top plate on inton and its bottom plate on vint.
 proc cap_row {list x y} {
     global downs spine_x spine_foot
     foreach {name net w} $list {
-        if {$net in {cs csc}} {
+        if {$net in {cs csc inton}} {
             lassign [place_cap $name $w $x $y up] centre base right
             set spine_x($net) $centre
             set spine_foot($net) [expr {$y + $w + 1.2 + 2.1}]
-            lappend downs [list $base [expr {$y - 1.6}] vss metal4 $name,bottom]
+            set bottom [expr {$net eq "inton" ? "vint" : "vss"}]
+            lappend downs [list $base [expr {$y - 1.6}] $bottom metal4 $name,bottom]
             set x [expr {$right + 2.0}]
             continue
         }
@@ -559,9 +561,9 @@ set y [expr {$top + 4.0}]
 lappend right_caps [cap_row {bC3a vh 27.2 bC3b vh 27.2 bC3c vh 27.2 bC3d vh 27.2 bC3e vh 27.2 gC6 top 25} $x_rows $y]
 lappend rowlinks [list 12 down $downs]
 set downs {}
-set top [channel 13 [expr {$y + 27.2 + 1.2 + $margin}] {{ibias} {vss} {vh}}]
+set top [channel 13 [expr {$y + 27.2 + 1.2 + $margin}] {{vint} {shield} {ibias} {vss} {vh}}]
 set y [expr {$top + 4.0}]
-lappend right_caps [cap_row {bC1 cs 4.1 bC2 csc 8.96 bC3f vh 27.2 bC3g vh 27.2 bC3h vh 27.2 bC3i vh 27.2 iC1 ibias 12} $x_rows $y]
+lappend right_caps [cap_row {bC1 cs 4.1 bC2 csc 8.96 gC7 inton 4.0 bC3f vh 27.2 bC3g vh 27.2 bC3h vh 27.2 bC3i vh 27.2 iC1 ibias 12} $x_rows $y]
 lappend rowlinks [list 13 down $downs]
 set downs {}
 set top [expr {$y + 27.2 + 1.2}]
@@ -598,9 +600,9 @@ set top [channel 8 [expr {[row_top $row8] + $margin + 0.6}] {
 }]
 
 # spines: analog on the left, vint and vh outermost beside vss, and the logic that spans the whole height on the right
-set left_spines {vint vss vh shield vdd src shield ibias pbias nb vnc vpc vdump pg ng ngf pgf sinkc tap top von vinit}
+set left_spines {vint vss vh shield vdd src shield ibias pbias nb vnc vpc vdump pg ng ngf pgf shield sinkc tap top von vinit}
 set right_spines {rst fast fastb}
-set local_spines {dump rstb cmpo pch cmpob clock clockb master masterb masterf slave slaveb slavef dec gint gdump dumpon inton}
+set local_spines {dump rstb cmpo pch cmpob clock clockb master masterb masterf slave slaveb slavef dec gint gdump dumpon}
 set x [expr {$x_rows - 2.0 - 0.8 * [llength $left_spines]}]
 set shield_spines {}
 foreach net $left_spines {

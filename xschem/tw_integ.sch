@@ -179,3 +179,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C6 model=cap_cmim w=25e-6 l=25e-6 m=
 C {lab_pin.sym} 0 1770 0 0 {name=l105 lab=top}
 C {lab_pin.sym} 0 1830 0 0 {name=l106 lab=vss}
 T {1 pF, holds the replica source} 40 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=C7 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 0 {name=l107 lab=inton}
+C {lab_pin.sym} 400 1830 0 0 {name=l108 lab=vint}
+T {25 fF lead step at each turn, 0.8 of the lag charge 2 tau slope Cint of the 26 ns follower} 440 1740 0 0 0.2 0.2 {}
