@@ -29,7 +29,7 @@ rbot vinit 0 57.1k
 * disturbed chain on vint
 iref vdd ib {ibias}
 xisrc vdd 0 ib vh vdd 0 rst rstb nb vint src tw_isrc
-xinteg vdd 0 src vint vinit up rst rstb tw_integ
+xinteg vdd 0 src vint vinit up rst rstb 0 tw_integ
 xdut vdd 0 nb vint out out tw_follower
 cwvint vint 0 20f
 cwnb nb 0 10f
@@ -38,7 +38,7 @@ xload out 0 cap_cmim w={side} l={side} m=1
 * undisturbed twin
 irefref vdd ibref {ibias}
 xisrcref vdd 0 ibref vh vdd 0 rst rstb nbref vintref srcref tw_isrc
-xintegref vdd 0 srcref vintref vinit up rst rstb tw_integ
+xintegref vdd 0 srcref vintref vinit up rst rstb 0 tw_integ
 xref vdd 0 nbref vintref ref ref tw_follower
 cwvintref vintref 0 20f
 cwnbref nbref 0 10f

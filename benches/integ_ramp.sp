@@ -21,7 +21,7 @@ rtop vdd vinit 280k
 rbot vinit 0 46.7k
 
 x1 vdd 0 ib vh vdd 0 rst rstb nb vint src tw_isrc
-x2 vdd 0 src vint vinit up rst rstb tw_integ
+x2 vdd 0 src vint vinit up rst rstb 0 tw_integ
 
 * vint starts at the upper threshold, as at a restart that follows a full window
 .ic v(vint)={0.6*vdd}

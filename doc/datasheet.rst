@@ -3,7 +3,7 @@ ribtriwave datasheet
 
 ribtriwave generates a triangle wave between 15% and 60% of its supply for the histogram self-test of a 10-bit SAR ADC. Its period, 10 us or 100 us, is calibrated against a reference clock of 32 cycles for each period. After lock the hold is frozen and the triangle runs free. The macro works from 3.0 to 3.6 V and from -40 to 125 C on IHP SG13G2.
 
-Every figure here comes from the schematic netlists of the leaf cells (xschem), simulated with the kit's models. None comes from an extracted layout or from the model yet.
+The core (tw_isrc, tw_integ and tw_bridge) is drawn, and every whole-circuit figure here (calib_fast, calib_slow, startup) comes from its extracted netlist, with the comparator, the follower and the level shifters from their schematic netlists (xschem). The block benches simulate the schematic netlists of their cells. Each table names the run that made it. No figure comes from the model yet.
 
 Pins
 ----
@@ -64,6 +64,8 @@ Calibration
 -----------
 
 A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycles and one guard cycle. During the restart both currents go to their dumps, vint is held at the restart level and the comparator is forced to its rising state, while the small capacitor Cs is shared onto the 10 pF hold. The window opens when restart falls. In its last 4 cycles Cs follows the inverted comparator output, and the falling edge of precharge captures Cs and latches dec. The first calibration cycle holds the hold at half the supply for 32 cycles. The coarse Cs is used until dec first changes sign, and lock is raised after four further sign changes on the fine Cs. The first period after lock is already a free-running one.
+
+The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.28 V at the shortest untrimmed period, 2.37 V at the longest, on the extracted core). The fine step stays under 0.5% of the period wherever the hold locks.
 
 Characteristics
 ---------------

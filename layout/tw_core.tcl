@@ -123,6 +123,10 @@ array set device {
     gMP9   {p 2 1 von von top}
     gMN5   {n 1 0.45 vint rst vinit}
     gMP6   {p 1 0.45 vint rstb vinit}
+    gMP10  {p 2 0.45 leadp fastb vdd}
+    gMP11  {p 2 0.45 lead dumpon leadp}
+    gMN8   {n 0.5 0.45 lead dumpon vss}
+    gMN9   {n 0.5 0.45 lead fastb vss}
     bMP1   {p 1 0.45 cmpob cmpo vdd}
     bMN1   {n 0.5 0.45 cmpob cmpo vss}
     bMN2   {n 0.3 1 cs pch cmpob}
@@ -528,15 +532,15 @@ proc place_cap {name w x y {side down}} {
 
 # the Cs plates of the bridge face up: their own spines rise straight to the switches in rows 7 and 8,
 # because every femtofarad on cs or csc adds to the hold step. The lead capacitor faces up the same way,
-# its top plate on inton and its bottom plate on vint.
+# its top plate on lead and its bottom plate on vint.
 proc cap_row {list x y} {
     global downs spine_x spine_foot
     foreach {name net w} $list {
-        if {$net in {cs csc inton}} {
+        if {$net in {cs csc lead}} {
             lassign [place_cap $name $w $x $y up] centre base right
             set spine_x($net) $centre
             set spine_foot($net) [expr {$y + $w + 1.2 + 2.1}]
-            set bottom [expr {$net eq "inton" ? "vint" : "vss"}]
+            set bottom [expr {$net eq "lead" ? "vint" : "vss"}]
             lappend downs [list $base [expr {$y - 1.6}] $bottom metal4 $name,bottom]
             set x [expr {$right + 2.0}]
             continue
@@ -563,13 +567,13 @@ lappend rowlinks [list 12 down $downs]
 set downs {}
 set top [channel 13 [expr {$y + 27.2 + 1.2 + $margin}] {{vint} {shield} {ibias} {vss} {vh}}]
 set y [expr {$top + 4.0}]
-lappend right_caps [cap_row {bC1 cs 4.1 bC2 csc 8.96 gC7 inton 4.0 bC3f vh 27.2 bC3g vh 27.2 bC3h vh 27.2 bC3i vh 27.2 iC1 ibias 12} $x_rows $y]
+lappend right_caps [cap_row {bC1 cs 4.1 bC2 csc 8.96 gC7 lead 4.0 bC3f vh 27.2 bC3g vh 27.2 bC3h vh 27.2 bC3i vh 27.2 iC1 ibias 12} $x_rows $y]
 lappend rowlinks [list 13 down $downs]
 set downs {}
 set top [expr {$y + 27.2 + 1.2}]
 
 # row 7: switches on vint and vh at the left, integrator control, then the decision latch
-set row7 {iMN13 gMN5 bMN6 bMN4 bMN3 bMN2 bMN1 bMN5 gMN4 gMN6 gMN7 gMN3 gMN2 gMN1 bMN7 bMN8 bMN9 bMN12 bMN10 bMN11 bMN13 bMN16 bMN14 bMN15 bMN17}
+set row7 {iMN13 gMN5 bMN6 bMN4 bMN3 bMN2 bMN1 bMN5 gMN4 gMN6 gMN7 gMN3 gMN8 gMN9 gMN2 gMN1 bMN7 bMN8 bMN9 bMN12 bMN10 bMN11 bMN13 bMN16 bMN14 bMN15 bMN17}
 set height7 0
 foreach name $row7 {
     lassign [mos_params $name] generator w l params
@@ -583,10 +587,10 @@ take 7
 set channel7_y [expr {max([row_top $row7] + $margin, $column_top + 1.0)}]
 
 # row 8 is placed after channel 7, which also takes the tops of the resistor column
-set row8 {gMP6 gMP4 gMP5 bMP4 bMP3 bMP2 bMP1 gMP9 gMP7 gMP8 gMP3 gMP2 gMP1 bMP7 bMP8 bMP9 bMP12 bMP10 bMP11 bMP13 bMP16 bMP14 bMP15 bMP17}
+set row8 {gMP6 gMP4 gMP5 bMP4 bMP3 bMP2 bMP1 gMP9 gMP7 gMP8 gMP3 gMP11 gMP10 gMP2 gMP1 bMP7 bMP8 bMP9 bMP12 bMP10 bMP11 bMP13 bMP16 bMP14 bMP15 bMP17}
 set top [channel 7 $channel7_y {
     {vint} {shield} {vh} {shield} {cs} {vss} {csc} {sinkc} {vinit} {tap} {pg} {bottom} {top} {von} {dump} {vdd}
-    {rstb} {rst} {shr} {hrst} {gint} {inton} {gdump} {dumpon} {mid} {cmpo} {crs} {pch} {cmpob}
+    {rstb} {rst} {shr} {hrst} {gint} {inton} {gdump} {dumpon} {lead} {fastb} {mid} {cmpo} {crs} {pch} {cmpob}
     {clockb} {clock} {master} {masterb} {masterf} {slave} {slaveb} {slavef} {dec}
 }]
 row $row8 $x_rows [expr {$top + $margin + 1.2}] $gap
@@ -595,14 +599,14 @@ lappend links [finish_row $row8 vdd]
 take 8
 set top [channel 8 [expr {[row_top $row8] + $margin + 0.6}] {
     {vint} {shield} {vh} {shield} {cs} {vdd} {csc} {src} {vinit} {top} {von} {dump}
-    {rstb} {shrb} {gint} {inton} {gdump} {dumpon} {cmpo} {crsb} {pchb} {pch} {cmpob}
+    {rstb} {shrb} {gint} {inton} {gdump} {dumpon} {lead} {leadp} {fastb} {cmpo} {crsb} {pchb} {pch} {cmpob}
     {clockb} {clock} {master} {masterb} {masterf} {slave} {slaveb} {slavef} {dec} {hrstb}
 }]
 
 # spines: analog on the left, vint and vh outermost beside vss, and the logic that spans the whole height on the right
 set left_spines {vint vss vh shield vdd src shield ibias pbias nb vnc vpc vdump pg ng ngf pgf shield sinkc tap top von vinit}
 set right_spines {rst fast fastb}
-set local_spines {dump rstb cmpo pch cmpob clock clockb master masterb masterf slave slaveb slavef dec gint gdump dumpon}
+set local_spines {dump rstb cmpo pch cmpob clock clockb master masterb masterf slave slaveb slavef dec gint gdump dumpon inton}
 set x [expr {$x_rows - 2.0 - 0.8 * [llength $left_spines]}]
 set shield_spines {}
 foreach net $left_spines {

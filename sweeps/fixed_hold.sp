@@ -24,7 +24,7 @@ xchold vh vss cap_cmim w=81.6u l=81.6u
 * controls after lock: no restart, restart string off, fast range
 vhigh high 0 pwl(0 0 {tramp} {vdd})
 xisrc vdd vss ibias vh high vss vss high nb vint src tw_isrc
-xinteg vdd vss src vint vinit cmpo vss high tw_integ
+xinteg vdd vss src vint vinit cmpo vss high vss tw_integ
 xschmitt vdd vss nb vint vss high vss high high vss cmpo cmpob vinit tw_schmitt
 xfollower vdd vss nb vint out out tw_follower
 xlscmp vdd vddd vss cmpo cmp tw_lsdn

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -220 0 0 {name=p5 lab=vinit}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=up}
 C {ipin.sym} -400 -180 0 0 {name=p7 lab=rst}
 C {ipin.sym} -400 -160 0 0 {name=p8 lab=rstb}
+C {ipin.sym} -400 -120 0 0 {name=p10 lab=fastb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=up}
@@ -180,6 +181,30 @@ C {lab_pin.sym} 0 1770 0 0 {name=l105 lab=top}
 C {lab_pin.sym} 0 1830 0 0 {name=l106 lab=vss}
 T {1 pF, holds the replica source} 40 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=C7 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1770 0 0 {name=l107 lab=inton}
+C {lab_pin.sym} 400 1770 0 0 {name=l107 lab=lead}
 C {lab_pin.sym} 400 1830 0 0 {name=l108 lab=vint}
-T {25 fF lead step at each turn, 0.8 of the lag charge 2 tau slope Cint of the 26 ns follower} 440 1740 0 0 0.2 0.2 {}
+T {25 fF lead step at each turn in the 10 us range, 0.8 of the lag charge 2 tau slope Cint of the 26 ns follower} 440 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MP10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 780 1800 0 0 {name=l110 lab=fastb}
+C {lab_pin.sym} 820 1830 0 0 {name=l111 lab=leadp}
+C {lab_pin.sym} 820 1800 0 1 {name=l112 lab=vdd}
+T {nor, twice the inverter pmos for the series pair} 840 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MP11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l113 lab=leadp}
+C {lab_pin.sym} 1180 1800 0 0 {name=l114 lab=dumpon}
+C {lab_pin.sym} 1220 1830 0 0 {name=l115 lab=lead}
+C {lab_pin.sym} 1220 1800 0 1 {name=l116 lab=vdd}
+T {nor, rise close to the inton inverter} 1240 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MN8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 0 {name=l117 lab=lead}
+C {lab_pin.sym} 1580 1800 0 0 {name=l118 lab=dumpon}
+C {lab_pin.sym} 1620 1830 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 1620 1800 0 1 {name=l120 lab=vss}
+T {nor, as the inton inverter nmos} 1640 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MN9 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 0 {name=l121 lab=lead}
+C {lab_pin.sym} 1980 1800 0 0 {name=l122 lab=fastb}
+C {lab_pin.sym} 2020 1830 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 2020 1800 0 1 {name=l124 lab=vss}
+T {holds lead at 0 V in the slow range} 2040 1740 0 0 0.2 0.2 {}
