@@ -62,6 +62,7 @@ blocks: deps all
 
 signoff: deps all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/tw_core.toml
 
 clean:
 	rm -rf build

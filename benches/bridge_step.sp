@@ -1,7 +1,7 @@
 tw_bridge hold step at both ends of the lock range, decision latch and droop
 .include ../build/spice/tw_bridge.spice
 .include ../build/spice/tw_isrc.spice
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear rshunt=1e14
 
 vdd vdd 0 {vdd}
 .param ibias=1u
@@ -33,9 +33,10 @@ vshr3b shr3b 0 pulse({vdd} 0 0.2u 2n 2n 0.5u 1 1)
 x3 vdd 0 0 pch3 pch3b shr3 shr3b pch3 pch3b 0 vdd vh3 dec3 tw_bridge
 .ic v(vh3)=1.65
 
-* the decision latches start in a known state: under mismatch the operating
-* point otherwise stops on the bistable slave of a latch
-.ic v(x1.master)={vdd} v(x1.slave)=0 v(x2.master)={vdd} v(x2.slave)=0 v(x3.master)={vdd} v(x3.slave)=0
+* the operating points start the decision latches in a known state and give
+* every node 1e14 ohm to ground (16 fA at 1.65 V, 2 uV of droop in 1.3 ms):
+* under mismatch they otherwise stopped with "timestep too small" at cmpo
+.nodeset v(x1.master)={vdd} v(x1.slave)=0 v(x2.master)={vdd} v(x2.slave)=0 v(x3.master)={vdd} v(x3.slave)=0
 
 * trim gate and dec loads
 xtrim1 0 vh1 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1

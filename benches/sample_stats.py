@@ -66,7 +66,7 @@ def collect(out):
 
 
 def summarise(runs):
-    """One row for each figure over every value printed. The worst is the value farthest from the mean."""
+    """One row for each figure over every value printed, with the value farthest from the mean."""
     names = list(dict.fromkeys(name for figures in runs.values() for name in figures))
     rows = []
     for name in names:
@@ -79,15 +79,15 @@ def summarise(runs):
             raise StatsError(f"{name} is not a number in some sample")
         mean = sum(values) / len(values)
         sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) if len(values) > 1 else 0.0
-        worst, sample = max(pairs, key=lambda pair: abs(pair[0] - mean))
-        rows.append((name, len(runs), len(values), mean, sigma, min(values), max(values), worst, sample))
+        farthest, sample = max(pairs, key=lambda pair: abs(pair[0] - mean))
+        rows.append((name, len(runs), len(values), mean, sigma, min(values), max(values), farthest, sample))
     return rows
 
 
 def table(bench, rows):
-    lines = [bench, "| figure | samples | values | mean | sigma | least | greatest | worst | worst sample |", "|---" * 9 + "|"]
-    for name, samples, count, mean, sigma, least, greatest, worst, sample in rows:
-        lines.append(f"| {name} | {samples} | {count} | {mean:.5g} | {sigma:.4g} | {least:.5g} | {greatest:.5g} | {worst:.5g} | {sample} |")
+    lines = [bench, "| figure | samples | values | mean | sigma | least | greatest | farthest from mean | its sample |", "|---" * 9 + "|"]
+    for name, samples, count, mean, sigma, least, greatest, farthest, sample in rows:
+        lines.append(f"| {name} | {samples} | {count} | {mean:.5g} | {sigma:.4g} | {least:.5g} | {greatest:.5g} | {farthest:.5g} | {sample} |")
     return "\n".join(lines)
 
 

@@ -79,7 +79,7 @@ src following vint
    The steering PMOS, its gate driven to 0 V, was in saturation for low vint but entered triode above about 1.4 V, and src then followed vint. Its capacitance took current from 2I in the upper part of each rising slope only. The steering gates now swing between an on level and the src level, set by a replica of the steering device in a resistor string, so the devices stay saturated and src moves by 2 to 4 mV over a slope at every corner.
 
 Cost of a whole-circuit run
-   One calib_fast run at tt took 318 s of CPU for 74,591 accepted time points and 229,096 Newton iterations, and 62% of the points after lock lay within 10 ns after a clock edge. Two things cut the step at every edge. The pulse source set a permanent breakpoint at each end of each 2 ns ramp, after which ngspice cuts the step to a tenth of the shorter of the last step and the next interval. A 5 fF capacitor on the clock node added about 14 points to every edge through its truncation error (measured on the clock network alone, 32 cycles). The clock is now an XSPICE square source, whose edges are temporary breakpoints that cut only the integration order, and its node has no capacitor, because the sequencer in Icarus draws nothing from it. The source resistance of 1 kohm and the 2 ns edges stay. With a largest step of 50 ns in place of 20 ns, the same run takes 31,908 points, 133,348 iterations and 207 s, with every figure unchanged within 0.002% (period) and 0.0005% of swing (slope). About half of the remaining points lie within 3 ns of each comparator transition, where the steps fall to 10 to 50 ps, and neither trtol nor the Newton iteration limit changes them.
+   One calib_fast run at tt took 318 s of CPU for 74,591 accepted time points and 229,096 Newton iterations, and 62% of the points after lock lay within 10 ns after a clock edge. Two things cut the step at every edge. The pulse source set a permanent breakpoint at each end of each 2 ns ramp, after which ngspice cuts the step to a tenth of the shorter of the last step and the next interval. A 5 fF capacitor on the clock node added about 14 points to every edge through its truncation error (measured on the clock network alone, 32 cycles). The clock is now an XSPICE square source, whose edges are temporary breakpoints that cut only the integration order, and its node has no capacitor, because the sequencer in Icarus draws nothing from it. The source resistance of 1 kohm and the 2 ns edges stay. With a largest step of 50 ns in place of 20 ns, the same run takes 31,908 points, 133,348 iterations and 207 s, with every figure unchanged within 0.002% (period) and 0.0005% of swing (slope). About half of the remaining points lie within 3 ns of each comparator transition, where the steps fall to 10 to 50 ps, and neither trtol nor the Newton iteration limit changes them. With the extracted core the run at tt takes 34,354 points and 220 s.
 
 Time step too small at ibias
    The whole circuit stopped with "timestep too small, trouble with node ibias" early in the supply ramp at some corners, the bias current being forced into an unpowered master. A 0.2 pF cmim on ibias in tw_isrc and a bias current that arrives after the supply in the benches cure it.
@@ -88,11 +88,19 @@ Sequencer never reset in the 100 us range
    In the slow range the sequencer's outputs stayed at 0 for the whole run, and the hold was never reset. The reset input was low from time 0, which gives Icarus no falling edge, and it was released after 1 us, before the first clock edge at 1.56 us, so no flop ever took its reset branch. The benches now hold reset for four clock cycles, so the flops see clock edges in reset.
 
 Decision latch in the hold step bench
-   Under mismatch the transient operating point of bridge_step stopped on the bistable slave of a decision latch in 4 of 30 samples ("timestep too small" at masterb). The bench now starts each latch from a known state with .ic.
+   Under mismatch the operating points of bridge_step failed in 4 to 6 of 30 samples ("timestep too small" at masterb or cmpo), and signoff voids such a run. Starting the latches with .ic covered only the transient and changed nothing. The bench now gives the latches a nodeset, which every operating point uses, and every node 1e14 ohm to ground (rshunt), which adds 16 fA to the hold and 2 uV of droop in 1.3 ms.
 
 Trim gain from a dc sweep
    A dc sweep of the trim input also solved the bridges' latches at every point, and stopped with "timestep too small" at the fast, cold crossing. bridge_step now takes the trim gain from operating points 10 mV either side of each end of the lock range.
 
 Histogram INL at the vertices
-   The integrator's own vertices are sharp: on a free-running record at tt, vint gives a histogram INL of 0.08 LSB. The follower output gives 0.37 LSB on the same record and 0.83 LSB on a calib_fast record, because the follower's closed-loop lag of about 21 ns rounds each vertex, and the extra dwell lands in the last kept code when the vertex lies just past a code edge. An ideal triangle through a 21 ns lag gives 0.37 to 1.10 LSB, depending on where the vertex falls in its code, and stays under 0.5 LSB at the worst position only for a lag of about 11 ns or less.
+   The integrator's own vertices are sharp: on a calib_fast record of the extracted core at tt, vint turns within 0.7 mV of the intersection of its fitted slopes and gives a histogram INL of 0.14 LSB. The follower output gave 0.87 LSB on the same record, because the follower's closed-loop lag (26 ns at tt, 24 and 29 ns at ss_cold and ff_hot) rounds each vertex by 4.2 mV (1.3 LSB), and the extra dwell lands in the codes beside the partial end codes. The figure depends on where the vertex falls within its code: moving the same record by steps of 1/8 LSB gives 0.35 to 0.99 LSB, so a single run cannot show margin. The difference between the schematic (0.38 LSB) and the extracted core (0.87 LSB) at tt was only such a shift. A capacitor C7 of 25 fF from the steering control to vint now puts a step of about C7*vdd/Cint on vint at each turn, in the direction of the new slope, which cancels most of the rounding through the follower. The release of the restart steps it the same way, so the calibrated window carries the same step. C7 was sized on the worst of eight 1/8-LSB shifts at the three corners (20 fF left 0.43 LSB, 30 fF overcompensated).
 
+Lead step in the 100 us range
+   C7 is a fixed charge sized for the 10 us range. In the 100 us range the ramps are ten times slower and the lag costs ten times fewer LSB, so the same step raised the INL of calib_slow at tt from 0.04 to 1.61 LSB. C7's top plate is now driven by a NOR of dumpon and fastb, which equals the steering control in the 10 us range and holds C7 at 0 V in the 100 us range.
+
+A series resistor in place of the lead step
+   A resistor between vint and the integrator's plates also leads the output and scales with the range, but its time constant moves by +20% at ss_cold and -17% at ff_hot with the passives, the opposite way to the follower's lag (-7% and +12%). No single value brought the INL under 0.5 LSB at both ss_cold and ff_hot (3.8 kohm gave 0.58 and 0.61 LSB), so it was dropped.
+
+sinkc coupled into the mirror gates
+   On the extracted core the sinkc spine and tracks, which carry the triangle through the sink switch, ran beside pgf (23.9 fF) and ng (10.5 fF), and the 2I and I gates stepped by 2.2 and 1.1 mV at each turn, settling over 150 to 300 ns. A grounded spine and reordered tracks cut the coupling to 3.7 fF and under 1 fF, and the gates now move by 0.3 and 0.2 mV.

@@ -88,7 +88,7 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
      - A clean clone ended SIGNOFF FAIL on a slower machine of the same class: calib_fast at ss_cold had not finished after its 20-minute time-out. Two thirds of all time points lay within 10 ns after a clock edge, after lock too.
      - serious
      - The clock is an XSPICE square source, whose edges are temporary breakpoints, with no capacitor on its node, and the largest step is 50 ns. Every whole-circuit bench has a time-out of at least twice its slowest run with all eight cores busy.
-     - calib_fast alone, schematic core, before and after: 318 s and 207 s of CPU at tt (74,591 and 31,908 accepted points), 561 s and 349 s at ss_cold (104,587 and 46,628 points), every figure unchanged within 0.002%. @CI_TIMES@
+     - calib_fast alone, schematic core, before and after: 318 s and 207 s of CPU at tt (74,591 and 31,908 accepted points), 561 s and 349 s at ss_cold (104,587 and 46,628 points), every figure unchanged within 0.002%. With the extracted core in CI on 8 cores (commit e496bb5), the slowest calib_fast run (ss_cold) took 690 s with every core busy, against its time-out of 25 minutes, and the whole ``.ci/run`` took 12 min 43 s.
    * - C2
      - The comparator's input offset spread the delay at vL over 34.6 to 121.5 ns in 30 mismatch samples, outside 80 +- 40 ns.
      - moderate
@@ -107,8 +107,8 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
    * - C5
      - The turnaround at each vertex is a stimulus error that the histogram sees, and an ideal model would not show it.
      - serious
-     - The histogram measurement is product code, and calib_post prints hist_inl_lsb for the transistor record. @C5_FIX@
-     - @C5_RUN@
+     - The histogram measurement is product code, and calib_post prints hist_inl_lsb for the transistor record. The follower's closed-loop lag of about 26 ns rounded each vertex (0.87 LSB at tt on the extracted core), while vint stays sharp. A 25 fF capacitor from the steering control to vint puts a step on vint at each turn that cancels most of the rounding, and a NOR with fastb applies it in the 10 us range only.
+     - calib_fast on the extracted core (CI, commit e496bb5): hist_inl_lsb 0.224, 0.129 and 0.160 LSB at tt, ss_cold and ff_hot, and over the 16 mismatch samples of ``make mismatch``. calib_slow at tt: 0.049 LSB. The model's histogram beside it is not built yet.
    * - C6
      - The leaf schematics have no wires.
      - moderate
