@@ -166,7 +166,7 @@ The rows of the specification, from the CI run of ``.ci/run`` on commit e496bb5 
      - 0.071%
      - 0.3%
 
-The block figures below are from ``make blocks``, which runs each block bench at the three corners. The bridge_step figures are from the run after the last change of the fine Cs. These runs were made before trtol = 1 was added to the simulator options.
+The block figures below are from ``make blocks`` on commit e496bb5, which runs each block bench at the three corners on the schematic netlists of its cells. The hold steps are taken at 1.13 and 2.31 V, the ends of the lock range on the schematic, and the down step at 2.31 V exceeds 0.5% only at ss_cold, where the hold locks near 1.75 V. shifter_delay's rise delay of tw_lsdn (lsdn_rise_ns) reads between -0.2 and +0.5 ns, so that figure does not measure the shifter and is left out.
 
 .. list-table::
    :header-rows: 1
@@ -176,25 +176,33 @@ The block figures below are from ``make blocks``, which runs each block bench at
      - ss_cold
      - ff_hot
    * - comparator delay at vL, 0.30 V/us (schmitt_delay)
-     - 81.5 ns
-     - 75.8 ns
-     - 89.3 ns
+     - 80.0 ns
+     - 78.1 ns
+     - 82.5 ns
    * - thresholds, share of vdd (schmitt_delay)
+     - 14.98%, 60.01%
+     - 14.97%, 60.01%
      - 14.99%, 60.00%
-     - 14.99%, 60.00%
-     - 15.00%, 59.99%
    * - restart taps, share of vdd (schmitt_delay)
      - 14.279%, 14.928%
      - 14.278%, 14.928%
      - 14.279%, 14.928%
-   * - comparator charge into vint at the vL and vH trips (schmitt_delay)
-     - -2.9, +4.0 fC
-     - -2.8, +3.8 fC
-     - -3.0, +4.1 fC
+   * - charge into vint over 0.4 us at the vL and vH trips (schmitt_delay)
+     - -5.2, +7.4 fC
+     - -5.2, +7.1 fC
+     - -5.3, +7.6 fC
    * - vint at release minus vinit after an 8-cycle restart (integ_ramp)
      - 0.003 mV
-     - 0.005 mV
-     - 0.001 mV
+     - 0.006 mV
+     - 0.002 mV
+   * - ramp at the release against its fitted line, with the lead step of C7 (integ_ramp)
+     - +11.9 mV
+     - +11.3 mV
+     - +12.6 mV
+   * - rising against falling slope (integ_ramp)
+     - 0.99986
+     - 0.99999
+     - 0.99984
    * - I in the 10 us range, hold at half the supply (isrc_trim)
      - 1.782 uA
      - 1.552 uA
@@ -203,26 +211,34 @@ The block figures below are from ``make blocks``, which runs each block bench at
      - 49, 71, 73 %/V
      - 47, 79, 85 %/V
      - 45, 58, 60 %/V
-   * - fine hold step up at 1.2 V, down at 2.1 V (bridge_step)
-     - 5.82, 5.76 mV
-     - 4.95, 5.71 mV
-     - 6.72, 5.80 mV
-   * - coarse hold step up at 1.2 V, down at 2.1 V (bridge_step)
-     - 31.4, 31.6 mV
-     - 26.8, 31.3 mV
-     - 36.2, 31.8 mV
-   * - hold droop over 1.3 ms frozen (bridge_step)
-     -
-     -
-     - 0.25 mV
-   * - follower settling to 0.5 LSB after a 2 pF load at 0.42 V connects (follower_settle)
-     - 468 ns
-     - 510 ns
-     - 430 ns
-   * - level shifter delays up, rise and fall (shifter_delay)
+   * - change of the sink current over vint 0.42 to 1.83 V (isrc_trim)
+     - 0.041%
+     - 0.035%
+     - 0.069%
+   * - fine hold step, share of the period: up at 1.13 V, down at 2.31 V (bridge_step)
+     - 0.26%, 0.45%
+     - 0.21%, 0.51%
+     - 0.29%, 0.38%
+   * - coarse hold step, share of the period: up at 1.13 V, down at 2.31 V (bridge_step)
+     - 1.42%, 2.45%
+     - 1.12%, 2.80%
+     - 1.54%, 2.07%
+   * - kick into vint when the 2 pF at 0.42 V connects (follower_settle)
+     - 2.8 mV
+     - 2.1 mV
+     - 3.8 mV
+   * - follower settling to 0.5 LSB after the 2 pF connects (follower_settle)
+     - 441 ns
+     - 414 ns
+     - 435 ns
+   * - tw_lsup delay, rise and fall (shifter_delay)
      - 0.9, 2.1 ns
      - 1.2, 2.9 ns
      - 0.7, 1.9 ns
+   * - tw_lsdn delay, fall (shifter_delay)
+     - 2.0 ns
+     - 2.7 ns
+     - 1.7 ns
 
 Crossings
 ---------
@@ -350,7 +366,7 @@ bridge_step gives the hold steps at 1.13 and 2.31 V, the ends of the lock range 
 Mismatch
 --------
 
-``make mismatch`` runs schmitt_delay, integ_ramp and bridge_step with 30 mismatch samples at tt and calib_fast with 16, each sample with its own fixed seed. The figures are from the run on commit e496bb5. The block benches simulate the schematic netlists, and calib_fast the extracted tw_core.
+``make mismatch`` runs schmitt_delay, integ_ramp and bridge_step with 30 mismatch samples at tt and calib_fast with 16, each sample with its own fixed seed. The figures are from the run on commit e496bb5, except bridge_step, which was run again on commit 25d6856 after its operating points were mended. The block benches simulate the schematic netlists, and calib_fast the extracted tw_core. One bridge_step sample of 30 (seed 1) still stops in its operating point with "timestep too small" at cmpo, and is listed as a miss. The rising slope of integ_ramp depends on how well 2I matches twice I, so the duty cycle spreads by about 3% (sigma), while the period is calibrated and each slope stays straight.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +376,61 @@ Mismatch
      - sigma
      - least
      - greatest
-@MISMATCH_BLOCKS@
+   * - schmitt_delay: delay at vL, 30 samples
+     - 81.3 ns
+     - 6.2 ns
+     - 69.1 ns
+     - 91.2 ns
+   * - schmitt_delay: thresholds, share of vdd
+     - 14.983%, 60.003%
+     - 0.010%, 0.027%
+     - 14.964%, 59.941%
+     - 15.000%, 60.066%
+   * - schmitt_delay: fast restart tap, share of vdd
+     - 14.281%
+     - 0.019%
+     - 14.245%
+     - 14.333%
+   * - schmitt_delay: charge into vint at the vL and vH trips
+     - -5.23, +7.36 fC
+     - 0.06, 0.04 fC
+     - -5.36, +7.28 fC
+     - -5.13, +7.45 fC
+   * - integ_ramp: rising slope
+     - 0.296 V/us
+     - 0.008 V/us
+     - 0.282 V/us
+     - 0.309 V/us
+   * - integ_ramp: rising against falling slope
+     - 1.004
+     - 0.029
+     - 0.934
+     - 1.064
+   * - integ_ramp: ramp at the release against its fitted line
+     - 11.92 mV
+     - 0.06 mV
+     - 11.80 mV
+     - 12.04 mV
+   * - bridge_step: fine step up at 1.13 V, 29 of 30 samples
+     - 0.262%
+     - 0.008%
+     - 0.241%
+     - 0.281%
+   * - bridge_step: fine step down at 2.31 V
+     - 0.447%
+     - 0.007%
+     - 0.430%
+     - 0.461%
+   * - bridge_step: coarse step up at 1.13 V, down at 2.31 V
+     - 1.41%, 2.44%
+     - 0.04%, 0.04%
+     - 1.31%, 2.35%
+     - 1.52%, 2.52%
+   * - bridge_step: trim gain at 1.13 and 2.31 V
+     - 43.5, 70.5 %/V
+     - 1.3, 1.1 %/V
+     - 40.4, 67.8 %/V
+     - 46.7, 72.7 %/V
    * - calib_fast: calibrated period error, 16 samples
      - 0.289%
      - 0.119%

@@ -88,7 +88,7 @@ Sequencer never reset in the 100 us range
    In the slow range the sequencer's outputs stayed at 0 for the whole run, and the hold was never reset. The reset input was low from time 0, which gives Icarus no falling edge, and it was released after 1 us, before the first clock edge at 1.56 us, so no flop ever took its reset branch. The benches now hold reset for four clock cycles, so the flops see clock edges in reset.
 
 Decision latch in the hold step bench
-   Under mismatch the operating points of bridge_step failed in 4 to 6 of 30 samples ("timestep too small" at masterb or cmpo), and signoff voids such a run. Starting the latches with .ic covered only the transient and changed nothing. The bench now gives the latches a nodeset, which every operating point uses, and every node 1e14 ohm to ground (rshunt), which adds 16 fA to the hold and 2 uV of droop in 1.3 ms.
+   Under mismatch the operating points of bridge_step failed in 4 to 6 of 30 samples ("timestep too small" at masterb or cmpo), and signoff voids such a run. Starting the latches with .ic covered only the transient and changed nothing. The bench now gives the latches a nodeset, which every operating point uses, and every node 1e14 ohm to ground (rshunt), which adds 16 fA to the hold and 2 uV of droop in 1.3 ms. One sample of 30 (seed 1) still stops at cmpo.
 
 Trim gain from a dc sweep
    A dc sweep of the trim input also solved the bridges' latches at every point, and stopped with "timestep too small" at the fast, cold crossing. bridge_step now takes the trim gain from operating points 10 mV either side of each end of the lock range.

@@ -98,7 +98,7 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
      - vh locked outside its planned range of 1.2 to 2.1 V at the crossings of the trim extremes.
      - low
      - The lock range is restated from the crossing runs as 1.2 to 2.4 V. The fine step stays under 0.5% of the period wherever vh locks.
-     - ``make crossings``: trim_level and fixed_hold give 1.13 to 2.31 V on the schematic. calib_fast at trim_long and trim_short on the extracted core locks at 2.368 and 1.277 V. bridge_step at 1.13 and 2.31 V: the largest fine step where vh locks is 0.26% up at 1.13 V (trim_short) and 0.37% down at 2.31 V (trim_long).
+     - ``make crossings``: trim_level and fixed_hold give 1.13 to 2.31 V on the schematic. calib_fast at trim_long and trim_short on the extracted core (commit e496bb5) locks at 2.349 and 1.257 V, in 43.4 and 28.0 reference periods, with period errors of 0.536% and 0.357%. bridge_step at 1.13 and 2.31 V: the largest fine step where vh locks is 0.26% up at 1.13 V (trim_short) and 0.37% down at 2.31 V (trim_long).
    * - C4
      - follower_settle drove the follower from 1 kohm and could not see the kick into vint when the ADC's 2 pF connects.
      - low
@@ -108,7 +108,7 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
      - The turnaround at each vertex is a stimulus error that the histogram sees, and an ideal model would not show it.
      - serious
      - The histogram measurement is product code, and calib_post prints hist_inl_lsb for the transistor record. The follower's closed-loop lag of about 26 ns rounded each vertex (0.87 LSB at tt on the extracted core), while vint stays sharp. A 25 fF capacitor from the steering control to vint puts a step on vint at each turn that cancels most of the rounding, and a NOR with fastb applies it in the 10 us range only.
-     - calib_fast on the extracted core (CI, commit e496bb5): hist_inl_lsb 0.224, 0.129 and 0.160 LSB at tt, ss_cold and ff_hot, and over the 16 mismatch samples of ``make mismatch``. calib_slow at tt: 0.049 LSB. The model's histogram beside it is not built yet.
+     - calib_fast on the extracted core (CI, commit e496bb5): hist_inl_lsb 0.224, 0.129 and 0.160 LSB at tt, ss_cold and ff_hot, and 0.059 to 0.413 LSB over the 16 mismatch samples of ``make mismatch``. calib_slow at tt: 0.049 LSB. The model's histogram beside it is not built yet.
    * - C6
      - The leaf schematics have no wires.
      - moderate
