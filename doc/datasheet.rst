@@ -195,7 +195,7 @@ The block figures below are from ``make blocks`` on commit e496bb5, which runs e
      - 0.003 mV
      - 0.006 mV
      - 0.002 mV
-   * - ramp at the release against its fitted line, with the lead step of C7 (integ_ramp)
+   * - ramp at the release against its fitted line, with the step of C7 (integ_ramp)
      - +11.9 mV
      - +11.3 mV
      - +12.6 mV
@@ -361,7 +361,7 @@ calib_fast at the two trim extremes, on the extracted core (``signoff sim sweeps
      - 1.257 V
      - 0.456
 
-bridge_step gives the hold steps at 1.13 and 2.31 V, the ends of the lock range on the schematic. Where the hold locks, the largest fine step is 0.26% of the period up at 1.13 V (trim_short) and 0.37% down at 2.31 V (trim_long), inside 0.5%. At 2.31 V on the cold crossings and at trim_short the down step reaches 0.49% to 0.54%, at a level where the hold does not lock there. The coarse step runs from 1.08% to 2.94% of the period, wider than the planned 1.5% to 2.5%. The droop of a frozen hold over 1.3 ms is at most 0.16 mV. The release offset of integ_ramp (vint at the release against its fitted ramp) is +10.9 to +13.1 mV at the crossings and includes the lead step of C7.
+bridge_step gives the hold steps at 1.13 and 2.31 V, the ends of the lock range on the schematic. Where the hold locks, the largest fine step is 0.26% of the period up at 1.13 V (trim_short) and 0.37% down at 2.31 V (trim_long), inside 0.5%. At 2.31 V on the cold crossings and at trim_short the down step reaches 0.49% to 0.54%, at a level where the hold does not lock there. The coarse step runs from 1.08% to 2.94% of the period, wider than the planned 1.5% to 2.5%. The droop of a frozen hold over 1.3 ms is at most 0.16 mV. The release offset of integ_ramp (vint at the release against its fitted ramp) is +10.9 to +13.1 mV at the crossings and includes the step of C7.
 
 Mismatch
 --------

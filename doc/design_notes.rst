@@ -99,7 +99,7 @@ Histogram INL at the vertices
 Lead step in the 100 us range
    C7 is a fixed charge sized for the 10 us range. In the 100 us range the ramps are ten times slower and the lag costs ten times fewer LSB, so the same step raised the INL of calib_slow at tt from 0.04 to 1.61 LSB. C7's top plate is now driven by a NOR of dumpon and fastb, which equals the steering control in the 10 us range and holds C7 at 0 V in the 100 us range.
 
-A series resistor in place of the lead step
+A series resistor in place of C7
    A resistor between vint and the integrator's plates also leads the output and scales with the range, but its time constant moves by +20% at ss_cold and -17% at ff_hot with the passives, the opposite way to the follower's lag (-7% and +12%). No single value brought the INL under 0.5 LSB at both ss_cold and ff_hot (3.8 kohm gave 0.58 and 0.61 LSB), so it was dropped.
 
 sinkc coupled into the mirror gates

@@ -531,7 +531,7 @@ proc place_cap {name w x y {side down}} {
 }
 
 # the Cs plates of the bridge face up: their own spines rise straight to the switches in rows 7 and 8,
-# because every femtofarad on cs or csc adds to the hold step. The lead capacitor faces up the same way,
+# because every femtofarad on cs or csc adds to the hold step. C7 faces up the same way,
 # its top plate on lead and its bottom plate on vint.
 proc cap_row {list x y} {
     global downs spine_x spine_foot
