@@ -121,3 +121,6 @@ mismatch-blocks: deps netlists
 mismatch-calib: deps all
 	@status=0; $(SIGNOFF) sim $(CONFIG) calib_fast --corner tt --samples 16 -j $(MISMATCH_CORES) --out build/mismatch/calib_fast || status=1; \
 	$(PYTHON) benches/sample_stats.py build/mismatch/calib_fast && exit $$status
+
+# tw_seq through the stock OpenROAD flow
+include flow/flow.mk

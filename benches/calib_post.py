@@ -12,10 +12,8 @@ COLUMNS = ["out", "lock", "fail", "rst_n", "tref", "vh", "i_vdd", "i_vddd", "i_b
 PERIODS = 13
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
+def figures(folder, vdd, vddd):
+    """Lock, period errors, slopes, swing, supply current and histogram of one run."""
     time, wave = measure.read_table(os.path.join(folder, "calib.dat"), COLUMNS)
     tref = float(np.median(wave["tref"]))
 
@@ -53,25 +51,35 @@ def main():
 
     # histogram of the same periods through an ideal 10-bit converter
     samples = measure.coherent_record(time[around], out[around], middle, periods=PERIODS)
-    _, dnl, inl = measure.histogram_linearity(samples, vdd, periods=PERIODS)
+    codes, dnl, inl = measure.histogram_linearity(samples, vdd, periods=PERIODS)
 
     # supply current: the sources deliver negative current
     record = (time >= first) & (time <= last)
     supply = -(wave["i_vdd"] + wave["i_vddd"] + wave["i_bias"])
     idd = np.trapezoid(supply[record], time[record]) / (time[record][-1] - time[record][0])
 
-    print(f"lock_periods = {(lock_time - release[0]) / tref:.3f}")
-    print(f"lock_error_pct = {abs(errors[0]):.4f}")
-    for value in errors:
+    return {
+        "lock_periods": (lock_time - release[0]) / tref, "errors": errors, "slopes": slopes,
+        "swing": swing, "idd": idd, "vh": float(np.interp(lock_time, time, wave["vh"])),
+        "codes": codes, "dnl": dnl, "inl": inl,
+    }
+
+
+def main():
+    result = figures(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
+                     float(os.environ["SIGNOFF_VDDD"]))
+    print(f"lock_periods = {result['lock_periods']:.3f}")
+    print(f"lock_error_pct = {abs(result['errors'][0]):.4f}")
+    for value in result["errors"]:
         print(f"period_error_pct = {abs(value):.4f}")
-    for value in slopes:
+    for value in result["slopes"]:
         print(f"slope_error_pct = {value:.5f}")
-    for value in swing:
+    for value in result["swing"]:
         print(f"swing_pct = {value:.3f}")
-    print(f"idd_ua = {idd * 1e6:.3f}")
-    print(f"vh_lock_v = {np.interp(lock_time, time, wave['vh']):.4f}")
-    print(f"hist_inl_lsb = {abs(measure.worst(inl)):.4f}")
-    print(f"hist_dnl_lsb = {abs(measure.worst(dnl)):.4f}")
+    print(f"idd_ua = {result['idd'] * 1e6:.3f}")
+    print(f"vh_lock_v = {result['vh']:.4f}")
+    print(f"hist_inl_lsb = {abs(measure.worst(result['inl'])):.4f}")
+    print(f"hist_dnl_lsb = {abs(measure.worst(result['dnl'])):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,108 @@
+"""Model against the whole circuit: calibrated period of the 10 us range at one corner.
+
+The whole circuit runs as calib_fast does, with the extracted core from
+signoff's netlist, beside the model's own block runs.
+"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import calib_post  # noqa: E402
+import model_blocks  # noqa: E402
+from ribtriwave import measure, model  # noqa: E402
+
+ROOT = os.getcwd()
+
+CONTROL = """
+.control
+set num_threads=1
+save v(out) v(lock) v(fail) v(done) v(rst_n) v(tref) v(xdut.xcore.vh) i(vvdd) i(vvddd) i(vbias)
+stop when v(done) > 0.6
+tran 5n 1.6m 0 50n
+rusage tranpoints accept rejected traniter trantime
+wrdata calib.dat v(out) v(lock) v(fail) v(rst_n) v(tref) v(xdut.xcore.vh) i(vvdd) i(vvddd) i(vbias)
+.endc
+"""
+
+
+def circuit_deck(corner):
+    """calib_fast's circuit with the cells that signoff gives, in one deck."""
+    with open(os.path.join(ROOT, "benches", "calib.spice")) as handle:
+        body = handle.read()
+
+    # the core comes extracted from signoff's netlist, so its own include is dropped
+    body = body.replace(".include $ROOT/spice/tw_core.spice\n", "")
+    body = body.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    if "$" in body.split(".control")[0].replace("$&", ""):
+        raise model_blocks.BlockError("calib.spice holds a variable that this deck cannot expand")
+    params = [f".param vdd={corner.vdd}", f".param vddd={os.environ['SIGNOFF_VDDD']}"]
+    if "SIGNOFF_IBIAS" in os.environ:
+        params.append(f".param ibias={corner.ibias}")
+    return "\n".join([
+        "agreement: whole circuit, 10 us range, reset to lock and 13 periods after",
+        ".include header.spice", ".include cells.spice", ".param tref=10u rng=1", body,
+        CONTROL] + params + [".end", ""])
+
+
+def start_circuit(corner):
+    folder = os.path.join(corner.folder, "circuit")
+    os.makedirs(folder, exist_ok=True)
+    for name, source in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
+        with open(source) as handle, open(os.path.join(folder, name), "w") as copy:
+            copy.write(handle.read())
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(circuit_deck(corner))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(model_blocks.SPICEINIT.format(osdi=os.path.join(
+            os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")))
+    log = open(os.path.join(folder, "run.log"), "w")
+    return folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                         stderr=subprocess.STDOUT)
+
+
+def main():
+    corner = model_blocks.Corner()
+    folder, log, process = start_circuit(corner)
+    try:
+        generator = model_blocks.generator(corner, slow=False)
+        predicted = model.figures(generator, generator.fast)
+    finally:
+        process.wait()
+        log.close()
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    if process.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
+        raise model_blocks.BlockError(f"whole circuit: ngspice failed, see {folder}/run.log")
+    measured = calib_post.figures(folder, corner.vdd, float(os.environ["SIGNOFF_VDDD"]))
+
+    model_error = float(np.mean(predicted["errors"]))
+    circuit_error = float(np.mean(measured["errors"]))
+    print(f"period_diff_pct = {abs(model_error - circuit_error):.4f}")
+    print(f"model_period_error_pct = {model_error:.4f}")
+    print(f"circuit_period_error_pct = {circuit_error:.4f}")
+    print(f"model_lock_periods = {predicted['lock_periods']:.3f}")
+    print(f"circuit_lock_periods = {measured['lock_periods']:.3f}")
+    print(f"model_vh_lock_v = {predicted['vh']:.4f}")
+    print(f"circuit_vh_lock_v = {measured['vh']:.4f}")
+    print(f"model_hist_inl_lsb = {abs(measure.worst(predicted['inl'])):.4f}")
+    print(f"circuit_hist_inl_lsb = {abs(measure.worst(measured['inl'])):.4f}")
+    print(f"model_hist_dnl_lsb = {abs(measure.worst(predicted['dnl'])):.4f}")
+    print(f"circuit_hist_dnl_lsb = {abs(measure.worst(measured['dnl'])):.4f}")
+    np.savez(os.path.join(corner.folder, "histograms.npz"),
+             model_codes=predicted["codes"], model_dnl=predicted["dnl"], model_inl=predicted["inl"],
+             circuit_codes=measured["codes"], circuit_dnl=measured["dnl"],
+             circuit_inl=measured["inl"], model_errors=predicted["errors"],
+             circuit_errors=measured["errors"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model_blocks.BlockError, model.ModelError, measure.MeasurementError, OSError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        sys.exit(1)

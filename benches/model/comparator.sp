@@ -1,0 +1,58 @@
+model block: tw_schmitt thresholds, delays and output edges at the ramp slope of one range
+.include header.spice
+.include params.spice
+.include cells.spice
+
+* params.spice: ibias, slope (V/s) and the ramp's turning times t1 t2 t3
+vsupply vdd 0 {vdd}
+ibias 0 nb {ibias}
+xdiode nb nb 0 0 sg13_hv_nmos w=2u l=4u
+
+* vint starts above vH, where only the low state exists
+vramp ramp 0 pwl(0 {0.7*vdd} {t1} {0.7*vdd} {t2} {0.1*vdd} {t3} {0.7*vdd})
+rramp ramp vint 1k
+
+* ammeter for the charge kicked back into vint
+vkick vint vint_pin 0
+* no restart, string off, range as the run's
+vhigh high 0 {vdd}
+vfast fast 0 {fast*vdd}
+vfastb fastb 0 {(1-fast)*vdd}
+xdut vdd 0 nb vint_pin 0 high 0 high fast fastb cmpo cmpob vinit tw_schmitt
+
+* next-stage loads: tw_integ, tw_bridge and tw_lsdn gates and the wire
+xloado cmpo 0 cap_cmim w=5e-6 l=5e-6 m=1
+xloadb cmpob 0 cap_cmim w=5e-6 l=5e-6 m=1
+
+.tran {tstep} {t3}
+
+.control
+set num_threads=1
+save vint cmpo xdut.vp vkick#branch
+run
+let half = vdd/2
+meas tran tl when v(vint)=v(xdut.vp) fall=1
+meas tran tlo when v(cmpo)=$&half rise=1
+meas tran th when v(vint)=v(xdut.vp) rise=1
+meas tran tho when v(cmpo)=$&half fall=1
+meas tran vl_v find v(xdut.vp) at=$&tl
+meas tran vh_v find v(xdut.vp) at=$&th
+let kick_start = tl - 0.1*(th - tl)
+let kick_stop = tl + 0.2*(th - tl)
+meas tran kick_l integ vkick#branch from=$&kick_start to=$&kick_stop
+let kick_start = th - 0.1*(th - tl)
+let kick_stop = th + 0.2*(th - tl)
+meas tran kick_h integ vkick#branch from=$&kick_start to=$&kick_stop
+let delay_l = tlo - tl
+let delay_h = tho - th
+echo "vl_v = $&vl_v"
+echo "vh_v = $&vh_v"
+echo "delay_l = $&delay_l"
+echo "delay_h = $&delay_h"
+echo "edge_rise = $&tlo"
+echo "edge_fall = $&tho"
+echo "kick_l = $&kick_l"
+echo "kick_h = $&kick_h"
+wrdata comparator.dat v(cmpo)
+.endc
+.end

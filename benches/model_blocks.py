@@ -1,0 +1,294 @@
+"""Block runs that give the model its parameters, at the corner that signoff sets."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+
+import numpy as np
+
+from ribtriwave import measure, model
+
+DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model")
+CLOCKS_PER_PERIOD = 32
+LINE = re.compile(r"^(\w+) = (.+)$")
+CPU_SECONDS = {}
+
+# the kit's device models are Verilog-A, loaded before the deck is read
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/mosvar.osdi
+"""
+
+
+class BlockError(RuntimeError):
+    """A block run failed or printed something that cannot be read."""
+
+
+class Corner:
+    """The corner's supplies, bias and the run folder, from signoff's environment."""
+
+    def __init__(self):
+        try:
+            self.folder = os.environ["SIGNOFF_DIR"]
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.name = os.environ.get("SIGNOFF_CORNER", "")
+        except KeyError as error:
+            raise BlockError(f"signoff variable {error} is not set") from error
+        self.ibias = float(os.environ.get("SIGNOFF_IBIAS", "1e-6"))
+        self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+
+def run_deck(corner, deck, step, params, drive=""):
+    """Run one block deck in its own folder and return its 'name = value' lines."""
+    folder = os.path.join(corner.folder, step)
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(corner.header, os.path.join(folder, "header.spice"))
+    shutil.copy(corner.netlist, os.path.join(folder, "cells.spice"))
+    shutil.copy(os.path.join(DECKS, deck), os.path.join(folder, "deck.sp"))
+    lines = [f".param {key}={value:.9g}" for key, value in params.items()]
+    lines += [f".csparam {key}={value:.9g}" for key, value in params.items()]
+    lines.append(".csparam vdd={vdd}")
+    with open(os.path.join(folder, "params.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, "drive.spice"), "w") as handle:
+        handle.write(drive + "\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT.format(osdi=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2",
+                                                        "libs.tech", "ngspice", "osdi")))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, check=False)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[step] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^Error|error:|failed|no such vector|"
+                                           r"timestep too small", text, re.M | re.I):
+        raise BlockError(f"{step}: ngspice failed, see {folder}/run.log")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            values.setdefault(match.group(1), []).append(match.group(2).split())
+    return folder, values
+
+
+def scalar(values, name):
+    try:
+        return float(values[name][-1][0])
+    except (KeyError, IndexError, ValueError) as error:
+        raise BlockError(f"no value printed for {name}") from error
+
+
+def comparator(corner, tref, fast):
+    """Thresholds, delay at each threshold, kickback and output edges at the ramp slope."""
+    slope = 0.9 * corner.vdd / tref
+    ramp = 0.6 * corner.vdd / slope
+    params = {"ibias": corner.ibias, "fast": fast, "slope": slope, "t1": 0.1 * tref,
+              "t2": 0.1 * tref + ramp, "t3": 0.1 * tref + 2 * ramp, "tstep": tref / 20000}
+    folder, values = run_deck(corner, "comparator.sp", f"comparator_{'fast' if fast else 'slow'}",
+                              params)
+    time, wave = read_record(os.path.join(folder, "comparator.dat"), ["cmpo"])
+    edges = {}
+    for kind, centre in (("rise", scalar(values, "edge_rise")), ("fall", scalar(values, "edge_fall"))):
+        window = (time > centre - 60e-9) & (time < centre + 60e-9)
+        edges[kind] = (time[window] - centre, wave["cmpo"][window] / corner.vdd)
+    return model.Comparator(
+        low=scalar(values, "vl_v"), high=scalar(values, "vh_v"),
+        delay_low=scalar(values, "delay_l"), delay_high=scalar(values, "delay_h"),
+        kick_low=scalar(values, "kick_l"), kick_high=scalar(values, "kick_h")), edges
+
+
+def read_record(path, columns):
+    """An ngspice wrdata file, without the repeated time point that a breakpoint can leave."""
+    data = np.loadtxt(path, ndmin=2)
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    data = data[keep]
+    np.savetxt(path, data)
+    return measure.read_table(path, columns)
+
+
+def edge_pwl(edges, kind, centre, vdd):
+    """The recorded edge from 0.5% to 99.5% of its swing, on 24 points."""
+    offset, share = edges[kind]
+    moving = np.nonzero((share > 0.005) & (share < 0.995))[0]
+    if moving.size < 2:
+        raise BlockError(f"the comparator's {kind} edge is not resolved")
+    grid = np.linspace(offset[moving[0] - 1], offset[moving[-1] + 1], 24)
+    levels = np.interp(grid, offset, share)
+    return " ".join(f"{centre + t:.12g} {vdd * v:.6g}" for t, v in zip(grid, levels))
+
+
+def drive_line(edges, vdd, marks):
+    """cmpo as the comparator drives it: high, then the recorded edges at the given times."""
+    points = ["0 0", f"0.5e-6 {vdd:.6g}"]
+    for kind, centre in marks:
+        points.append(edge_pwl(edges, kind, centre, vdd))
+    return "vcmpo cmpo 0 pwl(" + " ".join(points) + ")"
+
+
+def core_ramp(corner, tref, fast, edges):
+    """Slopes over the vint range, the turns at both vertices and the restart release."""
+    label = "fast" if fast else "slow"
+    # the hold reset's own restart of 32 clocks, so that vh has settled on its tap
+    release = 32 * tref / CLOCKS_PER_PERIOD
+    base = {"ibias": corner.ibias, "fast": fast, "trel": release, "tstep": tref / 5000,
+            "tmax": tref / 1000}
+
+    # a short rise first, for the slope that sets the full ramp's turning times
+    probe = dict(base, tstop=release + 0.15 * tref)
+    folder, values = run_deck(corner, "core_ramp.sp", f"core_probe_{label}", probe,
+                              drive_line(edges, corner.vdd, []))
+    time, wave = read_record(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
+    late = (time > release + 0.05 * tref) & (time < release + 0.15 * tref)
+    slope = np.polyfit(time[late], wave["vint"][late], 1)[0]
+    if not slope > 0:
+        raise BlockError(f"core_probe_{label}: vint does not rise after the release")
+    vinit = scalar(values, "vinit_v")
+
+    # two whole triangles from the restart level to 63% of the supply and back
+    span = (0.63 * corner.vdd - vinit) / slope
+    marks = []
+    start = release
+    for _ in range(2):
+        marks.append(("fall", start + span))
+        marks.append(("rise", start + 2 * span))
+        start += 2 * span
+    run = dict(base, tstop=start + 0.3 * span)
+    folder, values = run_deck(corner, "core_ramp.sp", f"core_ramp_{label}", run,
+                              drive_line(edges, corner.vdd, marks))
+    time, wave = read_record(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
+    reset, late = scalar(values, "vreset_v"), scalar(values, "vreset_end_v")
+    if abs(late - reset) > 1e-3:
+        raise BlockError(f"core_ramp_{label}: vh moved from {reset:.4f} to {late:.4f} V")
+    return model.fit_ramp(time, wave["vint"], release, scalar(values, "vinit_v"),
+                          [t for _, t in marks], span), reset
+
+
+def core_trim(corner, fast, reset_level):
+    """Net rising and falling currents into vint at several hold voltages."""
+    levels = np.concatenate(([reset_level], corner.vdd * np.linspace(0.25, 0.85, 7)))
+    rows = []
+    for index, level in enumerate(levels):
+        params = {"ibias": corner.ibias, "fast": fast, "vmid": 0.375 * corner.vdd,
+                  "vhold": level, "tsettle": 1.5e-6 if fast else 4e-6}
+        _, values = run_deck(corner, "core_trim.sp",
+                             f"core_trim_{'fast' if fast else 'slow'}_{index}", params)
+        # the fixture's current: positive while the integrator charges vint
+        rows.append([level, scalar(values, "hold"), scalar(values, "up"), -scalar(values, "down")])
+    rows = np.array(rows)
+    return model.Trim(reset=rows[0, 1], hold=rows[1:, 1], rising=rows[1:, 2],
+                      falling=rows[1:, 3], rising_reset=rows[0, 2], falling_reset=rows[0, 3])
+
+
+def hold_drive(vdd, tclk):
+    """cmpo, precharge, share and coarse for four shares of 15 clocks each."""
+    edge = 2e-9
+    waves = {name: [(0.0, 0.0)] for name in ("cmpo", "pch", "shr", "crs")}
+    waves["pch"] = [(0.0, vdd), (0.3 * tclk, vdd), (0.3 * tclk + edge, 0.0)]
+    waves["crs"] = [(0.0, vdd), (0.3 * tclk, vdd), (0.3 * tclk + edge, 0.0)]
+
+    def pulse(name, start, stop):
+        waves[name] += [(start, 0.0), (start + edge, vdd), (stop, vdd), (stop + edge, 0.0)]
+
+    for share, (finished, coarse) in enumerate(((1, 0), (0, 0), (1, 1), (0, 1))):
+        begin = 15 * share * tclk
+        if finished:
+            pulse("cmpo", begin + 0.5 * tclk, begin + 14.5 * tclk)
+        if coarse:
+            pulse("crs", begin + 0.6 * tclk, begin + 14.4 * tclk)
+        pulse("pch", begin + tclk, begin + 5 * tclk)
+        pulse("shr", begin + 6 * tclk, begin + 14 * tclk)
+    lines = []
+    for name, points in waves.items():
+        text = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+        lines.append(f"v{name} {name}src 0 pwl({text})")
+        inverse = " ".join(f"{t:.9g} {vdd - v:.6g}" for t, v in points)
+        if name != "cmpo":
+            lines.append(f"v{name}b {name}bsrc 0 pwl({inverse})")
+    return "\n".join(lines)
+
+
+def core_hold(corner):
+    """Hold steps against vh at three levels over the lock range, and droop."""
+    tclk = 10e-6 / CLOCKS_PER_PERIOD
+    tdroop = 61 * tclk
+    rows, droop = [], []
+    for index, level in enumerate(corner.vdd * np.array([0.35, 0.5, 0.7])):
+        params = {"ibias": corner.ibias, "tclk": tclk, "vhold": level, "tdroop": tdroop,
+                  "tstop": tdroop + 60e-6}
+        _, values = run_deck(corner, "core_hold.sp", f"core_hold_{index}", params,
+                             hold_drive(corner.vdd, tclk))
+        levels = [float(v[0]) for v in values.get("level", [])]
+        if len(levels) != 5:
+            raise BlockError(f"core_hold_{index}: {len(levels)} hold levels printed, 5 expected")
+        rows.append(levels)
+        droop.append((levels[-1], scalar(values, "droop")))
+    rows = np.array(rows)
+    steps = np.diff(rows, axis=1)
+
+    def line(column):
+        return np.polyfit(rows[:, column], steps[:, column], 1)
+
+    droop = np.array(droop)
+    return line(0), line(1), line(2), line(3), np.polyfit(droop[:, 0], droop[:, 1], 1)
+
+
+def follower(corner):
+    """DC transfer and closed-loop response into 2 pF."""
+    folder, _ = run_deck(corner, "follower.sp", "follower", {"ibias": corner.ibias})
+    data = np.loadtxt(os.path.join(folder, "follower_dc.dat"), ndmin=2)
+    ac = np.loadtxt(os.path.join(folder, "follower_ac.dat"), ndmin=2)
+    if data.shape[1] != 2 or ac.shape[1] != 4:
+        raise BlockError("follower: unexpected columns in its records")
+    response = ac[:, 1] + 1j * ac[:, 3]
+    return model.Follower(level=data[:, 0], output=data[:, 1], frequency=ac[:, 0],
+                          response=response / response[0])
+
+
+def core_noise(corner, fast, half_period, current):
+    """Relative sigma of one slope's duration from the net current's noise (estimate)."""
+    label = "fast" if fast else "slow"
+    sigmas = []
+    for up in (1, 0):
+        folder, _ = run_deck(corner, "core_noise.sp", f"core_noise_{label}_{up}",
+                             {"ibias": corner.ibias, "fast": fast, "up": up})
+        data = np.loadtxt(os.path.join(folder, "core_noise.dat"), ndmin=2)
+        frequency, density = data[:, 0], data[:, 1]
+        if not np.all(np.isfinite(density)) or np.any(density <= 0):
+            raise BlockError(f"core_noise_{label}_{up}: noise density is not positive")
+        # charge noise of one slope: the current integrated over the half period
+        window = (half_period * np.sinc(frequency * half_period)) ** 2
+        charge = np.sqrt(np.trapezoid(density ** 2 * window, frequency))
+        sigmas.append(charge / (current * half_period))
+    return float(np.sqrt(np.mean(np.square(sigmas))))
+
+
+def generator(corner, slow=True):
+    """Every block run of the model at this corner, in order, and the model's parameters."""
+    parts = {0: None}
+    hold_reset = None
+    for fast, tref in ((1, 10e-6), (0, 100e-6))[:2 if slow else 1]:
+        comparator_part, edges = comparator(corner, tref, fast)
+        ramp, reset = core_ramp(corner, tref, fast, edges)
+        trim = core_trim(corner, fast, reset)
+        hold_reset = reset
+        mid = 0.375 * corner.vdd
+        capacitance = trim.falling_reset / abs(ramp.slope(mid, False))
+        noise = core_noise(corner, fast, tref / 2, trim.falling_reset)
+        parts[fast] = model.Range(tref=tref, vinit=ramp.low, comparator=comparator_part, ramp=ramp,
+                                  trim=trim, capacitance=capacitance, noise=noise)
+    fine_down, fine_up, coarse_down, coarse_up, droop = core_hold(corner)
+    hold = model.Hold(reset=hold_reset, fine_up=fine_up, fine_down=fine_down, coarse_up=coarse_up,
+                      coarse_down=coarse_down, droop=droop)
+    return model.Generator(vdd=corner.vdd, fast=parts[1], slow=parts[0], hold=hold,
+                           follower=follower(corner), seed=corner.seed)

@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from ribtriwave import measure, model
+
+VDD = 3.3
+TREF = 10e-6
+SLOPE = 0.3e6
+LOW, HIGH = 0.15 * VDD, 0.6 * VDD
+
+
+def flat_turn():
+    return model.Turn(0.0, np.array([-1e-9, 1e-9]), np.zeros(2))
+
+
+def ideal(slope=SLOPE, delay=0.0, vinit=LOW, step=0.0):
+    """Straight slopes, no turn steps, a trim that scales the current with vh/reset."""
+    ramp = model.Ramp(rise=np.array([1.0 / slope, 0.0]), fall=np.array([-1.0 / slope, 0.0]),
+                      top=model.Turn(-step, np.array([-1e-9, 1e-9]), np.zeros(2)),
+                      bottom=model.Turn(step, np.array([-1e-9, 1e-9]), np.zeros(2)),
+                      release=flat_turn(), low=0.3, high=2.2)
+    hold = np.linspace(0.5, 3.0, 11)
+    trim = model.Trim(reset=1.65, hold=hold, rising=hold / 1.65 * 1e-6, falling=hold / 1.65 * 1e-6,
+                      rising_reset=1e-6, falling_reset=1e-6)
+    comparator = model.Comparator(LOW, HIGH, delay, delay, 0.0, 0.0)
+    part = model.Range(tref=TREF, vinit=vinit, comparator=comparator, ramp=ramp, trim=trim,
+                       capacitance=6e-12)
+    steps = model.Hold(reset=1.65, fine_up=np.array([-1 / 800, VDD / 800]),
+                       fine_down=np.array([-1 / 800, 0.0]), coarse_up=np.array([-1 / 200, VDD / 200]),
+                       coarse_down=np.array([-1 / 200, 0.0]), droop=np.array([0.0, 0.0]))
+    frequency = np.logspace(3, 9, 61)
+    follower = model.Follower(level=np.array([0.0, VDD]), output=np.array([0.0, VDD]),
+                              frequency=frequency, response=np.ones(frequency.size, complex))
+    return model.Generator(vdd=VDD, fast=part, slow=part, hold=steps, follower=follower)
+
+
+def free_period(generator, vh=1.65):
+    rows, _ = model.edges(generator, generator.fast, vh, generator.fast.vinit, 5 * TREF)
+    rises = [time for time, _, rising in rows if rising]
+    return rises[2] - rises[1]
+
+
+def test_period_of_straight_slopes():
+    assert free_period(ideal()) == pytest.approx(2 * (HIGH - LOW) / SLOPE, rel=1e-9)
+
+
+def test_period_halves_with_twice_the_slope():
+    assert free_period(ideal(slope=2 * SLOPE)) == pytest.approx(free_period(ideal()) / 2, rel=1e-9)
+
+
+def test_comparator_delay_lengthens_each_half_by_twice_the_delay():
+    delay = 80e-9
+    assert free_period(ideal(delay=delay)) - free_period(ideal()) == pytest.approx(4 * delay, rel=1e-6)
+
+
+def test_turn_steps_shorten_the_period():
+    step = 5e-3
+    change = free_period(ideal(step=step)) - free_period(ideal())
+    assert change == pytest.approx(-2 * step / SLOPE, rel=1e-6)
+
+
+def test_trim_scales_the_window():
+    generator = ideal()
+    assert model.window_time(generator, generator.fast, 2.5) == pytest.approx(
+        model.window_time(generator, generator.fast, 1.25) / 2, rel=1e-9)
+
+
+def test_calibration_locks_within_one_fine_step():
+    # untrimmed 0.9 Tref: the loop must lower vh
+    generator = ideal(slope=2 * (HIGH - LOW) / (0.9 * TREF))
+    history, decisions, windows = model.calibrate(generator, generator.fast)
+    assert history[-1] < 1.65
+    assert decisions[0]
+    period = model.window_time(generator, generator.fast, history[-1])
+    fine = history[-1] / 800 / history[-1]
+    assert abs(period / TREF - 1) < 2 * fine
+    assert model.lock_periods(windows) == pytest.approx((33 + 41 * windows) / 32)
+
+
+def test_false_lock_below_the_capture_range():
+    generator = ideal(slope=2 * (HIGH - LOW) / (0.45 * TREF))
+    with pytest.raises(model.ModelError):
+        model.calibrate(generator, generator.fast)
+
+
+def test_ideal_record_gives_a_flat_histogram():
+    generator = ideal()
+    result = model.figures(generator, generator.fast)
+    assert np.all(np.abs(result["errors"]) < 1.0)
+    assert abs(measure.worst(result["inl"])) < 0.05
+
+
+def test_follower_with_a_flat_response_passes_the_input():
+    wave = np.sin(np.linspace(0, 20, 4096)) + 1.5
+    follower = ideal().follower
+    assert np.allclose(follower.apply(1e-9, wave), wave, atol=1e-9)
+
+
+def synthetic_ramp(step):
+    """Two triangles from a release at 0.5 V, slopes 0.3 and -0.25 V/us, turn steps of +-step."""
+    time = np.arange(0, 40e-6, 2e-9)
+    release, span = 2e-6, 5e-6
+    marks = [release + span, release + 2 * span, release + 3 * span, release + 4 * span]
+    wave = np.full(time.size, 0.5)
+    level, start = 0.5, release
+    for number, stop in enumerate(marks + [time[-1]]):
+        rising = number % 2 == 0
+        slope = 0.3e6 if rising else -0.25e6
+        span_mask = (time >= start) & (time < stop)
+        wave[span_mask] = level + slope * (time[span_mask] - start)
+        level = level + slope * (stop - start) + (-step if rising else step)
+        start = stop
+    return time, wave, release, marks, span
+
+
+def test_fit_ramp_recovers_slopes_and_steps():
+    time, wave, release, marks, span = synthetic_ramp(4e-3)
+    ramp = model.fit_ramp(time, wave, release, 0.5, marks, span)
+    assert ramp.slope(1.0, True) == pytest.approx(0.3e6, rel=1e-4)
+    assert ramp.slope(1.0, False) == pytest.approx(-0.25e6, rel=1e-4)
+    assert ramp.top.step == pytest.approx(-4e-3, abs=1e-5)
+    assert ramp.bottom.step == pytest.approx(4e-3, abs=1e-5)
+
+
+def test_fit_ramp_refuses_a_short_record():
+    time, wave, release, marks, span = synthetic_ramp(0.0)
+    with pytest.raises(model.ModelError):
+        model.fit_ramp(time, wave, release, 0.5, marks[:2], span)
+
+
+def test_trim_refuses_a_hold_outside_its_table():
+    with pytest.raises(model.ModelError):
+        ideal().fast.trim.gain(3.5, True)
