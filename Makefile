@@ -10,12 +10,13 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 all: netlists rtl
 
-# one .subckt for each leaf schematic
+# one .subckt for each leaf schematic. The kit's xschemrc reads PDK, and stops
+# part-way when another kit is named there.
 netlists: $(NETLISTS)
 
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
 	@test -s $@
 
 # calibration sequencer for d_cosim

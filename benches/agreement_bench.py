@@ -71,6 +71,9 @@ def main():
     try:
         generator = model_blocks.generator(corner, slow=False)
         predicted = model.figures(generator, generator.fast)
+        # ngspice's devices are silent in transient, so the histograms compare
+        # the model without its noise estimate
+        quiet = model.figures(generator, generator.fast, noise=False)
     finally:
         process.wait()
         log.close()
@@ -89,12 +92,16 @@ def main():
     print(f"circuit_lock_periods = {measured['lock_periods']:.3f}")
     print(f"model_vh_lock_v = {predicted['vh']:.4f}")
     print(f"circuit_vh_lock_v = {measured['vh']:.4f}")
-    print(f"model_hist_inl_lsb = {abs(measure.worst(predicted['inl'])):.4f}")
+    print(f"model_hist_inl_lsb = {abs(measure.worst(quiet['inl'])):.4f}")
+    print(f"model_hist_inl_noise_estimate_lsb = {abs(measure.worst(predicted['inl'])):.4f}")
     print(f"circuit_hist_inl_lsb = {abs(measure.worst(measured['inl'])):.4f}")
-    print(f"model_hist_dnl_lsb = {abs(measure.worst(predicted['dnl'])):.4f}")
+    print(f"model_hist_inl_any_phase_lsb = {quiet['any_phase_inl']:.4f}")
+    print(f"circuit_hist_inl_any_phase_lsb = "
+          f"{model.any_phase_inl(measured['samples'], corner.vdd):.4f}")
+    print(f"model_hist_dnl_lsb = {abs(measure.worst(quiet['dnl'])):.4f}")
     print(f"circuit_hist_dnl_lsb = {abs(measure.worst(measured['dnl'])):.4f}")
     np.savez(os.path.join(corner.folder, "histograms.npz"),
-             model_codes=predicted["codes"], model_dnl=predicted["dnl"], model_inl=predicted["inl"],
+             model_codes=quiet["codes"], model_dnl=quiet["dnl"], model_inl=quiet["inl"],
              circuit_codes=measured["codes"], circuit_dnl=measured["dnl"],
              circuit_inl=measured["inl"], model_errors=predicted["errors"],
              circuit_errors=measured["errors"])

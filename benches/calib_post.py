@@ -61,7 +61,7 @@ def figures(folder, vdd, vddd):
     return {
         "lock_periods": (lock_time - release[0]) / tref, "errors": errors, "slopes": slopes,
         "swing": swing, "idd": idd, "vh": float(np.interp(lock_time, time, wave["vh"])),
-        "codes": codes, "dnl": dnl, "inl": inl,
+        "codes": codes, "dnl": dnl, "inl": inl, "samples": samples,
     }
 
 

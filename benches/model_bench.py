@@ -29,14 +29,22 @@ def main():
         print(f"inl_lsb = {abs(measure.worst(result['inl'])):.4f}")
         print(f"inl_{label}_lsb = {abs(measure.worst(result['inl'])):.4f}")
         print(f"dnl_{label}_lsb = {abs(measure.worst(result['dnl'])):.4f}")
+        quiet = model.figures(generator, part, noise=False)
+        print(f"inl_{label}_noiseless_lsb = {abs(measure.worst(quiet['inl'])):.4f}")
+        print(f"inl_{label}_any_phase_lsb = {result['any_phase_inl']:.4f}")
+        print(f"dnl_{label}_noiseless_lsb = {abs(measure.worst(quiet['dnl'])):.4f}")
         print(f"lock_periods_{label} = {result['lock_periods']:.3f}")
         print(f"vh_lock_{label}_v = {result['vh']:.4f}")
         print(f"fine_step_{label}_pct = {fine_step_pct(generator, part, result['vh']):.4f}")
         print(f"period_noise_{label}_ppm_estimate = {1e6 * np.sqrt(2) * part.noise:.3f}")
+        droop = np.polyval(generator.hold.droop, result["vh"]) * model.PERIODS * part.tref
+        print(f"hold_droop_{label}_mv = {1e3 * droop:.4f}")
         keep = slice(None, None, 4)
         np.savez(os.path.join(corner.folder, f"model_{label}.npz"), time=result["time"][keep],
                  out=result["out"][keep], codes=result["codes"], dnl=result["dnl"],
-                 inl=result["inl"], history=result["history"], errors=result["errors"])
+                 inl=result["inl"], history=result["history"], errors=result["errors"],
+                 quiet_codes=quiet["codes"], quiet_dnl=quiet["dnl"], quiet_inl=quiet["inl"],
+                 quiet_time=quiet["time"][keep], quiet_out=quiet["out"][keep])
     print(f"block_cpu_s = {sum(model_blocks.CPU_SECONDS.values()):.1f}")
     slowest = max(model_blocks.CPU_SECONDS, key=model_blocks.CPU_SECONDS.get)
     print(f"slowest_block_cpu_s = {model_blocks.CPU_SECONDS[slowest]:.1f}")

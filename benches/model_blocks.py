@@ -2,8 +2,8 @@
 
 import os
 import re
-import resource
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 
 import numpy as np
@@ -63,19 +63,20 @@ def run_deck(corner, deck, step, params, drive=""):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT.format(osdi=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2",
                                                         "libs.tech", "ngspice", "osdi")))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, check=False)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[step] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^Error|error:|failed|no such vector|"
-                                           r"timestep too small", text, re.M | re.I):
-        raise BlockError(f"{step}: ngspice failed, see {folder}/run.log")
+    log = os.path.join(folder, "run.log")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[step] = usage.ru_utime + usage.ru_stime
+    with open(log) as handle:
+        text = handle.read()
+    if process.returncode != 0 or re.search(
+            r"^Error|error:|failed|no such vector|timestep too small", text, re.M | re.I):
+        raise BlockError(f"{step}: ngspice failed, see {log}")
     values = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = LINE.match(line.strip())
         if match:
             values.setdefault(match.group(1), []).append(match.group(2).split())
@@ -93,7 +94,7 @@ def comparator(corner, tref, fast):
     """Thresholds, delay at each threshold, kickback and output edges at the ramp slope."""
     slope = 0.9 * corner.vdd / tref
     ramp = 0.6 * corner.vdd / slope
-    params = {"ibias": corner.ibias, "fast": fast, "slope": slope, "t1": 0.1 * tref,
+    params = {"ibias": corner.ibias, "fast": fast, "slope": slope, "tref": tref, "t1": 0.1 * tref,
               "t2": 0.1 * tref + ramp, "t3": 0.1 * tref + 2 * ramp, "tstep": tref / 20000}
     folder, values = run_deck(corner, "comparator.sp", f"comparator_{'fast' if fast else 'slow'}",
                               params)
@@ -273,22 +274,34 @@ def core_noise(corner, fast, half_period, current):
     return float(np.sqrt(np.mean(np.square(sigmas))))
 
 
+def range_part(corner, fast):
+    """Comparator, ramps, trim and noise of one range, in the order that each needs."""
+    tref = 10e-6 if fast else 100e-6
+    comparator_part, edges = comparator(corner, tref, fast)
+    ramp, reset = core_ramp(corner, tref, fast, edges)
+    trim = core_trim(corner, fast, reset)
+    capacitance = trim.falling_reset / abs(ramp.slope(0.375 * corner.vdd, False))
+    noise = core_noise(corner, fast, tref / 2, trim.falling_reset)
+    return model.Range(tref=tref, vinit=ramp.low, comparator=comparator_part, ramp=ramp,
+                       trim=trim, capacitance=capacitance, noise=noise)
+
+
 def generator(corner, slow=True):
-    """Every block run of the model at this corner, in order, and the model's parameters."""
-    parts = {0: None}
-    hold_reset = None
-    for fast, tref in ((1, 10e-6), (0, 100e-6))[:2 if slow else 1]:
-        comparator_part, edges = comparator(corner, tref, fast)
-        ramp, reset = core_ramp(corner, tref, fast, edges)
-        trim = core_trim(corner, fast, reset)
-        hold_reset = reset
-        mid = 0.375 * corner.vdd
-        capacitance = trim.falling_reset / abs(ramp.slope(mid, False))
-        noise = core_noise(corner, fast, tref / 2, trim.falling_reset)
-        parts[fast] = model.Range(tref=tref, vinit=ramp.low, comparator=comparator_part, ramp=ramp,
-                                  trim=trim, capacitance=capacitance, noise=noise)
-    fine_down, fine_up, coarse_down, coarse_up, droop = core_hold(corner)
-    hold = model.Hold(reset=hold_reset, fine_up=fine_up, fine_down=fine_down, coarse_up=coarse_up,
-                      coarse_down=coarse_down, droop=droop)
-    return model.Generator(vdd=corner.vdd, fast=parts[1], slow=parts[0], hold=hold,
-                           follower=follower(corner), seed=corner.seed)
+    """Every block run of the model at this corner, and the model's parameters.
+
+    The ranges, the hold and the follower are independent block runs, so
+    they run side by side, each ngspice on one thread.
+    """
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        fast_part = pool.submit(range_part, corner, 1)
+        slow_part = pool.submit(range_part, corner, 0) if slow else None
+        steps = pool.submit(core_hold, corner)
+        buffer = pool.submit(follower, corner)
+        fast_part = fast_part.result()
+        slow_part = slow_part.result() if slow else None
+        fine_down, fine_up, coarse_down, coarse_up, droop = steps.result()
+        buffer = buffer.result()
+    hold = model.Hold(reset=fast_part.trim.reset, fine_up=fine_up, fine_down=fine_down,
+                      coarse_up=coarse_up, coarse_down=coarse_down, droop=droop)
+    return model.Generator(vdd=corner.vdd, fast=fast_part, slow=slow_part, hold=hold,
+                           follower=buffer, seed=corner.seed)

@@ -104,3 +104,21 @@ A series resistor in place of C7
 
 sinkc coupled into the mirror gates
    On the extracted core the sinkc spine and tracks, which carry the triangle through the sink switch, ran beside pgf (23.9 fF) and ng (10.5 fF), and the 2I and I gates stepped by 2.2 and 1.1 mV at each turn, settling over 150 to 300 ns. A grounded spine and reordered tracks cut the coupling to 3.7 fF and under 1 fF, and the gates now move by 0.3 and 0.2 mV.
+
+Hold still settling in the model's ramp run
+   The model's ramp run first released the restart after 8 clock cycles, as a calibration cycle does, with the hold reset closed from time 0. The hold had then reached only 1.626 V of its 1.653 V tap (10 pF through the tap and the switch), and it kept rising during the ramps, so the slopes at the reset level came out 1.9% steep. The model locked the hold 26 mV low (1.707 V against 1.729 V for the whole circuit at tt). The ramp run now holds the restart for 32 cycles, as the first calibration cycle does, and fails when vh moves by more than 1 mV during the run. The model then locks at 1.733 V.
+
+Operating point of the restart string at full supply
+   The model's ramp run in the 100 us range stopped in its operating point with a singular matrix in the restart string of tw_schmitt, which the 10 us range solved. Its supplies and controls now ramp up from 0 V, as in the whole-circuit benches.
+
+Tool paths of the stock flow
+   The stock flow looks for Yosys and OpenROAD in its own install tree, which is empty on this machine, and its makefile assigned the paths from PATH with a lazy shell call that make ran again for every recipe line, about 55 s between steps. flow/config.mk sets the three tool paths once. A MAKEFILES variable of the caller also reached the flow's own make and stopped it, so the flow is started without it.
+
+Clock pin beside the power ring
+   With pins on all four edges, the clock pin landed beside the ring's via stack on Metal3, and detailed routing took 26 iterations and 80 s to clear one spacing violation. The pins now sit on the top and bottom edges only, and routing converges in 4 iterations.
+
+Delays of the routed netlist in Icarus
+   The routed netlist needs -gspecify and -ginterconnect, and an SDF with its typical values filled in, or Icarus drops the net delays. A missing SDF is only a warning there, so flow/flow_report.py fails on any SDF message but the one for unsupported timing checks. At zero delay the sequencer testbench's shifter models, which wait for a change, miss the value that the netlist sets at time 0, so the routed netlist runs the testbench with the delays of each corner. The reset test samples 1 ns after reset, before the slow corner's reset reaches every flop (1.36 ns), so it runs at zero delay, where it still catches an unknown output.
+
+Nets named by wires in xschem
+   xschem 3.4 ignores a lab attribute on a wire and names such a net net1, net2 and so on. Every internal net that a bench probes (vp, vh, lead and the others) is named by a lab_wire label on one of its wires. xschem also joins any pin that lies along a wire, not only at its ends, so every wire in the redrawn sheets ends at the pins it joins.

@@ -257,17 +257,36 @@ def calibrate(generator, part):
     raise ModelError(f"no lock in {CYCLE_LIMIT} windows")
 
 
+def any_phase_inl(samples, vdd, steps=8):
+    """Worst INL of a record moved through one code in equal steps.
+
+    The end codes beside each vertex decide the figure of a single record, so
+    a shift of a fraction of an LSB changes it. This gives the worst case over
+    the record's position within a code.
+    """
+    lsb = vdd / 1024
+    worst = 0.0
+    for step in range(steps):
+        _, _, inl = measure.histogram_linearity(samples + step * lsb / steps, vdd, periods=PERIODS)
+        worst = max(worst, abs(measure.worst(inl)))
+    return worst
+
+
 def lock_periods(windows):
     clocks = GUARD_CYCLES + HOLD_RESET_CYCLES + windows * (
         CLOCKS_PER_PERIOD + GUARD_CYCLES + RESTART_CYCLES)
     return clocks / CLOCKS_PER_PERIOD
 
 
-def trajectory(generator, part, vh, periods, step):
-    """vint after lock on a uniform grid, from the release of the last restart."""
+def trajectory(generator, part, vh, periods, step, noise=True):
+    """vint after lock on a uniform grid, from the release of the last restart.
+
+    With noise, each slope's duration carries a seeded random share of the
+    estimated current-source noise.
+    """
     count = 2 * periods + 8
     jitter = None
-    if part.noise > 0:
+    if noise and part.noise > 0:
         rng = np.random.default_rng(generator.seed)
         jitter = part.noise * rng.standard_normal(count + 4)
     stop = (periods + 2.5) * part.tref
@@ -307,18 +326,19 @@ def _segment(curve, start_level, stop_level, start_time, stop_time, time):
     return np.interp(time, curve_time, levels)
 
 
-def output(generator, part, vh, periods=PERIODS):
+def output(generator, part, vh, periods=PERIODS, noise=True):
     """Follower output after lock and the time grid."""
-    step = part.tref / 5000
-    time, wave = trajectory(generator, part, vh, periods, step)
+    # a fine grid, because each vertex's level on it sets which end codes count
+    step = part.tref / 20000
+    time, wave = trajectory(generator, part, vh, periods, step, noise)
     return time, generator.follower.apply(step, wave)
 
 
-def figures(generator, part):
+def figures(generator, part, noise=True):
     """Calibration, the 13 frozen periods and the histogram of one range."""
     history, decisions, windows = calibrate(generator, part)
     vh = history[-1]
-    time, out = output(generator, part, vh)
+    time, out = output(generator, part, vh, noise=noise)
     middle = 0.375 * generator.vdd
     rising = measure.crossings(time, out, middle, rising=True)
     if rising.size < PERIODS + 1:
@@ -329,6 +349,7 @@ def figures(generator, part):
                                       samples=SAMPLES)
     codes, dnl, inl = measure.histogram_linearity(samples, generator.vdd, periods=PERIODS)
     return {
+        "any_phase_inl": any_phase_inl(samples, generator.vdd),
         "vh": vh, "history": history, "decisions": decisions, "windows": windows,
         "lock_periods": lock_periods(windows), "errors": errors, "codes": codes, "dnl": dnl,
         "inl": inl, "time": time, "out": out,

@@ -37,12 +37,21 @@ meas tran th when v(vint)=v(xdut.vp) rise=1
 meas tran tho when v(cmpo)=$&half fall=1
 meas tran vl_v find v(xdut.vp) at=$&tl
 meas tran vh_v find v(xdut.vp) at=$&th
-let kick_start = tl - 0.1*(th - tl)
-let kick_stop = tl + 0.2*(th - tl)
-meas tran kick_l integ vkick#branch from=$&kick_start to=$&kick_stop
-let kick_start = th - 0.1*(th - tl)
-let kick_stop = th + 0.2*(th - tl)
-meas tran kick_h integ vkick#branch from=$&kick_start to=$&kick_stop
+* charge at each trip, less the input capacitance's displacement current of
+* the ramp, taken as its mean over the microsecond before the trip
+let unit = 1e-6*tref/10e-6
+let base_start = tl - 1.5*unit
+let base_stop = tl - 0.5*unit
+let kick_stop = tl + 0.4*unit
+meas tran base_l avg vkick#branch from=$&base_start to=$&base_stop
+meas tran charge_l integ vkick#branch from=$&base_stop to=$&kick_stop
+let kick_l = charge_l - base_l*0.9*unit
+let base_start = th - 1.5*unit
+let base_stop = th - 0.5*unit
+let kick_stop = th + 0.8*unit
+meas tran base_h avg vkick#branch from=$&base_start to=$&base_stop
+meas tran charge_h integ vkick#branch from=$&base_stop to=$&kick_stop
+let kick_h = charge_h - base_h*1.3*unit
 let delay_l = tlo - tl
 let delay_h = tho - th
 echo "vl_v = $&vl_v"
