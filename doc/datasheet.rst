@@ -3,7 +3,7 @@ ribtriwave datasheet
 
 ribtriwave generates a triangle wave between 15% and 60% of its supply for the histogram self-test of a 10-bit SAR ADC. Its period, 10 us or 100 us, is calibrated against a reference clock of 32 cycles for each period. After lock the hold is frozen and the triangle runs free. The macro works from 3.0 to 3.6 V and from -40 to 125 C on IHP SG13G2.
 
-The core (tw_isrc, tw_integ and tw_bridge) is drawn, and every whole-circuit figure here (calib_fast, calib_slow, startup) comes from its extracted netlist, with the comparator, the follower and the level shifters from their schematic netlists (xschem). The block benches simulate the schematic netlists of their cells. Each table names the run that made it. No figure comes from the model yet.
+The core (tw_isrc, tw_integ and tw_bridge) is drawn, and every whole-circuit figure here (calib_fast, calib_slow, startup, agreement) comes from its extracted netlist, with the comparator, the follower and the level shifters from their schematic netlists (xschem). The block benches simulate the schematic netlists of their cells. The model takes its parameters from block runs of the extracted core and of the schematics at the same corner. Each table names the run that made it and whether its figures come from the model, the schematic or the extracted layout.
 
 Pins
 ----
@@ -14,157 +14,452 @@ Pins
    * - pin
      - block
      - direction
+     - domain
+     - level
      - description
-   * - vdd, vss
+   * - vdd
      - tw_analog
      - supply
+     - vdd
      - 3.0 to 3.6 V
+     - analog supply
+   * - vss
+     - tw_analog
+     - supply
+     - ground
+     - 0 V
+     - ground of both domains
    * - vddd
      - tw_analog
      - supply
-     - 1.08 to 1.32 V, the sequencer's supply, used by the level shifters
+     - vddd
+     - 1.08 to 1.32 V
+     - the sequencer's supply, low side of the level shifters
    * - ibias
      - tw_analog
      - input
-     - 1 uA into the pin
+     - vdd
+     - 1 uA into the pin, +-10%
+     - master bias current
    * - out
      - tw_analog
      - output
+     - vdd
+     - 15% to 60% of vdd
      - triangle into the ADC's 2 pF sampling capacitor
-   * - restart, precharge, share, coarse, hold_reset, cal, fast
+   * - restart
      - tw_analog
      - input
-     - vddd levels from tw_seq
+     - vddd
+     - CMOS
+     - both currents to their dumps, vint held at the restart level, comparator forced to its rising state
+   * - precharge
+     - tw_analog
+     - input
+     - vddd
+     - CMOS
+     - Cs follows the inverted comparator state; the falling edge captures Cs and latches dec
+   * - share
+     - tw_analog
+     - input
+     - vddd
+     - CMOS
+     - Cs shared onto the hold
+   * - coarse
+     - tw_analog
+     - input
+     - vddd
+     - CMOS
+     - coarse Cs in parallel with the fine one
+   * - hold_reset
+     - tw_analog
+     - input
+     - vddd
+     - CMOS
+     - hold tied to its half-supply tap
+   * - cal
+     - tw_analog
+     - input
+     - vddd
+     - CMOS
+     - restart string on, during calibration only
+   * - fast
+     - tw_analog
+     - input
+     - vddd
+     - CMOS
+     - 1 selects the range legs and the restart tap of the 10 us range
    * - dec
      - tw_analog
      - output
-     - decision latched at the capture, 1 when the period had ended, vddd level
+     - vddd
+     - CMOS
+     - decision latched at the capture, 1 when the period had ended
    * - cmp
      - tw_analog
      - output
-     - live comparator state, 1 while rising, vddd level
+     - vddd
+     - CMOS
+     - live comparator state, 1 while rising
    * - clk
      - tw_seq
      - input
+     - vddd
+     - CMOS
      - 3.2 MHz for the 10 us range, 320 kHz for the 100 us range
    * - rst_n
      - tw_seq
      - input
-     - asynchronous reset, to be held for a few clock cycles; calibration starts on release
+     - vddd
+     - CMOS, low active
+     - asynchronous reset, held for a few clock cycles; calibration starts on release
    * - range
      - tw_seq
      - input
-     - 1 selects the 10 us range
-   * - lock, fail
+     - vddd
+     - CMOS
+     - 1 selects the 10 us range; a change starts calibration again
+   * - lock
      - tw_seq
      - output
-     - calibrated and frozen; no lock in 255 reference periods, or two comparator edges in one window
+     - vddd
+     - CMOS
+     - calibrated, hold frozen
+   * - fail
+     - tw_seq
+     - output
+     - vddd
+     - CMOS
+     - no lock in 255 reference periods, or two comparator edges in one window
 
 Calibration
 -----------
 
 A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycles and one guard cycle. During the restart both currents go to their dumps, vint is held at the restart level and the comparator is forced to its rising state, while the small capacitor Cs is shared onto the 10 pF hold. The window opens when restart falls. In its last 4 cycles Cs follows the inverted comparator output, and the falling edge of precharge captures Cs and latches dec. The first calibration cycle holds the hold at half the supply for 32 cycles. The coarse Cs is used until dec first changes sign, and lock is raised after four further sign changes on the fine Cs. The first period after lock is already a free-running one.
 
-The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.257 V at the shortest untrimmed period, 2.349 V at the longest, calib_fast on the extracted core). The fine step stays under 0.5% of the period wherever the hold locks.
+The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.257 V at the shortest untrimmed period, 2.349 V at the longest, calib_fast on the extracted core). On the schematic of tw_bridge the fine step stays under 0.5% of the period wherever the hold locks (bridge_step). On the extracted core the fine step at the lock level is 0.51% to 0.63% of the period (model, from the hold steps of the extracted core), because the 20 fF of wiring on the fine Cs node shares its charge too. The calibrated period errors below carry half of that step at most.
 
 Characteristics
 ---------------
 
-The rows of the specification, from the CI run of ``.ci/run`` on commit e496bb5 at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 125 C), with four mismatch samples at tt. The whole-circuit figures simulate the extracted tw_core with the other blocks from their schematics. The follower's phase margin comes from its schematic, and the last row from the extracted tw_core alone (``signoff/tw_core.toml``). The histogram figures are printed beside the rows and gate nothing, since the specification holds INL on the model, which is not built yet.
+The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The transistor rows are from the CI run of ``.ci/run`` on a clean clone (``signoff run signoff/ribtriwave.toml``). The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock.
 
 .. list-table::
    :header-rows: 1
 
-   * - parameter
+   * - row
      - tt
      - ss_cold
      - ff_hot
      - limit
-   * - calibrated period error, 10 us range, each of 13 periods
+     - source
+     - run
+   * - function_typical, period_fast: calibrated period error, 10 us range
      - 0.330%
      - 0.306%
      - 0.512%
      - 2%
-   * - calibrated period error, 10 us range, 4 mismatch samples
+     - extracted tw_core
+     - calib_fast
+   * - period_fast_mismatch: the same, 4 mismatch samples
      - 0.125% to 0.382%
      - 
      - 
      - 2%
-   * - calibrated period error, 100 us range
+     - extracted tw_core
+     - calib_fast
+   * - period_slow: calibrated period error, 100 us range
      - 0.517%
      - 
      - 
      - 2%
-   * - reference periods from reset release to lock, 10 us range
+     - extracted tw_core
+     - calib_slow
+   * - period_slow_model: calibrated period error, 100 us range
+     - 0.523% to 0.596%
+     - 0.622% to 0.699%
+     - 0.357% to 0.437%
+     - 2% (stretch 0.7%)
+     - model
+     - model
+   * - calibrated period error, 10 us range, outside the rows
+     - 0.038% to 0.125%
+     - 0.466% to 0.557%
+     - 0.340% to 0.424%
+     - 
+     - model
+     - model
+   * - lock_time: reference periods from reset release to lock, 10 us range
      - 15.2
      - 26.7
      - 13.9
      - 128
-   * - reference periods to lock, 4 mismatch samples
+     - extracted tw_core
+     - calib_fast
+   * - lock_time_mismatch: the same, 4 mismatch samples
      - 12.6 to 16.5
      - 
      - 
      - 128
-   * - error of the first period after lock, 10 us range
+     - extracted tw_core
+     - calib_fast
+   * - lock_error: error of the first period after lock, 10 us range
      - 0.329%
      - 0.305%
      - 0.511%
      - 2%
-   * - slope deviation from its best-fit line, central 90%, share of the swing
+     - extracted tw_core
+     - calib_fast
+   * - slope: deviation from the best-fit line, central 90%, share of the swing
      - 0.0145%
      - 0.0148%
      - 0.0157%
      - 0.05%
-   * - swing at out, share of vdd
+     - extracted tw_core
+     - calib_fast
+   * - swing: swing at out, share of vdd
      - 45.80%
      - 45.81%
      - 45.81%
      - 43% to 49%
-   * - supply current after lock (vdd, vddd, bias), 10 us range
+     - extracted tw_core
+     - calib_fast
+   * - inl: histogram INL, worse range (10 us)
+     - 0.229 LSB
+     - 0.126 LSB
+     - 0.198 LSB
+     - 0.5 LSB (stretch 0.25)
+     - model
+     - model
+   * - histogram INL, 100 us range
+     - 0.044 LSB
+     - 0.052 LSB
+     - 0.061 LSB
+     - 0.5 LSB
+     - model
+     - model
+   * - supply_current: vdd, vddd and bias after lock, 10 us range
      - 38.5 uA
      - 37.1 uA
      - 40.0 uA
      - 60 uA at tt
+     - extracted tw_core
+     - calib_fast
+   * - follower_stability: phase margin, 2 pF / 0.2 pF
+     - 77.8 / 106 deg
+     - 82.7 / 116 deg
+     - 71.8 / 96.9 deg
+     - 60 deg
+     - schematic
+     - follower_loop
+   * - startup: supply at 90% to the fourth comparator transition
+     - 23.4 us
+     - 26.6 us
+     - 21.3 us
+     - 60 us
+     - extracted tw_core
+     - startup
+   * - model_agreement: model against transistors, mean calibrated period, 10 us range
+     - 0.229%
+     - 0.225%
+     - 0.147%
+     - 1%
+     - model and extracted tw_core
+     - agreement
+   * - sequencer_bench, sequencer_reset: failed checks, unknown outputs
+     - 0, 0
+     - 
+     - 
+     - 0, 0
+     - RTL in Icarus
+     - seq
+   * - flow_violations: routing violations
+     - 0
+     - 
+     - 
+     - 0
+     - routed tw_seq
+     - flow
+   * - flow_slack_slow, flow_slack_fast: worst slack, 5% derate
+     - +0.318 ns (slow Liberty), +0.102 ns (fast Liberty)
+     - 
+     - 
+     - 0 ns
+     - routed tw_seq
+     - flow
    * - hold voltage at lock, 10 us range
      - 1.729 V
      - 1.746 V
      - 1.749 V
      - 
-   * - histogram INL of the output record, 10 us range (hist_inl_lsb)
-     - 0.224 LSB
-     - 0.129 LSB
-     - 0.160 LSB
+     - extracted tw_core
+     - calib_fast
+   * - histogram INL and DNL of the transistor record, 10 us range (hist_inl_lsb, hist_dnl_lsb)
+     - 0.224, 0.211 LSB
+     - 0.129, 0.046 LSB
+     - 0.160, 0.148 LSB
      - 
-   * - histogram DNL of the output record, 10 us range (hist_dnl_lsb)
-     - 0.211 LSB
-     - 0.046 LSB
-     - 0.148 LSB
-     - 
-   * - histogram INL of the output record, 100 us range
+     - extracted tw_core
+     - calib_fast
+   * - histogram INL of the transistor record, 100 us range
      - 0.049 LSB
      - 
      - 
      - 
-   * - follower phase margin, 2 pF / 0.2 pF (schematic)
-     - 77.8 / 106 deg
-     - 82.7 / 116 deg
-     - 71.8 / 96.9 deg
-     - 60 deg
-   * - start-up, supply at 90% to the fourth comparator transition
-     - 23.4 us
-     - 26.6 us
-     - 21.3 us
-     - 60 us
-   * - untrimmed period, hold at half the supply (startup)
+     - extracted tw_core
+     - calib_slow
+   * - untrimmed period, hold at half the supply
      - 1.058 Tref
      - 1.207 Tref
      - 0.964 Tref
      - 0.75 to 1.5 Tref
-   * - change of the net integrator current over vint 0.42 to 1.83 V (core_slope, tw_core alone)
+     - extracted tw_core
+     - startup
+   * - change of the net integrator current over vint 0.42 to 1.83 V (tw_core alone)
      - 0.042%
      - 0.035%
      - 0.071%
      - 0.3%
+     - extracted tw_core
+     - core_slope (``signoff/tw_core.toml``)
+
+Model
+-----
+
+The model (``ribtriwave/model.py``) builds the triangle edge by edge. Each slope follows its own time curve t(v), measured on the ramp and scaled by the trim current at the hold voltage, until one comparator delay after its threshold. At each turn vint then takes the integrator's step and residual (the steering transition and the lead step of C7) and the comparator's kickback charge over the vint capacitance. The follower acts on the sampled vint through its dc transfer and its closed-loop response. The calibration loop runs window by window with the sequencer's rules: the hold starts at its reset level, each share moves it by the measured step of its size and direction, the coarse step is used until dec first changes sign, lock follows four changes on the fine step, and two comparator edges in one window are a false lock. After lock the hold droops at its measured rate, and each slope's duration carries a seeded random share of the current-source noise estimate. The 13 periods after lock are resampled into 65,536 samples and measured by the same histogram code (``ribtriwave.measure``) as the transistor record. The bench model prints both ranges at every corner, and the bench agreement runs the model's 10 us range beside the whole circuit.
+
+Every parameter comes from a block run of the bench itself, at the bench's corner, through signoff's header and netlist (``benches/model/``, one ngspice thread each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block run
+     - netlist and drive
+     - parameters
+   * - comparator
+     - tw_schmitt (schematic), vint ramped at the calibrated slope of each range through 1 kohm
+     - vL and vH, the delay at each, the charge drawn from vint at each trip (less the ramp's displacement current), the output edges
+   * - core_ramp
+     - tw_core (extracted), cmpo driven with the comparator's recorded edges, the restart tap of a tw_schmitt, the follower and 2 pF on vint, the hold at its reset level
+     - time curve of each slope (cubic in vint), step and residual of each turn and of the release, restart level, hold reset level
+   * - core_trim
+     - tw_core (extracted), vint held at 37.5% of vdd, the hold set at seven levels
+     - net rising and falling current against the hold voltage
+   * - core_hold
+     - tw_core (extracted), four shares with the sequencer's timing at three hold levels, then 60 us frozen
+     - fine and coarse steps up and down as lines in vh, droop
+   * - follower
+     - tw_follower (schematic) with the 2 pF cmim load
+     - dc transfer, closed-loop response from 1 kHz to 1 GHz
+   * - core_noise
+     - tw_core (extracted), .noise of the net current into vint in each slope state
+     - relative sigma of each slope's duration (estimate)
+
+The noise figures are estimates from .noise. The frozen hold has no operating point, so the noise run closes the hold reset, whose tap resistors then add noise that the frozen hold lacks, and the estimate is high. ngspice's devices are silent in transient, so the transistor records carry no noise at all.
+
+The model's figures, from the bench model in the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - calibrated period error, 100 us range, 13 periods
+     - 0.523% to 0.596%
+     - 0.622% to 0.699%
+     - 0.357% to 0.437%
+   * - calibrated period error, 10 us range, 13 periods
+     - 0.038% to 0.125%
+     - 0.466% to 0.557%
+     - 0.340% to 0.424%
+   * - histogram INL, 10 us range, with the noise estimate / without
+     - 0.229 / 0.323 LSB
+     - 0.126 / 0.111 LSB
+     - 0.198 / 0.192 LSB
+   * - histogram INL, 100 us range, with the noise estimate / without
+     - 0.044 / 0.037 LSB
+     - 0.052 / 0.035 LSB
+     - 0.061 / 0.075 LSB
+   * - worst INL over the record's position within a code, 10 us / 100 us
+     - 0.229 / 0.074 LSB
+     - 0.165 / 0.074 LSB
+     - 0.417 / 0.106 LSB
+   * - reference periods to lock, 10 us / 100 us
+     - 16.4 / 11.3
+     - 26.7 / 25.4
+     - 13.8 / 15.1
+   * - hold at lock, 10 us / 100 us
+     - 1.733 / 1.705 V
+     - 1.745 / 1.725 V
+     - 1.750 / 1.721 V
+   * - fine step at the lock level, share of the period, 10 us / 100 us
+     - 0.566% / 0.567%
+     - 0.626% / 0.620%
+     - 0.511% / 0.521%
+   * - period sigma from current-source noise, 10 us / 100 us (estimate)
+     - 564 / 463 ppm
+     - 593 / 488 ppm
+     - 547 / 439 ppm
+   * - hold droop over the 13 frozen periods, 10 us / 100 us
+     - 0 / 0 mV
+     - 0 / 0 mV
+     - 0.021 / 0.210 mV
+   * - CPU time of the block runs
+     - 122 s
+     - 230 s
+     - 143 s
+
+The droop reads 0 at tt and ss_cold, below what the 60 us frozen run resolves. The period errors of both ranges sit within half a fine step of Tref, and where the hold lands in its dither decides the sign and size.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench agreement runs calib_fast's whole circuit (extracted core, from the hold reset through lock and 13 frozen periods) beside the model's 10 us range at the same corner, and prints the difference of their mean calibrated periods (period_diff_pct). The histograms compare the model without its noise estimate, because the transistor record has none. The figures are from the bench agreement in the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mean calibrated period error, model / extracted core
+     - +0.100% / +0.328%
+     - +0.530% / +0.305%
+     - -0.364% / -0.511%
+   * - period_diff_pct (limit 1%)
+     - 0.229%
+     - 0.225%
+     - 0.147%
+   * - reference periods to lock, model / extracted core
+     - 16.4 / 15.2
+     - 26.7 / 26.7
+     - 13.8 / 13.9
+   * - hold at lock, model / extracted core
+     - 1.7328 / 1.7286 V
+     - 1.7447 / 1.7455 V
+     - 1.7499 / 1.7492 V
+   * - histogram INL, model / extracted core (hist_inl_lsb of calib_fast)
+     - 0.323 / 0.224 LSB
+     - 0.111 / 0.129 LSB
+     - 0.192 / 0.160 LSB
+   * - histogram DNL, model / extracted core
+     - 0.289 / 0.211 LSB
+     - 0.040 / 0.046 LSB
+     - 0.163 / 0.148 LSB
+   * - worst INL over the record's position within a code, model / extracted core
+     - 0.323 / 0.284 LSB
+     - 0.144 / 0.213 LSB
+     - 0.403 / 0.630 LSB
+
+The model locks within 4.3 mV of the whole circuit's hold voltage at tt and within 1 mV at ss_cold and ff_hot. At tt, where the periods differ most, the two hold levels lie either side of one dither step.
+
+The histogram INL of one record is set by the end codes beside the vertices. At tt the model's peak of each period lies between 1.98850 and 1.98864 V, against 1.98855 V in the transistor record, and code 617 starts at 1.98838 V, so a tenth of a millivolt decides whether that code is covered and collects the dwell of the turn. The single-record INL of model and transistors differ by at most 0.1 LSB at each corner (0.099 LSB at tt). Moved through one code in eighths of an LSB, the worst INL differs by more: 0.403 LSB on the model against 0.630 LSB on the transistors at ff_hot, where the transistors' top code then collects a DNL of 0.59 LSB from the dwell at the peak. The follower's response is not the missing term: its delay at 15%, 37.5% and 60% of vdd is 30.2, 29.9 and 29.9 ns at ff_hot. Which term the model lacks at the turn at ff_hot is not found yet. The rows hold the single-record INL of the model, as the specification sets it.
+
+Blocks
+------
 
 The block figures below are from ``make blocks`` on commit e496bb5, which runs each block bench at the three corners on the schematic netlists of its cells. The hold steps are taken at 1.13 and 2.31 V, the ends of the lock range on the schematic, and the down step at 2.31 V exceeds 0.5% only at ss_cold, where the hold locks near 1.75 V. shifter_delay's rise delay of tw_lsdn (lsdn_rise_ns) reads between -0.2 and +0.5 ns, so that figure does not measure the shifter and is left out.
 
@@ -462,6 +757,73 @@ Mismatch
      - 0.059
      - 0.413
 
+Sequencer
+---------
+
+tw_seq is synthesised, placed and routed by the kit's stock OpenROAD flow (``make flow``, driven by ``flow/config.mk``, with its output in build/flow). The flow repairs the slow and the fast Liberty corner of the kit's standard cells together (CORNERS = slow fast, with a hold margin of 0.1 ns). ``flow/corner_timing.tcl`` then times the routed database with its extracted parasitics at one corner at a time, with the 5% derate of ``flow/constraint.sdc``, and writes the delays that the routed testbench uses. The clock is constrained at 3.2 MHz, the faster of the two ranges. The inputs dec, cmp and range enter two-flop synchronisers and rst_n drives the asynchronous resets, so each is held to a 5 ns wire to its first flop, and hold is not timed on them. The figures are from the bench flow in the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - routing violations after detailed routing, with antenna violations
+     - 0
+   * - worst setup slack, slow (1.08 V, 125 C) / fast (1.32 V, -40 C) Liberty
+     - +3.317 / +4.279 ns
+   * - worst hold slack, slow / fast Liberty
+     - +0.318 / +0.102 ns
+   * - cells (flip-flops), standard-cell area, utilisation
+     - 315 (51), 5011 um2, 38.4%
+   * - die
+     - 150.7 x 150.7 um
+   * - sequencer testbench on the routed netlist, with the delays of the slow and of the fast corner
+     - 0 failed checks
+   * - reset test on the routed netlist, zero delay
+     - 0 unknown outputs
+
+The routed netlist runs in Icarus with the kit's cell models. The sequencer testbench needs the routed delays, because at zero delay its shifter models miss the value that the netlist sets at time 0. The reset test samples 1 ns after reset, before the slow corner's reset reaches every flop (1.36 ns), so it runs at zero delay, where an unknown output is still caught. The stock flow's own KLayout DRC finds 15 density errors on the routed GDS, because the flow adds no metal fill. They are not routing violations and are not counted.
+
+Schematics
+----------
+
+Every leaf cell is an xschem schematic with wires for every local connection, signal flow from left to right, PMOS at the top and NMOS at the bottom, ports at the edges and labels only for supplies, bias lines and controls that cross the sheet. Each cell has a symbol (xschem/CELL.sym) with its ports in the order of its subcircuit. The netlists of the redrawn sheets were compared with those of the earlier sheets device by device (the sorted device lines, with nodes and every parameter, and the subcircuit line), and all seven are identical: tw_isrc (75 devices), tw_integ (42), tw_bridge (37), tw_schmitt (116), tw_follower (13), tw_lsup (10) and tw_lsdn (4). The files differ only in their path comment and in a noconn comment on the unused hrstb port of tw_bridge.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project, after which the named row must fail. The results are from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - slip
+     - row
+     - result
+   * - no_guard_cycle
+     - the sequencer drops the guard cycle after the capture
+     - sequencer_bench
+     - caught: 1434 failed checks
+   * - miller_tenth
+     - tw_follower's Miller capacitor at a tenth of its area
+     - follower_stability
+     - caught at every corner: 7.3 to 27.1 deg
+   * - long_string_unit
+     - the bottom unit of tw_schmitt's restart string at 60 um in place of 30 um
+     - period_slow_model
+     - caught at tt (2.82%) and ss_cold (2.77%); missed at ff_hot, where the slow-range error moves only to 1.97%
+   * - string_unit_divider_length
+     - the same unit at the threshold divider's 150 um
+     - period_slow_model
+     - caught at every corner: @F2@
+   * - floating_unit_well (``signoff/tw_core.toml``)
+     - the PMOS unit row's tie strap left off vdd
+     - lvs
+     - caught
+
+long_string_unit is kept as a listed miss: at ff_hot the model's slow-range error sits at 0.36% to 0.44% without the fault, and the 2.2% of supply that the slip adds to the restart level is not enough there.
+
 Layout
 ------
 
@@ -474,11 +836,21 @@ The layout of tw_core, generated by ``doc/layout_plot.py`` from the GDS that ``m
 CPU time
 --------
 
-One calib_fast run at tt on the extracted core simulates about 285 us (reset to lock and 14.5 periods after) in 34,354 accepted time points and 140,178 Newton iterations. Alone on this machine it took 220 s of CPU at tt, and 620 s at ss_cold (50,281 points, 209,296 iterations). Each Newton iteration costs about twice as long at ss_cold as at tt (2.9 against 1.6 ms). In the CI run on 8 cores, with every core busy, the slowest run (calib_fast at ss_cold, 50,281 points) took 690 s, and the whole ``.ci/run`` took 12 min 43 s. On commit 7168257, with nothing else running, the whole ``.ci/run`` took 12 min 24 s (40.5 CPU-minutes). Before the clock source was changed, the same run at tt on the schematic core took 74,591 points and 318 s alone, and 104,587 points and 561 s at ss_cold.
+One calib_fast run at tt on the extracted core simulates about 285 us (reset to lock and 14.5 periods after) in 34,354 accepted time points and 140,178 Newton iterations. Alone on this machine it took 220 s of CPU at tt, and 620 s at ss_cold (50,281 points, 209,296 iterations). Each Newton iteration costs about twice as long at ss_cold as at tt (2.9 against 1.6 ms). @CPU_CI@
 
 Plots
 -----
 
 .. image:: calib_fast_tt.png
 
-The hold voltage during calibration and the output after lock, from a calib_fast run at tt on the extracted core, made with ``signoff sim`` on commit e496bb5 (the netlists of the CI run). The plot is generated by ``doc/plots.py`` from that run's record.
+The hold voltage from reset release to lock, and the output over the first whole period after lock, from calib_fast at tt on the extracted core in the CI run.
+
+.. image:: period_error.png
+
+The calibrated period error of each of the 13 periods after lock: calib_fast at each corner and at the two trim extremes (``signoff sim sweeps/crossings.toml calib_fast``, on netlists identical to the CI run's), calib_slow at tt, both on the extracted core, and the model's 100 us range at each corner.
+
+.. image:: histogram.png
+
+DNL and INL of the output record in the 10 us range at each corner, the extracted core (calib_fast's circuit in the agreement bench) beside the model without its noise estimate, from the agreement bench.
+
+The plots are generated by ``doc/plots.py`` from the CI run's folder and the two crossing runs.

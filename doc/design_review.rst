@@ -31,17 +31,17 @@ The plan was reviewed before design from the specification and the architecture 
      - One step size cannot meet both the lock time and the dither.
      - serious
      - Coarse Cs in parallel until dec first changes sign, then the fine Cs alone.
-     - bridge_step: the coarse step is 5.4 times the fine one. lock_time and lock_time_mismatch rows. Runs from the untrimmed extremes (ibias +-10%, cap corners) have not been made.
+     - bridge_step: the coarse step is 5.4 times the fine one. lock_time and lock_time_mismatch rows. calib_fast at the untrimmed extremes trim_long and trim_short locks in 43.4 and 28.0 reference periods.
    * - 5
      - The hold step is a*vh down and a*(vdd - vh) up, so away from mid-supply the larger step sets the dither.
      - moderate
      - The fine Cs is sized for 0.5% of period at vh = 2.1 V with the largest trim gain (ss_cold), and vh locks within 1.2 to 2.1 V.
-     - bridge_step and isrc_trim: the largest fine step is 0.42%, 0.48% and 0.35% of period at tt, ss_cold and ff_hot (at vh = 2.1 V). The coarse step spans 1.3% to 2.7%, a little wider than the planned 1.5% to 2.5%.
+     - bridge_step and isrc_trim on the schematic: the largest fine step is 0.42%, 0.48% and 0.35% of period at tt, ss_cold and ff_hot (at vh = 2.1 V). The coarse step spans 1.3% to 2.7%, a little wider than the planned 1.5% to 2.5%. On the extracted core the model gives 0.57%, 0.63% and 0.51% at the lock level, because the fine Cs node carries 20 fF of wiring. The period rows hold with half of that step.
    * - 6
      - CI time had no margin for about 14 whole-circuit runs.
      - moderate
      - Coarse acquisition, an agreement run from a preset hold, faults on short benches, and the CPU time of each whole-circuit run reported.
-     - One calib_fast run at tt takes about 5 minutes of CPU. The agreement bench is not built yet.
+     - One calib_fast run at tt takes about 4 minutes of CPU alone. The agreement bench runs from the hold reset, not from a preset: a preset put on vh by .ic fell from 1.73 to 1.46 V while the supply ramped up from 0 V and came back to only 1.51 V, and the whole circuit's operating point at full supply does not converge. Its model part runs beside the whole circuit, so it costs about one calib_fast run of wall time. The planted faults of the model aim at the model bench (about 1 to 2 minutes).
    * - 7
      - An untrimmed period under 0.67 Tref settles on Tref/2 and raises a false lock.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design from the specification and the architecture 
      - Hold droop in the 100 us range over 1.3 ms frozen at ff_hot.
      - moderate
      - Hold leakage at most 5 pA at ff_hot, and the model carries droop.
-     - bridge_step: 0.25 mV over 1.3 ms at ff_hot (1.9 pA). The model is not built yet.
+     - bridge_step: 0.25 mV over 1.3 ms at ff_hot (1.9 pA). The model carries the droop measured on the extracted core: 0.21 mV over the 13 frozen periods of the 100 us range at ff_hot.
    * - A
      - Restart forces the comparator up on the clock edge where precharge falls. With a fast restart shifter and a slow precharge shifter, Cs captures the forced state, so a period that is too slow reads as too fast every cycle.
      - serious
@@ -108,10 +108,10 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
      - The turnaround at each vertex is a stimulus error that the histogram sees, and an ideal model would not show it.
      - serious
      - The histogram measurement is product code, and calib_post prints hist_inl_lsb for the transistor record. The follower's closed-loop lag of about 26 ns rounded each vertex (0.87 LSB at tt on the extracted core), while vint stays sharp. A 25 fF capacitor from the steering control to vint puts a step on vint at each turn that cancels most of the rounding, and a NOR with fastb applies it in the 10 us range only.
-     - calib_fast on the extracted core (CI, commit e496bb5): hist_inl_lsb 0.224, 0.129 and 0.160 LSB at tt, ss_cold and ff_hot, and 0.059 to 0.413 LSB over the 16 mismatch samples of ``make mismatch``. calib_slow at tt: 0.049 LSB. The model's histogram beside it is not built yet.
+     - calib_fast on the extracted core (CI, commit e496bb5): hist_inl_lsb 0.224, 0.129 and 0.160 LSB at tt, ss_cold and ff_hot, and 0.059 to 0.413 LSB over the 16 mismatch samples of ``make mismatch``. calib_slow at tt: 0.049 LSB. The model carries the turn as measured on the extracted core, and its histogram lies within 0.1 LSB of the transistor record's at every corner (agreement bench: 0.323 and 0.224 LSB at tt, 0.111 and 0.129 LSB at ss_cold, 0.192 and 0.160 LSB at ff_hot).
    * - C6
      - The leaf schematics have no wires.
      - moderate
-     - Open: the redrawing comes with the datasheet work.
-     - Open.
+     - Every leaf schematic is redrawn with wires, PMOS at the top and NMOS at the bottom, signal flow from left to right, labels only for supplies, bias lines and controls, and a symbol for each cell.
+     - The seven netlists before and after, compared device by device (sorted device lines with nodes and parameters, and the subcircuit line), are identical.
 
