@@ -142,7 +142,7 @@ The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperatu
 Characteristics
 ---------------
 
-The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The transistor rows are from the CI run of ``.ci/run`` on a clean clone (``signoff run signoff/ribtriwave.toml``). The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock.
+The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The transistor rows are from the CI run of ``.ci/run`` on a clean clone of commit 611d0f6 (``signoff run signoff/ribtriwave.toml``), which later commits change only in the documents and the plots. It is called the CI run below. The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock.
 
 .. list-table::
    :header-rows: 1
@@ -406,10 +406,10 @@ The model's figures, from the bench model in the CI run:
      - 0 / 0 mV
      - 0 / 0 mV
      - 0.021 / 0.210 mV
-   * - CPU time of the block runs
-     - 122 s
-     - 230 s
-     - 143 s
+   * - CPU time of the block runs, every core busy
+     - 154 s
+     - 247 s
+     - 147 s
 
 The droop reads 0 at tt and ss_cold, below what the 60 us frozen run resolves. The period errors of both ranges sit within half a fine step of Tref, and where the hold lands in its dither decides the sign and size.
 
@@ -456,7 +456,7 @@ The bench agreement runs calib_fast's whole circuit (extracted core, from the ho
 
 The model locks within 4.3 mV of the whole circuit's hold voltage at tt and within 1 mV at ss_cold and ff_hot. At tt, where the periods differ most, the two hold levels lie either side of one dither step.
 
-The histogram INL of one record is set by the end codes beside the vertices. At tt the model's peak of each period lies between 1.98850 and 1.98864 V, against 1.98855 V in the transistor record, and code 617 starts at 1.98838 V, so a tenth of a millivolt decides whether that code is covered and collects the dwell of the turn. The single-record INL of model and transistors differ by at most 0.1 LSB at each corner (0.099 LSB at tt). Moved through one code in eighths of an LSB, the worst INL differs by more: 0.403 LSB on the model against 0.630 LSB on the transistors at ff_hot, where the transistors' top code then collects a DNL of 0.59 LSB from the dwell at the peak. The follower's response is not the missing term: its delay at 15%, 37.5% and 60% of vdd is 30.2, 29.9 and 29.9 ns at ff_hot. Which term the model lacks at the turn at ff_hot is not found yet. The rows hold the single-record INL of the model, as the specification sets it.
+The histogram INL of one record is set by the end codes beside the vertices, which are covered only partly and collect the dwell of the turn. At tt the model's peak of each period lies between 1.98850 and 1.98864 V, against 1.98855 V in the transistor record, on both sides of the start of code 617 at 1.98838 V. The model's valleys lie between 0.47680 and 0.47694 V, 0.3 to 0.4 mV below the transistor record's 0.47723 V and just below the start of code 148 at 0.47695 V. The model therefore counts code 148 as covered, and its dwell (DNL 0.29 LSB) sets the model's INL of 0.323 LSB, against 0.224 LSB on the transistors, which do not count that code. The single-record INL of model and transistors differ by at most 0.1 LSB at each corner (0.099 LSB at tt). Moved through one code in eighths of an LSB, the worst INL differs by more: 0.403 LSB on the model against 0.630 LSB on the transistors at ff_hot, where the transistors' top code then collects a DNL of 0.59 LSB from the dwell at the peak. The follower's response is not the missing term: its delay at 15%, 37.5% and 60% of vdd is 30.2, 29.9 and 29.9 ns at ff_hot. Which term the model lacks at the turn at ff_hot is not found yet. The rows hold the single-record INL of the model, as the specification sets it.
 
 Blocks
 ------
@@ -812,17 +812,17 @@ Each fault is a patch that signoff applies to a copy of the project, after which
    * - long_string_unit
      - the bottom unit of tw_schmitt's restart string at 60 um in place of 30 um
      - period_slow_model
-     - caught at tt (2.82%) and ss_cold (2.77%); missed at ff_hot, where the slow-range error moves only to 1.97%
+     - caught at every corner: 2.82% to 2.89% at tt, 2.76% to 2.84% at ss_cold, 1.96% to 2.04% at ff_hot (12 of 13 periods outside)
    * - string_unit_divider_length
      - the same unit at the threshold divider's 150 um
      - period_slow_model
-     - caught at every corner: @F2@
+     - caught at every corner: 9.45% to 9.53% at tt, 9.81% to 9.90% at ss_cold, 9.25% to 9.34% at ff_hot
    * - floating_unit_well (``signoff/tw_core.toml``)
      - the PMOS unit row's tie strap left off vdd
      - lvs
      - caught
 
-long_string_unit is kept as a listed miss: at ff_hot the model's slow-range error sits at 0.36% to 0.44% without the fault, and the 2.2% of supply that the slip adds to the restart level is not enough there.
+The slip of long_string_unit raises both restart taps by about 2.2% of the supply. At ff_hot it passes the limit by 0.04% only, and in the CI run of an earlier commit, whose model took the comparator's kickback with the ramp's displacement current, it stayed inside the limit there (1.88% to 1.97%). string_unit_divider_length is the same kind of slip, six times larger, and is caught with a wide margin.
 
 Layout
 ------
@@ -836,7 +836,7 @@ The layout of tw_core, generated by ``doc/layout_plot.py`` from the GDS that ``m
 CPU time
 --------
 
-One calib_fast run at tt on the extracted core simulates about 285 us (reset to lock and 14.5 periods after) in 34,354 accepted time points and 140,178 Newton iterations. Alone on this machine it took 220 s of CPU at tt, and 620 s at ss_cold (50,281 points, 209,296 iterations). Each Newton iteration costs about twice as long at ss_cold as at tt (2.9 against 1.6 ms). @CPU_CI@
+One calib_fast run at tt on the extracted core simulates about 285 us (reset to lock and 14.5 periods after) in 34,354 accepted time points and 140,178 Newton iterations. Alone on this machine it took 220 s of CPU at tt, and 620 s at ss_cold (50,281 points, 209,296 iterations). Each Newton iteration costs about twice as long at ss_cold as at tt (2.9 against 1.6 ms). In the CI run on 8 cores, with every core busy, the slowest runs were calib_fast at ss_cold (780 s, 50,281 points), the whole circuit of agreement at ss_cold (680 s), calib_slow at tt (333 s), the model at ss_cold (150 s wall, 247 s of CPU in its block runs, four at a time) and the stock flow (97 s wall). The slowest calib_fast run at ss_cold measured with every core busy took 851 s, in the CI run of an earlier commit on the same netlists, and the time-out of 30 minutes is set from it. The whole ``.ci/run`` took 19 min 33 s (96.8 CPU-minutes).
 
 Plots
 -----

@@ -122,3 +122,9 @@ Delays of the routed netlist in Icarus
 
 Nets named by wires in xschem
    xschem 3.4 ignores a lab attribute on a wire and names such a net net1, net2 and so on. Every internal net that a bench probes (vp, vh, lead and the others) is named by a lab_wire label on one of its wires. xschem also joins any pin that lies along a wire, not only at its ends, so every wire in the redrawn sheets ends at the pins it joins.
+
+Kickback charge with the ramp's displacement current
+   The model first took the comparator's kickback as the charge into vint over 1.5 us around each trip, which also holds the current that the ramp draws through the input capacitance. That gave 16 fC at vH and -6.8 fC at vL, and a turn 1.6 mV too deep at the peak. The charge is now taken over about 1 us from the trip, less the mean current of the microsecond before it (6.6 and -3.8 fC at tt).
+
+Vertex level on the model's time grid
+   On a grid of 2 ns the model's peaks varied by 0.6 mV from period to period, because each sampled vertex falls at another phase of the grid, and that decided whether the code below the peak was counted as covered (INL 0.09 or 0.23 LSB at tt). The model's record is now built on 0.5 ns, where the peaks vary by 0.14 mV.

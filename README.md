@@ -25,7 +25,7 @@ ribtriwave is a self-calibrating triangle-wave stimulus generator for the histog
 
 ## Results
 
-Every row of the specification is met. The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/ribtriwave.toml`, ending SIGNOFF PASS). In every whole-circuit run (calib_fast, calib_slow, startup, agreement) the drawn core tw_core is simulated from its extracted netlist (Magic, capacitance), and the comparator, the follower and the level shifters from their schematic netlists. signoff calls these rows "met on the schematic", because those three blocks are not drawn. The model takes its parameters from block runs of the same netlists at the same corner, in the same bench. The limits are the specification's, and each value is the worst over the corners and runs named.
+Every row of the specification is met. The figures below come from one run of `.ci/run` on a clean clone of commit 611d0f6 (`signoff run signoff/ribtriwave.toml`, ending SIGNOFF PASS). Later commits change only the documents and the plots. In every whole-circuit run (calib_fast, calib_slow, startup, agreement) the drawn core tw_core is simulated from its extracted netlist (Magic, capacitance), and the comparator, the follower and the level shifters from their schematic netlists. signoff calls these rows "met on the schematic", because those three blocks are not drawn. The model takes its parameters from block runs of the same netlists at the same corner, in the same bench. The limits are the specification's, and each value is the worst over the corners and runs named.
 
 | row | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every row of the specification is met. The figures below come from one run of `.
 | flow_slack_slow | worst setup or hold slack, slow Liberty, 5% derate | at least 0 ns | +0.318 ns (hold) | 1.08 V, 125 C | routed tw_seq | flow |
 | flow_slack_fast | worst setup or hold slack, fast Liberty, 5% derate | at least 0 ns | +0.102 ns (hold) | 1.32 V, -40 C | routed tw_seq | flow |
 
-The stretch rows are met too: period error 0.512% in the 10 us range (0.7%), 0.699% on the model in the 100 us range (0.7%), and INL 0.229 LSB on the model (0.25 LSB). The drawn core has a configuration of its own, `signoff/tw_core.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, and its own row, the change of the net integrator current over the vint range (at most 0.3%, worst 0.071% at ff_hot). Five planted faults (three in circuits, one in the layout, one in the logic) must each fail the check that guards them, and do. One of them, long_string_unit, moves the model's 100 us period error past its limit at tt and ss_cold but not at ff_hot, and stays as a listed miss beside string_unit_divider_length, which is caught at every corner.
+The stretch rows are met too: period error 0.512% in the 10 us range (0.7%), 0.699% on the model in the 100 us range (0.7%), and INL 0.229 LSB on the model (0.25 LSB). The drawn core has a configuration of its own, `signoff/tw_core.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, and its own row, the change of the net integrator current over the vint range (at most 0.3%, worst 0.071% at ff_hot). Five planted faults (three in circuits, one in the layout, one in the logic) must each fail the check that guards them, and do. Both faults of the model are caught at every corner, long_string_unit at ff_hot by 0.04% only.
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner, the model and its agreement with the transistors, the sequencer's flow, the block figures, the crossing and mismatch runs, and the layout.
 
@@ -61,7 +61,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | command | what it does |
 |---|---|
 | `make calibration` | builds the netlists, the sequencer and the layout of tw_core, then runs the whole circuit with the extracted core from reset through lock in the 10 us range at the typical corner and prints its figures |
-| `make test` | builds everything and passes the tests of the measurement code |
+| `make test` | builds everything and passes the tests of the measurement code, the model and the flow's report |
 
 `make signoff` runs the whole sign-off on both configurations, as CI does (`.ci/run`). `make flow` runs the stock OpenROAD flow on tw_seq alone, and `make seq-routed-test` runs the sequencer testbench and the reset test on its routed netlist in Icarus. Three longer targets run outside CI, and their results are recorded in the datasheet: `make blocks` (the block benches at the three corners), `make crossings` (the block benches at the crossings of the ranges, and the two trim extremes) and `make mismatch` (block benches with 30 mismatch samples and calib_fast with 16).
 
