@@ -326,7 +326,7 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
 Model
 -----
 
-The model (``ribtriwave/model.py``) builds the triangle edge by edge. Each slope follows its own time curve t(v), measured on the ramp and scaled by the trim current at the hold voltage, until one comparator delay after its threshold. At each turn vint then takes the integrator's step and residual (the steering transition and the lead step of C7) and the comparator's kickback charge over the vint capacitance. The follower acts on the sampled vint through its dc transfer and its closed-loop response. The calibration loop runs window by window with the sequencer's rules: the hold starts at its reset level, each share moves it by the measured step of its size and direction, the coarse step is used until dec first changes sign, lock follows four changes on the fine step, and two comparator edges in one window are a false lock. After lock the hold droops at its measured rate, and each slope's duration carries a seeded random share of the current-source noise estimate. The 13 periods after lock are resampled into 65,536 samples and measured by the same histogram code (``ribtriwave.measure``) as the transistor record. The bench model prints both ranges at every corner, and the bench agreement runs the model's 10 us range beside the whole circuit.
+The model (``ribtriwave/model.py``) builds the triangle edge by edge. Each slope follows its own time curve t(v), measured on the ramp and scaled by the trim current at the hold voltage, until one comparator delay after its threshold. At each turn vint then takes the integrator's step and residual (the steering transition and the step that C7 couples in) and the comparator's kickback charge over the vint capacitance. The follower acts on the sampled vint through its dc transfer and its closed-loop response. The calibration loop runs window by window with the sequencer's rules: the hold starts at its reset level, each share moves it by the measured step of its size and direction, the coarse step is used until dec first changes sign, lock follows four changes on the fine step, and two comparator edges in one window are a false lock. After lock the hold droops at its measured rate, and each slope's duration carries a seeded random share of the current-source noise estimate. The 13 periods after lock are resampled into 65,536 samples and measured by the same histogram code (``ribtriwave.measure``) as the transistor record. The bench model prints both ranges at every corner, and the bench agreement runs the model's 10 us range beside the whole circuit.
 
 Every parameter comes from a block run of the bench itself, at the bench's corner, through signoff's header and netlist (``benches/model/``, one ngspice thread each):
 

@@ -96,11 +96,11 @@ Trim gain from a dc sweep
 Histogram INL at the vertices
    The integrator's own vertices are sharp: on a calib_fast record of the extracted core at tt, vint turns within 0.7 mV of the intersection of its fitted slopes and gives a histogram INL of 0.14 LSB. The follower output gave 0.87 LSB on the same record, because the follower's closed-loop lag (26 ns at tt, 24 and 29 ns at ss_cold and ff_hot) rounds each vertex by 4.2 mV (1.3 LSB), and the extra dwell lands in the codes beside the partial end codes. The figure depends on where the vertex falls within its code: moving the same record by steps of 1/8 LSB gives 0.35 to 0.99 LSB, so a single run cannot show margin. The difference between the schematic (0.38 LSB) and the extracted core (0.87 LSB) at tt was only such a shift. A capacitor C7 of 25 fF from the steering control to vint now puts a step of about C7*vdd/Cint on vint at each turn, in the direction of the new slope, which cancels most of the rounding through the follower. The release of the restart steps it the same way, so the calibrated window carries the same step. C7 was sized on the worst of eight 1/8-LSB shifts at the three corners (20 fF left 0.43 LSB, 30 fF overcompensated).
 
-Lead step in the 100 us range
+C7's step in the 100 us range
    C7 is a fixed charge sized for the 10 us range. In the 100 us range the ramps are ten times slower and the lag costs ten times fewer LSB, so the same step raised the INL of calib_slow at tt from 0.04 to 1.61 LSB. C7's top plate is now driven by a NOR of dumpon and fastb, which equals the steering control in the 10 us range and holds C7 at 0 V in the 100 us range.
 
 A series resistor in place of C7
-   A resistor between vint and the integrator's plates also leads the output and scales with the range, but its time constant moves by +20% at ss_cold and -17% at ff_hot with the passives, the opposite way to the follower's lag (-7% and +12%). No single value brought the INL under 0.5 LSB at both ss_cold and ff_hot (3.8 kohm gave 0.58 and 0.61 LSB), so it was dropped.
+   A resistor between vint and the integrator's plates also advances the output and scales with the range, but its time constant moves by +20% at ss_cold and -17% at ff_hot with the passives, the opposite way to the follower's lag (-7% and +12%). No single value brought the INL under 0.5 LSB at both ss_cold and ff_hot (3.8 kohm gave 0.58 and 0.61 LSB), so it was dropped.
 
 sinkc coupled into the mirror gates
    On the extracted core the sinkc spine and tracks, which carry the triangle through the sink switch, ran beside pgf (23.9 fF) and ng (10.5 fF), and the 2I and I gates stepped by 2.2 and 1.1 mV at each turn, settling over 150 to 300 ns. A grounded spine and reordered tracks cut the coupling to 3.7 fF and under 1 fF, and the gates now move by 0.3 and 0.2 mV.
@@ -121,7 +121,7 @@ Delays of the routed netlist in Icarus
    The routed netlist needs -gspecify and -ginterconnect, and an SDF with its typical values filled in, or Icarus drops the net delays. A missing SDF is only a warning there, so flow/flow_report.py fails on any SDF message but the one for unsupported timing checks. At zero delay the sequencer testbench's shifter models, which wait for a change, miss the value that the netlist sets at time 0, so the routed netlist runs the testbench with the delays of each corner. The reset test samples 1 ns after reset, before the slow corner's reset reaches every flop (1.36 ns), so it runs at zero delay, where it still catches an unknown output.
 
 Nets named by wires in xschem
-   xschem 3.4 ignores a lab attribute on a wire and names such a net net1, net2 and so on. Every internal net that a bench probes (vp, vh, lead and the others) is named by a lab_wire label on one of its wires. xschem also joins any pin that lies along a wire, not only at its ends, so every wire in the redrawn sheets ends at the pins it joins.
+   xschem 3.4 ignores a lab attribute on a wire and names such a net net1, net2 and so on. Every internal net that a bench probes (vp, vh, the top plate of C7 and the others) is named by a lab_wire label on one of its wires. xschem also joins any pin that lies along a wire, not only at its ends, so every wire in the redrawn sheets ends at the pins it joins.
 
 Kickback charge with the ramp's displacement current
    The model first took the comparator's kickback as the charge into vint over 1.5 us around each trip, which also holds the current that the ramp draws through the input capacitance. That gave 16 fC at vH and -6.8 fC at vL, and a turn 1.6 mV too deep at the peak. The charge is now taken over about 1 us from the trip, less the mean current of the microsecond before it (6.6 and -3.8 fC at tt).
