@@ -17,49 +17,45 @@ import model_blocks  # noqa: E402
 from ribtriwave import measure, model  # noqa: E402
 
 ROOT = os.getcwd()
+CORE = os.path.join(ROOT, "spice", "tw_core.spice")
 
-CONTROL = """
-.control
-set num_threads=1
-save v(out) v(lock) v(fail) v(done) v(rst_n) v(tref) v(xdut.xcore.vh) i(vvdd) i(vvddd) i(vbias)
-stop when v(done) > 0.6
-tran 5n 1.6m 0 50n
-rusage tranpoints accept rejected traniter trantime
-wrdata calib.dat v(out) v(lock) v(fail) v(rst_n) v(tref) v(xdut.xcore.vh) i(vvdd) i(vvddd) i(vbias)
-.endc
-"""
+
+def flatten(path):
+    """A deck's lines with the project's includes inlined and $ROOT and $PDK_ROOT expanded.
+
+    The core comes extracted in signoff's netlist, so the deck's own include
+    of its schematic hierarchy is dropped, as signoff drops it.
+    """
+    lines = []
+    with open(path) as handle:
+        for line in handle.read().splitlines():
+            line = line.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+            target = line[len(".include "):].strip() if line.startswith(".include ") else ""
+            if target == CORE:
+                continue
+            if target.startswith(ROOT):
+                lines += flatten(target)
+            else:
+                lines.append(line)
+    return lines
 
 
 def circuit_deck(corner):
-    """calib_fast's circuit with the cells that signoff gives, in one deck."""
-    with open(os.path.join(ROOT, "benches", "calib.spice")) as handle:
-        body = handle.read()
-
-    # the core comes extracted from signoff's netlist, so its own include is dropped
-    body = body.replace(".include $ROOT/spice/tw_core.spice\n", "")
-    body = body.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    if "$" in body.split(".control")[0].replace("$&", ""):
-        raise model_blocks.BlockError("calib.spice holds a variable that this deck cannot expand")
+    """calib_fast's deck with the cells that signoff gives, and the corner's parameters last."""
+    lines = flatten(os.path.join(ROOT, "benches", "calib_fast.sp"))
+    if lines[-1].strip() != ".end":
+        raise model_blocks.BlockError("calib_fast.sp does not end with .end")
     params = [f".param vdd={corner.vdd}", f".param vddd={os.environ['SIGNOFF_VDDD']}"]
     if "SIGNOFF_IBIAS" in os.environ:
         params.append(f".param ibias={corner.ibias}")
-    return "\n".join([
-        "agreement: whole circuit, 10 us range, reset to lock and 13 periods after",
-        ".include header.spice", ".include cells.spice", ".param tref=10u rng=1", body,
-        CONTROL] + params + [".end", ""])
+    return "\n".join(["agreement: " + lines[0], ".include header.spice", ".include cells.spice"]
+                      + lines[1:-1] + params + [".end", ""])
 
 
 def start_circuit(corner):
-    folder = os.path.join(corner.folder, "circuit")
-    os.makedirs(folder, exist_ok=True)
-    for name, source in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
-        with open(source) as handle, open(os.path.join(folder, name), "w") as copy:
-            copy.write(handle.read())
+    folder = model_blocks.run_folder(corner, "circuit")
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(circuit_deck(corner))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(model_blocks.SPICEINIT.format(osdi=os.path.join(
-            os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")))
     log = open(os.path.join(folder, "run.log"), "w")
     return folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                          stderr=subprocess.STDOUT)
@@ -108,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (model_blocks.BlockError, model.ModelError, measure.MeasurementError, OSError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
-        sys.exit(1)
+    model_blocks.run_bench(main, "agreement")

@@ -9,7 +9,7 @@ sys.path.insert(0, os.getcwd())
 from ribtriwave import measure  # noqa: E402
 
 COLUMNS = ["out", "lock", "fail", "rst_n", "tref", "vh", "i_vdd", "i_vddd", "i_bias"]
-PERIODS = 13
+PERIODS = measure.PERIODS
 
 
 def figures(folder, vdd, vddd):
@@ -28,16 +28,12 @@ def figures(folder, vdd, vddd):
         raise measure.MeasurementError("no lock by the end of the run")
     lock_time = lock[0]
 
-    # the free-running periods after lock, at the follower output
+    # the free-running periods after lock at the follower output, and their histogram
     out = wave["out"]
     middle = 0.375 * vdd
-    rising = measure.crossings(time, out, middle, rising=True)
-    rising = rising[rising > lock_time]
-    if rising.size < PERIODS + 1:
-        raise measure.MeasurementError(
-            f"{rising.size - 1} whole periods after lock, {PERIODS} needed")
-    first, last = rising[0], rising[PERIODS]
-    errors = 100.0 * (np.diff(rising[:PERIODS + 1]) - tref) / tref
+    rising, errors, samples, codes, dnl, inl = measure.frozen_record(time, out, vdd, tref,
+                                                                       lock_time, PERIODS)
+    first, last = rising[0], rising[-1]
 
     # whole slopes from the valley before the first period
     span = (time >= first - 0.6 * tref) & (time <= last + 0.6 * tref)
@@ -48,10 +44,6 @@ def figures(folder, vdd, vddd):
 
     around = (time >= first - 0.1 * tref) & (time <= last + 0.1 * tref)
     swing = 100.0 * measure.swings(time[around], out[around], middle)[:PERIODS] / vdd
-
-    # histogram of the same periods through an ideal 10-bit converter
-    samples = measure.coherent_record(time[around], out[around], middle, periods=PERIODS)
-    codes, dnl, inl = measure.histogram_linearity(samples, vdd, periods=PERIODS)
 
     # supply current: the sources deliver negative current
     record = (time >= first) & (time <= last)

@@ -51,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (model_blocks.BlockError, model.ModelError, measure.MeasurementError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    model_blocks.run_bench(main, "model")

@@ -3,15 +3,16 @@
 import os
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from ribtriwave import measure, model
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model")
-CLOCKS_PER_PERIOD = 32
+TREF = {1: 10e-6, 0: 100e-6}
 LINE = re.compile(r"^(\w+) = (.+)$")
 CPU_SECONDS = {}
 
@@ -46,12 +47,21 @@ class Corner:
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
 
-def run_deck(corner, deck, step, params, drive=""):
-    """Run one block deck in its own folder and return its 'name = value' lines."""
+def run_folder(corner, step):
+    """A folder of its own for one ngspice run, with signoff's header and cells."""
     folder = os.path.join(corner.folder, step)
     os.makedirs(folder, exist_ok=True)
     shutil.copy(corner.header, os.path.join(folder, "header.spice"))
     shutil.copy(corner.netlist, os.path.join(folder, "cells.spice"))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT.format(osdi=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2",
+                                                        "libs.tech", "ngspice", "osdi")))
+    return folder
+
+
+def run_deck(corner, deck, step, params, drive=""):
+    """Run one block deck in its own folder and return its 'name = value' lines."""
+    folder = run_folder(corner, step)
     shutil.copy(os.path.join(DECKS, deck), os.path.join(folder, "deck.sp"))
     lines = [f".param {key}={value:.9g}" for key, value in params.items()]
     lines += [f".csparam {key}={value:.9g}" for key, value in params.items()]
@@ -60,9 +70,6 @@ def run_deck(corner, deck, step, params, drive=""):
         handle.write("\n".join(lines) + "\n")
     with open(os.path.join(folder, "drive.spice"), "w") as handle:
         handle.write(drive + "\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT.format(osdi=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2",
-                                                        "libs.tech", "ngspice", "osdi")))
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
@@ -141,7 +148,7 @@ def core_ramp(corner, tref, fast, edges):
     """Slopes over the vint range, the turns at both vertices and the restart release."""
     label = "fast" if fast else "slow"
     # the hold reset's own restart of 32 clocks, so that vh has settled on its tap
-    release = 32 * tref / CLOCKS_PER_PERIOD
+    release = model.HOLD_RESET_CYCLES * tref / model.CLOCKS_PER_PERIOD
     base = {"ibias": corner.ibias, "fast": fast, "trel": release, "tstep": tref / 5000,
             "tmax": tref / 1000}
 
@@ -221,7 +228,7 @@ def hold_drive(vdd, tclk):
 
 def core_hold(corner):
     """Hold steps against vh at three levels over the lock range, and droop."""
-    tclk = 10e-6 / CLOCKS_PER_PERIOD
+    tclk = TREF[1] / model.CLOCKS_PER_PERIOD
     tdroop = 61 * tclk
     rows, droop = [], []
     for index, level in enumerate(corner.vdd * np.array([0.35, 0.5, 0.7])):
@@ -276,7 +283,7 @@ def core_noise(corner, fast, half_period, current):
 
 def range_part(corner, fast):
     """Comparator, ramps, trim and noise of one range, in the order that each needs."""
-    tref = 10e-6 if fast else 100e-6
+    tref = TREF[fast]
     comparator_part, edges = comparator(corner, tref, fast)
     ramp, reset = core_ramp(corner, tref, fast, edges)
     trim = core_trim(corner, fast, reset)
@@ -305,3 +312,12 @@ def generator(corner, slow=True):
                       coarse_up=coarse_up, coarse_down=coarse_down, droop=droop)
     return model.Generator(vdd=corner.vdd, fast=fast_part, slow=slow_part, hold=hold,
                            follower=buffer, seed=corner.seed)
+
+
+def run_bench(main, name):
+    """Run a bench's main and exit non-zero, with the reason, when a block run or figure fails."""
+    try:
+        main()
+    except (BlockError, model.ModelError, measure.MeasurementError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

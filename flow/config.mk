@@ -2,7 +2,7 @@ export DESIGN_NAME = tw_seq
 export PLATFORM = ihp-sg13g2
 
 FLOW_PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+include $(FLOW_PROJECT)/flow/liberty.mk
 
 export VERILOG_FILES = $(FLOW_PROJECT)/rtl/tw_seq.sv
 export SDC_FILE = $(FLOW_PROJECT)/flow/constraint.sdc
@@ -16,10 +16,9 @@ OPENSTA_EXE := $(shell command -v sta)
 export YOSYS_EXE OPENROAD_EXE OPENSTA_EXE
 export NUM_CORES = 4
 
-# the kit's own Liberty, newer than the platform's copy
-export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
-export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export SLOW_LIB_FILES = $(FLOW_LIBERTY_slow)
+export FAST_LIB_FILES = $(FLOW_LIBERTY_fast)
+export TYP_LIB_FILES = $(FLOW_LIBERTY_typ)
 export CORNERS = slow fast
 
 # floorplan and placement

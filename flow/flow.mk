@@ -1,8 +1,7 @@
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/tw_seq/base
-FLOW_SOURCES := rtl/tw_seq.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
-FLOW_LIBERTY_slow := sg13g2_stdcell_slow_1p08V_125C.lib
-FLOW_LIBERTY_fast := sg13g2_stdcell_fast_1p32V_m40C.lib
+FLOW_SOURCES := rtl/tw_seq.sv flow/config.mk flow/liberty.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
+include flow/liberty.mk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_MODELS := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
 ROUTED_SIMS := $(FLOW_WORK)/routed_tb_slow.log $(FLOW_WORK)/routed_tb_fast.log $(FLOW_WORK)/routed_reset_tb.log
@@ -24,7 +23,7 @@ $(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
 
 # timing and delays at one Liberty corner
 $(FLOW_WORK)/timing_%.log: $(FLOW_RESULTS)/6_final.v flow/corner_timing.tcl
-	@FLOW_RESULTS=$(FLOW_RESULTS) FLOW_LIBERTY=$(STDCELL)/lib/$(FLOW_LIBERTY_$*) \
+	@FLOW_RESULTS=$(FLOW_RESULTS) FLOW_LIBERTY=$(FLOW_LIBERTY_$*) \
 		FLOW_SDC=$(CURDIR)/flow/constraint.sdc FLOW_SDF=$(FLOW_WORK)/routed_$*.sdf \
 		openroad -no_init -threads 1 -exit flow/corner_timing.tcl > $@.part 2>&1 || (tail -20 $@.part >&2; exit 1)
 	@mv $@.part $@

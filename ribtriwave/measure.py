@@ -3,6 +3,10 @@
 import numpy as np
 
 
+PERIODS = 13
+SAMPLES = 65536
+
+
 class MeasurementError(ValueError):
     """The record cannot give the figure asked for."""
 
@@ -132,7 +136,7 @@ def worst(values):
     return values[np.argmax(np.abs(values))]
 
 
-def coherent_record(time, value, level, periods=13, samples=65536):
+def coherent_record(time, value, level, periods=PERIODS, samples=SAMPLES):
     """Resample exactly the given number of periods onto an even grid.
 
     The record starts at the first rising crossing of level and ends one
@@ -152,7 +156,7 @@ def coherent_record(time, value, level, periods=13, samples=65536):
     return np.interp(grid, time, value)
 
 
-def histogram_linearity(record, vdd, periods=13, bits=10):
+def histogram_linearity(record, vdd, periods=PERIODS, bits=10):
     """DNL and INL in LSB from a coherent record quantised by an ideal converter.
 
     The converter spans 0 to vdd in 2**bits codes. The record must start on a
@@ -191,3 +195,25 @@ def histogram_linearity(record, vdd, periods=13, bits=10):
     expected = np.mean(counts)
     dnl = counts / expected - 1.0
     return kept, dnl, np.cumsum(dnl)
+
+
+def frozen_record(time, value, vdd, reference, after, periods=PERIODS):
+    """The whole periods after a given time: their rising crossings, errors and histogram.
+
+    Periods run between rising crossings of 37.5% of vdd, the middle of the
+    swing. Returns the periods + 1 crossings, each period's error against the
+    reference in percent (signed), the coherent record, and its kept codes,
+    DNL and INL.
+    """
+    middle = 0.375 * vdd
+    rising = crossings(time, value, middle, rising=True)
+    rising = rising[rising > after]
+    if rising.size < periods + 1:
+        raise MeasurementError(f"{max(rising.size - 1, 0)} whole periods after {after:.3g} s, "
+                               f"{periods} needed")
+    rising = rising[:periods + 1]
+    errors = 100.0 * (np.diff(rising) - reference) / reference
+    around = (time >= rising[0] - 0.1 * reference) & (time <= rising[-1] + 0.1 * reference)
+    samples = coherent_record(time[around], value[around], middle, periods=periods)
+    codes, dnl, inl = histogram_linearity(samples, vdd, periods=periods)
+    return rising, errors, samples, codes, dnl, inl

@@ -20,8 +20,7 @@ GUARD_CYCLES = 1
 HOLD_RESET_CYCLES = 32
 LOCK_CHANGES = 4
 CYCLE_LIMIT = 255 * CLOCKS_PER_PERIOD // (CLOCKS_PER_PERIOD + RESTART_CYCLES + GUARD_CYCLES)
-PERIODS = 13
-SAMPLES = 65536
+PERIODS = measure.PERIODS
 
 
 class ModelError(ValueError):
@@ -59,11 +58,8 @@ class Ramp:
     low: float                  # vint range that the fit covers
     high: float
 
-    def rise_time(self, start, stop):
-        return np.polyval(self.rise, stop) - np.polyval(self.rise, start)
-
-    def fall_time(self, start, stop):
-        return np.polyval(self.fall, stop) - np.polyval(self.fall, start)
+    def curve(self, rising):
+        return self.rise if rising else self.fall
 
     def slope(self, level, rising):
         derivative = np.polyder(self.rise if rising else self.fall)
@@ -163,7 +159,7 @@ def edges(generator, part, vh, start, stop, droop=False, jitter=None):
     Returns (time, level before the turn, rising after the edge) rows and the
     release level.
     """
-    comparator, ramp = part.comparator, part.ramp
+    ramp = part.ramp
     time = 0.0
     level = start + ramp.release.step
     rows = []
@@ -173,26 +169,40 @@ def edges(generator, part, vh, start, stop, droop=False, jitter=None):
         hold = vh + (np.polyval(generator.hold.droop, vh) * time if droop else 0.0)
         scale = 1.0 + (jitter[index] if jitter is not None else 0.0)
         index += 1
-        if rising:
-            gain = part.trim.gain(hold, True)
-            if level >= comparator.high:
-                raise ModelError("the restart level is above vH")
-            crossing = ramp.rise_time(level, comparator.high) * scale / gain
-            top = _after(ramp.rise, comparator.high, comparator.delay_high * gain / scale)
-            time += crossing + comparator.delay_high
-            rows.append((time, top, False))
-            level = top + ramp.top.step - comparator.kick_high / part.capacitance
-        else:
-            gain = part.trim.gain(hold, False)
-            if level <= comparator.low:
-                raise ModelError("the peak is below vL")
-            crossing = ramp.fall_time(level, comparator.low) * scale / gain
-            bottom = _after(ramp.fall, comparator.low, comparator.delay_low * gain / scale)
-            time += crossing + comparator.delay_low
-            rows.append((time, bottom, True))
-            level = bottom + ramp.bottom.step - comparator.kick_low / part.capacitance
+        threshold, delay = _threshold(part, rising)
+        if (threshold - level) * (1 if rising else -1) <= 0:
+            raise ModelError(f"a slope starts at {level:.3f} V, beyond its threshold of "
+                             f"{threshold:.3f} V")
+        gain = part.trim.gain(hold, rising)
+        curve = ramp.curve(rising)
+        crossing = (np.polyval(curve, threshold) - np.polyval(curve, level)) * scale / gain
+        edge = _after(curve, threshold, delay * gain / scale)
+        time += crossing + delay
+        rows.append((time, edge, not rising))
+        level = _after_turn(part, rising, edge)
         rising = not rising
     return rows, start + ramp.release.step
+
+
+def _threshold(part, rising):
+    """The comparator's threshold that ends a slope, and its delay there."""
+    comparator = part.comparator
+    if rising:
+        return comparator.high, comparator.delay_high
+    return comparator.low, comparator.delay_low
+
+
+def _ending_turn(part, rising):
+    """The integrator's turn and the comparator's kickback that end a slope."""
+    if rising:
+        return part.ramp.top, part.comparator.kick_high
+    return part.ramp.bottom, part.comparator.kick_low
+
+
+def _after_turn(part, rising, level):
+    """vint just after the turn that ends a slope at level."""
+    turn, kick = _ending_turn(part, rising)
+    return level + turn.step - kick / part.capacitance
 
 
 def _after(curve, level, duration):
@@ -299,12 +309,10 @@ def trajectory(generator, part, vh, periods, step, noise=True):
     start_time, start_level, rising = 0.0, level, True
     for edge_time, edge_level, next_rising in rows:
         span = (time >= start_time) & (time < edge_time)
-        wave[span] = _segment(ramp.rise if rising else ramp.fall, start_level, edge_level,
-                              start_time, edge_time, time[span])
-        turn = ramp.bottom if next_rising else ramp.top
-        kick = part.comparator.kick_low if next_rising else part.comparator.kick_high
+        wave[span] = _segment(ramp.curve(rising), start_level, edge_level, start_time,
+                              edge_time, time[span])
         start_time = edge_time
-        start_level = edge_level + turn.step - kick / part.capacitance
+        start_level = _after_turn(part, rising, edge_level)
         rising = next_rising
     span = time >= start_time
     wave[span] = start_level
@@ -312,8 +320,7 @@ def trajectory(generator, part, vh, periods, step, noise=True):
     # turn residuals and the release
     wave += ramp.release.at(time)
     for edge_time, _, next_rising in rows:
-        turn = ramp.bottom if next_rising else ramp.top
-        wave += turn.at(time - edge_time)
+        wave += _ending_turn(part, not next_rising)[0].at(time - edge_time)
     return time, wave
 
 
@@ -335,19 +342,12 @@ def output(generator, part, vh, periods=PERIODS, noise=True):
 
 
 def figures(generator, part, noise=True):
-    """Calibration, the 13 frozen periods and the histogram of one range."""
+    """Calibration, the frozen periods after lock and their histogram, one range."""
     history, decisions, windows = calibrate(generator, part)
     vh = history[-1]
     time, out = output(generator, part, vh, noise=noise)
-    middle = 0.375 * generator.vdd
-    rising = measure.crossings(time, out, middle, rising=True)
-    if rising.size < PERIODS + 1:
-        raise ModelError(f"{rising.size - 1} whole periods in the model record")
-    errors = 100.0 * (np.diff(rising[:PERIODS + 1]) - part.tref) / part.tref
-    around = (time >= rising[0] - 0.1 * part.tref) & (time <= rising[PERIODS] + 0.1 * part.tref)
-    samples = measure.coherent_record(time[around], out[around], middle, periods=PERIODS,
-                                      samples=SAMPLES)
-    codes, dnl, inl = measure.histogram_linearity(samples, generator.vdd, periods=PERIODS)
+    _, errors, samples, codes, dnl, inl = measure.frozen_record(time, out, generator.vdd,
+                                                                part.tref, 0.0)
     return {
         "any_phase_inl": any_phase_inl(samples, generator.vdd),
         "vh": vh, "history": history, "decisions": decisions, "windows": windows,

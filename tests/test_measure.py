@@ -216,3 +216,20 @@ def test_histogram_rejects_bad_records():
     start = np.argmin(record[:65536 // 13])
     with pytest.raises(measure.MeasurementError):
         measure.histogram_linearity(np.roll(record, -start), VDD)
+
+
+def test_frozen_record_takes_the_periods_after_the_given_time():
+    time, value = triangle(period=10e-6, cycles=16)
+    rising, errors, samples, codes, _, inl = measure.frozen_record(time, value, 3.3, 10.1e-6, 20e-6)
+    assert rising[0] > 20e-6
+    assert rising.size == 14 and samples.size == 65536
+    assert errors == pytest.approx(np.full(13, 100 * (10 - 10.1) / 10.1), rel=1e-3)
+    _, longer, *_ = measure.frozen_record(time, value, 3.3, 9.9e-6, 20e-6)
+    assert np.all(longer > 0)
+    assert np.max(np.abs(inl)) < 0.05
+
+
+def test_frozen_record_needs_its_periods():
+    time, value = triangle(period=10e-6, cycles=16)
+    with pytest.raises(measure.MeasurementError):
+        measure.frozen_record(time, value, 3.3, 10e-6, 40e-6)
