@@ -88,7 +88,7 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
      - A clean clone ended SIGNOFF FAIL on a slower machine of the same class: calib_fast at ss_cold had not finished after its 20-minute time-out. Two thirds of all time points lay within 10 ns after a clock edge, after lock too.
      - serious
      - The clock is an XSPICE square source, whose edges are temporary breakpoints, with no capacitor on its node, and the largest step is 50 ns. Every whole-circuit bench has a time-out of at least twice its slowest run with all eight cores busy.
-     - calib_fast alone, schematic core, before and after: 318 s and 207 s of CPU at tt (74,591 and 31,908 accepted points), 561 s and 349 s at ss_cold (104,587 and 46,628 points), every figure unchanged within 0.002%. With the extracted core in CI on 8 cores (commit e496bb5), the slowest calib_fast run (ss_cold) took 690 s with every core busy, against its time-out of 25 minutes, and the whole ``.ci/run`` took 12 min 43 s (12 min 24 s on commit 7168257 with nothing else running).
+     - calib_fast alone, schematic core, before and after: 318 s and 207 s of CPU at tt (74,591 and 31,908 accepted points), 561 s and 349 s at ss_cold (104,587 and 46,628 points), every figure unchanged within 0.002%. With the extracted core in CI on 8 cores (commit e496bb5), the slowest calib_fast run (ss_cold) took 690 s with every core busy, and the whole ``.ci/run`` took 12 min 43 s (12 min 24 s on commit 7168257 with nothing else running). With the model, agreement and flow benches added (commit ac4f76f), the slowest run (calib_fast at ss_cold) took 901 s with every core busy, against its time-out of 35 minutes, and the whole ``.ci/run`` took 23 min 42 s.
    * - C2
      - The comparator's input offset spread the delay at vL over 34.6 to 121.5 ns in 30 mismatch samples, outside 80 +- 40 ns.
      - moderate

@@ -25,7 +25,7 @@ ribtriwave is a self-calibrating triangle-wave stimulus generator for the histog
 
 ## Results
 
-Every row of the specification is met. The figures below come from one run of `.ci/run` on a clean clone of commit 611d0f6 (`signoff run signoff/ribtriwave.toml`, ending SIGNOFF PASS). Later commits change only the documents and the plots. In every whole-circuit run (calib_fast, calib_slow, startup, agreement) the drawn core tw_core is simulated from its extracted netlist (Magic, capacitance), and the comparator, the follower and the level shifters from their schematic netlists. signoff calls these rows "met on the schematic", because those three blocks are not drawn. The model takes its parameters from block runs of the same netlists at the same corner, in the same bench. The limits are the specification's, and each value is the worst over the corners and runs named.
+Every row of the specification is met. The figures below come from one run of `.ci/run` on a clean clone of commit ac4f76f (`signoff run signoff/ribtriwave.toml`, ending SIGNOFF PASS). Later commits change only the documents and the time-outs. In every whole-circuit run (calib_fast, calib_slow, startup, agreement) the drawn core tw_core is simulated from its extracted netlist (Magic, capacitance), and the comparator, the follower and the level shifters from their schematic netlists. signoff calls these rows "met on the schematic", because those three blocks are not drawn. The model takes its parameters from block runs of the same netlists at the same corner, in the same bench. The limits are the specification's, and each value is the worst over the corners and runs named.
 
 | row | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every row of the specification is met. The figures below come from one run of `.
 | flow_slack_slow | worst setup or hold slack, slow Liberty, 5% derate | at least 0 ns | +0.318 ns (hold) | 1.08 V, 125 C | routed tw_seq | flow |
 | flow_slack_fast | worst setup or hold slack, fast Liberty, 5% derate | at least 0 ns | +0.102 ns (hold) | 1.32 V, -40 C | routed tw_seq | flow |
 
-The stretch rows are met too: period error 0.512% in the 10 us range (0.7%), 0.699% on the model in the 100 us range (0.7%), and INL 0.229 LSB on the model (0.25 LSB). The drawn core has a configuration of its own, `signoff/tw_core.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, and its own row, the change of the net integrator current over the vint range (at most 0.3%, worst 0.071% at ff_hot). Five planted faults (three in circuits, one in the layout, one in the logic) must each fail the check that guards them, and do. Both faults of the model are caught at every corner, long_string_unit at ff_hot by 0.04% only.
+The stretch rows are met too, in the same run: period error 0.512% in the 10 us range (limit 0.7%, extracted tw_core, calib_fast at ff_hot), 0.699% in the 100 us range (0.7%, model, at ss_cold), and INL 0.229 LSB (0.25 LSB, model, at tt). The drawn core has a configuration of its own, `signoff/tw_core.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, and its own row, the change of the net integrator current over the vint range (at most 0.3%, worst 0.071% at ff_hot, extracted tw_core alone, core_slope). Five planted faults (three in circuits, one in the layout, one in the logic) must each fail the check that guards them, and do. Both faults of the model are caught by the model's 100 us period row at every corner in the same run, long_string_unit at ff_hot by 0.04% only.
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner, the model and its agreement with the transistors, the sequencer's flow, the block figures, the crossing and mismatch runs, and the layout.
 
