@@ -96,7 +96,7 @@ all: layout
 
 layout: build/layout/tw_core.gds build/spice/tw_core.spice
 
-build/layout/tw_core.gds: layout/tw_core.tcl layout/extblock.py
+build/layout/tw_core.gds: layout/tw_core.tcl layout/devices.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -rf build/layout/cells
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tw_core.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
