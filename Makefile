@@ -88,19 +88,22 @@ $(CROSSING_DIR)/%.log:
 	@$(SIGNOFF) sim $(CROSSING_CONFIG) $(*D) --corner $(*F) --out $(CROSSING_DIR)/$* > $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@; head -1 $@
 
-# drawn tw_core: layout, and the netlist that its LVS compares
+# drawn cells: layout, and for tw_core the netlist that its LVS compares
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(filter-out layout/devices.tcl,$(wildcard layout/*.tcl))))
 
 .PHONY: layout
 all: layout
 
-layout: build/layout/tw_core.gds build/spice/tw_core.spice
+layout: $(DRAWN:%=build/layout/%.gds) build/spice/tw_core.spice
 
-build/layout/tw_core.gds: layout/tw_core.tcl layout/devices.tcl layout/extblock.py
-	@mkdir -p build/layout
-	rm -rf build/layout/cells
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tw_core.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
-	@grep -q "^tw_core bbox" build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
+# each cell in a folder of its own, since Magic keeps its generated cells beside the script's output
+build/layout/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py
+	@mkdir -p build/layout/$*
+	rm -rf build/layout/$*/cells
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@grep -q "^$* bbox" build/layout/$*/magic.log || (tail -20 build/layout/$*/magic.log; exit 1)
+	mv build/layout/$*/$*.gds $@
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
 build/spice/tw_core.spice: spice/tw_core.spice build/spice/tw_isrc.spice build/spice/tw_integ.spice build/spice/tw_bridge.spice

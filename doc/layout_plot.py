@@ -1,6 +1,6 @@
-"""Generates doc/tw_core_layout.png, the drawn tw_core, from build/layout/tw_core.gds.
+"""Generates doc/CELL_layout.png, a drawn cell, from build/layout/CELL.gds.
 
-Run with the Python that has the klayout module: $PYTHON_EXE doc/layout_plot.py
+Run with the Python that has the klayout module: $PYTHON_EXE doc/layout_plot.py [CELL]
 """
 
 import os
@@ -9,8 +9,9 @@ import sys
 import klayout.lay as lay
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build", "layout", "tw_core.gds")
-png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "doc", "tw_core_layout.png")
+cell = sys.argv[1] if len(sys.argv) > 1 else "tw_core"
+gds = os.path.join(root, "build", "layout", f"{cell}.gds")
+png = os.path.join(root, "doc", f"{cell}_layout.png")
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 view = lay.LayoutView()

@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tw_core.tcl
-# run from build/layout; writes tw_core.gds there
+# run from build/layout/tw_core; writes tw_core.gds there
 
 crashbackups stop
 drc off
