@@ -77,7 +77,7 @@ def main():
         text = handle.read()
     if process.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
         raise model_blocks.BlockError(f"whole circuit: ngspice failed, see {folder}/run.log")
-    measured = calib_post.figures(folder, corner.vdd, float(os.environ["SIGNOFF_VDDD"]))
+    measured = calib_post.figures(folder, corner.vdd, measure.spice_number(os.environ["SIGNOFF_VDDD"]))
 
     model_error = float(np.mean(predicted["errors"]))
     circuit_error = float(np.mean(measured["errors"]))
@@ -91,9 +91,12 @@ def main():
     print(f"model_hist_inl_lsb = {abs(measure.worst(quiet['inl'])):.4f}")
     print(f"model_hist_inl_noise_estimate_lsb = {abs(measure.worst(predicted['inl'])):.4f}")
     print(f"circuit_hist_inl_lsb = {abs(measure.worst(measured['inl'])):.4f}")
-    print(f"model_hist_inl_any_phase_lsb = {quiet['any_phase_inl']:.4f}")
-    print(f"circuit_hist_inl_any_phase_lsb = "
-          f"{model.any_phase_inl(measured['samples'], corner.vdd):.4f}")
+    print(f"model_hist_inl_worst_position_lsb = {quiet['worst_position_inl']:.4f}")
+    print(f"circuit_hist_inl_worst_position_lsb = "
+          f"{measure.worst_position_inl(measured['samples'], corner.vdd)[0]:.4f}")
+    difference, code = measure.inl_curve_difference(quiet["samples"], measured["samples"], corner.vdd)
+    print(f"inl_curve_diff_lsb = {difference:.4f}")
+    print(f"inl_curve_diff_code = {code}")
     print(f"model_hist_dnl_lsb = {abs(measure.worst(quiet['dnl'])):.4f}")
     print(f"circuit_hist_dnl_lsb = {abs(measure.worst(measured['dnl'])):.4f}")
     np.savez(os.path.join(corner.folder, "histograms.npz"),

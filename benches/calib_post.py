@@ -58,8 +58,8 @@ def figures(folder, vdd, vddd):
 
 
 def main():
-    result = figures(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
-                     float(os.environ["SIGNOFF_VDDD"]))
+    vdd = measure.spice_number(os.environ["SIGNOFF_VDD"])
+    result = figures(os.environ["SIGNOFF_DIR"], vdd, measure.spice_number(os.environ["SIGNOFF_VDDD"]))
     print(f"lock_periods = {result['lock_periods']:.3f}")
     print(f"lock_error_pct = {abs(result['errors'][0]):.4f}")
     for value in result["errors"]:
@@ -72,6 +72,9 @@ def main():
     print(f"vh_lock_v = {result['vh']:.4f}")
     print(f"hist_inl_lsb = {abs(measure.worst(result['inl'])):.4f}")
     print(f"hist_dnl_lsb = {abs(measure.worst(result['dnl'])):.4f}")
+    worst, each = measure.worst_position_inl(result["samples"], vdd)
+    print(f"hist_inl_worst_position_lsb = {worst:.4f}")
+    print(f"hist_inl_worst_position_step = {int(np.argmax(each))}")
 
 
 if __name__ == "__main__":

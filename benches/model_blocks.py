@@ -39,11 +39,12 @@ class Corner:
             self.folder = os.environ["SIGNOFF_DIR"]
             self.header = os.environ["SIGNOFF_HEADER"]
             self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vdd = measure.spice_number(os.environ["SIGNOFF_VDD"])
             self.name = os.environ.get("SIGNOFF_CORNER", "")
         except KeyError as error:
             raise BlockError(f"signoff variable {error} is not set") from error
-        self.ibias = float(os.environ.get("SIGNOFF_IBIAS", "1e-6"))
+        # corner parameters come as the corner writes them, with SPICE units
+        self.ibias = measure.spice_number(os.environ.get("SIGNOFF_IBIAS", "1e-6"))
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
 

@@ -13,7 +13,7 @@ REFERENCE_PERIOD = 10e-6
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = measure.spice_number(os.environ["SIGNOFF_VDD"])
     time, wave = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "startup.dat"),
                                     ["vdd", "cmpo"])
     supply_up = measure.crossings(time, wave["vdd"], 0.9 * vdd, rising=True)

@@ -54,6 +54,9 @@ vint coupled to the restart lines
 Fine step through the wiring of Cs
    With the Cs plates facing down, cs carried 83 fF and csc 78 fF of wiring against about 28 fF of drawn fine Cs, the fine hold step grew several times, and the calibrated period error at tt rose to 1.06%. The Cs plates now face the bridge switches with their own short spines, cs carries 19.5 fF and csc 10.7 fF, and the error is 0.29%.
 
+Fine step over its budget on the drawn core
+   With a 4.1 um fine Cs (about 25 fF) and the 19.6 fF of wiring on cs, the fine hold step at the lock level was 0.566%, 0.626% and 0.511% of the period at tt, ss_cold and ff_hot (model bench, extracted core), over the 0.5% that a frozen hold may cost. The wiring stays, because cs already runs the shortest way to its three switches, so the plate went to 2.5 um (about 9 fF). The model bench at ss_cold then gives 0.403% in the 10 us range and 0.400% in the 100 us range, with lock after 30.5 reference periods.
+
 MIM plates over the kit's size
    The kit's generator stops at 30 um and the DRC deck at 5625 um2 for one MIM, so the 31.5 um integrator plates are drawn as five plates of 28.175 um and the 81.6 um hold as nine plates of 27.2 um, with the same total area.
 

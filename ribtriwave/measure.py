@@ -1,5 +1,7 @@
 """Period, slope-linearity, swing and histogram measurements on a sampled triangle wave."""
 
+import re
+
 import numpy as np
 
 
@@ -9,6 +11,20 @@ SAMPLES = 65536
 
 class MeasurementError(ValueError):
     """The record cannot give the figure asked for."""
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+          "t": 1e12}
+
+
+def spice_number(text):
+    """A number as SPICE reads it: 1.1u, 0.9U, 2meg, 1e-6, 3.3V (trailing unit letters ignored)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*\s*",
+                         str(text), re.I)
+    if not match:
+        raise MeasurementError(f"not a SPICE number: {text!r}")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
 
 
 def read_table(path, columns):
@@ -156,6 +172,41 @@ def coherent_record(time, value, level, periods=PERIODS, samples=SAMPLES):
     return np.interp(grid, time, value)
 
 
+def _codes(record, vdd, periods, bits):
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or record.size < 16 * periods:
+        raise MeasurementError(f"record of {record.size} samples is too short for {periods} periods")
+    if not np.all(np.isfinite(record)):
+        raise MeasurementError("non-finite sample in the record")
+    if not vdd > 0:
+        raise MeasurementError("supply must be positive")
+    full = 2 ** bits
+    return record, np.clip(np.floor(record / vdd * full), 0, full - 1).astype(int), full
+
+
+def _covered(record, codes, periods):
+    """First and last code that both slopes of every period cover fully."""
+    bounds = np.round(np.arange(periods + 1) * record.size / periods).astype(int)
+    valleys, peaks = [], []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        part = record[first:last]
+        low, high = np.argmin(part), np.argmax(part)
+        if low in (0, part.size - 1) or high in (0, part.size - 1):
+            raise MeasurementError("a period of the record has no inner valley and peak")
+        valleys.append(codes[first + low])
+        peaks.append(codes[first + high])
+    return max(valleys) + 1, min(peaks) - 1
+
+
+def _linearity(codes, full, bottom, top):
+    if top - bottom < 2:
+        raise MeasurementError("fewer than three codes covered by both slopes")
+    kept = np.arange(bottom, top + 1)
+    counts = np.bincount(codes, minlength=full)[kept].astype(float)
+    dnl = counts / np.mean(counts) - 1.0
+    return kept, dnl, np.cumsum(dnl)
+
+
 def histogram_linearity(record, vdd, periods=PERIODS, bits=10):
     """DNL and INL in LSB from a coherent record quantised by an ideal converter.
 
@@ -166,35 +217,46 @@ def histogram_linearity(record, vdd, periods=PERIODS, bits=10):
     the mean count of the kept codes. Returns the kept codes, their DNL and
     the running sum of the DNL as INL.
     """
+    record, codes, full = _codes(record, vdd, periods, bits)
+    bottom, top = _covered(record, codes, periods)
+    return _linearity(codes, full, bottom, top)
+
+
+def worst_position_inl(record, vdd, steps=16, periods=PERIODS, bits=10):
+    """Worst INL of the record moved through one code in equal steps, and each position's INL.
+
+    Where a vertex falls within its code decides which end codes are dropped
+    and how much of the vertex's turn lands in a kept code, and a converter's
+    offset puts the code grid anywhere. The record is moved up by k/steps of
+    an LSB for k = 0 to steps - 1.
+    """
+    if steps < 1:
+        raise MeasurementError("at least one position is needed")
+    lsb = vdd / 2 ** bits
     record = np.asarray(record, dtype=float)
-    if record.ndim != 1 or record.size < 16 * periods:
-        raise MeasurementError(f"record of {record.size} samples is too short for {periods} periods")
-    if not np.all(np.isfinite(record)):
-        raise MeasurementError("non-finite sample in the record")
-    if not vdd > 0:
-        raise MeasurementError("supply must be positive")
-    full = 2 ** bits
-    codes = np.clip(np.floor(record / vdd * full), 0, full - 1).astype(int)
+    each = np.array([abs(worst(histogram_linearity(record + step * lsb / steps, vdd, periods,
+                                                   bits)[2])) for step in range(steps)])
+    return float(np.max(each)), each
 
-    # end codes of each period
-    bounds = np.round(np.arange(periods + 1) * record.size / periods).astype(int)
-    valleys, peaks = [], []
-    for first, last in zip(bounds[:-1], bounds[1:]):
-        part = record[first:last]
-        low, high = np.argmin(part), np.argmax(part)
-        if low in (0, part.size - 1) or high in (0, part.size - 1):
-            raise MeasurementError("a period of the record has no inner valley and peak")
-        valleys.append(codes[first + low])
-        peaks.append(codes[first + high])
-    bottom, top = max(valleys) + 1, min(peaks) - 1
-    if top - bottom < 2:
-        raise MeasurementError("fewer than three codes covered by both slopes")
 
-    kept = np.arange(bottom, top + 1)
-    counts = np.bincount(codes, minlength=full)[kept].astype(float)
-    expected = np.mean(counts)
-    dnl = counts / expected - 1.0
-    return kept, dnl, np.cumsum(dnl)
+def inl_curve_difference(first, second, vdd, periods=PERIODS, bits=10):
+    """Largest code-by-code difference of two records' INL curves over the codes both keep.
+
+    Each record's DNL and INL are taken again over the common codes alone, so
+    that a code kept by one record and dropped by the other does not tilt the
+    comparison.
+    """
+    first, first_codes, full = _codes(first, vdd, periods, bits)
+    second, second_codes, _ = _codes(second, vdd, periods, bits)
+    first_range = _covered(first, first_codes, periods)
+    second_range = _covered(second, second_codes, periods)
+    bottom = max(first_range[0], second_range[0])
+    top = min(first_range[1], second_range[1])
+    kept, _, first_inl = _linearity(first_codes, full, bottom, top)
+    _, _, second_inl = _linearity(second_codes, full, bottom, top)
+    difference = first_inl - second_inl
+    index = int(np.argmax(np.abs(difference)))
+    return float(abs(difference[index])), int(kept[index])
 
 
 def frozen_record(time, value, vdd, reference, after, periods=PERIODS):

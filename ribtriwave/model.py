@@ -267,21 +267,6 @@ def calibrate(generator, part):
     raise ModelError(f"no lock in {CYCLE_LIMIT} windows")
 
 
-def any_phase_inl(samples, vdd, steps=8):
-    """Worst INL of a record moved through one code in equal steps.
-
-    The end codes beside each vertex decide the figure of a single record, so
-    a shift of a fraction of an LSB changes it. This gives the worst case over
-    the record's position within a code.
-    """
-    lsb = vdd / 1024
-    worst = 0.0
-    for step in range(steps):
-        _, _, inl = measure.histogram_linearity(samples + step * lsb / steps, vdd, periods=PERIODS)
-        worst = max(worst, abs(measure.worst(inl)))
-    return worst
-
-
 def lock_periods(windows):
     clocks = GUARD_CYCLES + HOLD_RESET_CYCLES + windows * (
         CLOCKS_PER_PERIOD + GUARD_CYCLES + RESTART_CYCLES)
@@ -349,7 +334,8 @@ def figures(generator, part, noise=True):
     _, errors, samples, codes, dnl, inl = measure.frozen_record(time, out, generator.vdd,
                                                                 part.tref, 0.0)
     return {
-        "any_phase_inl": any_phase_inl(samples, generator.vdd),
+        "worst_position_inl": measure.worst_position_inl(samples, generator.vdd)[0],
+        "samples": samples,
         "vh": vh, "history": history, "decisions": decisions, "windows": windows,
         "lock_periods": lock_periods(windows), "errors": errors, "codes": codes, "dnl": dnl,
         "inl": inl, "time": time, "out": out,

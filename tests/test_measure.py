@@ -233,3 +233,94 @@ def test_frozen_record_needs_its_periods():
     time, value = triangle(period=10e-6, cycles=16)
     with pytest.raises(measure.MeasurementError):
         measure.frozen_record(time, value, 3.3, 10e-6, 40e-6)
+
+
+def test_spice_number_reads_units():
+    assert measure.spice_number("1.1u") == pytest.approx(1.1e-6)
+    assert measure.spice_number("0.9U") == pytest.approx(0.9e-6)
+    assert measure.spice_number("2meg") == pytest.approx(2e6)
+    assert measure.spice_number("3m") == pytest.approx(3e-3)
+    assert measure.spice_number("1e-6") == pytest.approx(1e-6)
+    assert measure.spice_number("3.3V") == pytest.approx(3.3)
+    assert measure.spice_number(1.08) == pytest.approx(1.08)
+
+
+@pytest.mark.parametrize("text", ["", "u1", "1..2", "one", "1.1 u"])
+def test_spice_number_refuses_garbled_text(text):
+    with pytest.raises(measure.MeasurementError):
+        measure.spice_number(text)
+
+
+def slow_band_wave(band, at_peak=True):
+    # each slope runs at half speed over one LSB next to its peak (or valley), the vertex level fixed
+    swing = 614.5 - 153.5
+    edge = 1 - band / swing if at_peak else band / swing
+    slow = 2 * band / swing
+    total = 1 + band / swing
+
+    def profile(p):
+        t = p * total
+        if at_peak:
+            return np.where(t < edge, t, edge + (t - edge) / 2)
+        return np.where(t < slow, t / 2, t - band / swing)
+
+    return shaped_wave(profile)
+
+
+def position_figures(wave):
+    record = measure.coherent_record(*wave, 384 * LSB)
+    return measure.worst_position_inl(record, VDD)
+
+
+def test_worst_position_finds_a_turn_band_that_one_position_hides():
+    for at_peak in (True, False):
+        worst, each = position_figures(slow_band_wave(1.0, at_peak))
+        assert each.size == 16
+        assert worst == np.max(each)
+        # the band lands wholly in a kept code at one position and in the dropped end code at another
+        assert 0.8 < worst < 1.1
+        assert np.min(each) < 0.15
+
+
+def test_worst_position_of_an_ideal_triangle_is_small():
+    worst, each = position_figures(shaped_wave(lambda p: p))
+    assert worst < 0.05
+    assert np.all(each < 0.05)
+
+
+def test_worst_position_scales_with_the_band():
+    wide, _ = position_figures(slow_band_wave(1.0))
+    narrow, _ = position_figures(slow_band_wave(0.5))
+    assert narrow == pytest.approx(wide / 2, abs=0.12)
+
+
+def test_worst_position_needs_a_position():
+    record = measure.coherent_record(*shaped_wave(lambda p: p), 384 * LSB)
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_position_inl(record, VDD, steps=0)
+    garbled = record.copy()
+    garbled[10] = np.inf
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_position_inl(garbled, VDD)
+
+
+def test_inl_curve_difference_of_a_bow():
+    ideal = measure.coherent_record(*shaped_wave(lambda p: p), 384 * LSB)
+    bow = 2.0 / 461
+    bowed = measure.coherent_record(*shaped_wave(lambda p: p + 4 * bow * p * (1 - p)), 384 * LSB)
+    difference, code = measure.inl_curve_difference(ideal, bowed, VDD)
+    assert difference == pytest.approx(2.0, abs=0.06)
+    assert abs(code - 384) <= 3
+    swapped, _ = measure.inl_curve_difference(bowed, ideal, VDD)
+    assert swapped == pytest.approx(difference, abs=1e-9)
+    assert measure.inl_curve_difference(ideal, ideal, VDD)[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_inl_curve_difference_over_the_common_codes():
+    # a shorter swing keeps fewer codes; both are ideal, so over the common codes they agree
+    ideal = measure.coherent_record(*shaped_wave(lambda p: p), 384 * LSB)
+    short = measure.coherent_record(*shaped_wave(lambda p: p, high=560.5), 384 * LSB)
+    difference, _ = measure.inl_curve_difference(ideal, short, VDD)
+    assert difference < 0.05
+    with pytest.raises(measure.MeasurementError):
+        measure.inl_curve_difference(ideal, short[:100], VDD)
