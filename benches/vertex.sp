@@ -30,7 +30,8 @@ cdec dec vss 10f
 .control
 set num_threads=1
 save v(out)
-tran 5n 175u 0 20n
+* the untrimmed period reaches 1.5 Tref at the crossings
+tran 5n 250u 0 20n
 wrdata vertex.dat v(out)
 .endc
 .end

@@ -22,7 +22,8 @@ def main():
     print(f"inl_lsb = {abs(measure.worst(inl)):.4f}")
     print(f"inl_worst_position_lsb = {worst:.4f}")
     print(f"inl_worst_position_step = {int(np.argmax(each))}")
-    print("inl_each_position = " + " ".join(f"{value:.3f}" for value in each))
+    for value in each:
+        print(f"inl_position_lsb = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -137,6 +137,8 @@ Calibration
 
 A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycles and one guard cycle. During the restart both currents go to their dumps, vint is held at the restart level and the comparator is forced to its rising state, while the small capacitor Cs is shared onto the 10 pF hold. The window opens when restart falls. In its last 4 cycles Cs follows the inverted comparator output, and the falling edge of precharge captures Cs and latches dec. The first calibration cycle holds the hold at half the supply for 32 cycles. The coarse Cs is used until dec first changes sign, and lock is raised after four further sign changes on the fine Cs. The first period after lock is already a free-running one.
 
+Both lock and fail are raised by tw_seq on its clock, so without the reference clock neither is ever raised, and restart can be left high. The host must bound its wait on a time base of its own: lock comes within 128 reference periods of the release of rst_n, and fail after 255 periods at the latest. A host that has seen neither lock nor fail 256 reference periods after the release (2.56 ms in the 10 us range, 25.6 ms in the 100 us range) must treat the self-test as failed. tw_seq has no watchdog of its own yet.
+
 The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.257 V at the shortest untrimmed period, 2.349 V at the longest, calib_fast on the extracted core). On the schematic of tw_bridge the fine step stays under 0.5% of the period wherever the hold locks (bridge_step). On the extracted core the fine step at the lock level is 0.51% to 0.63% of the period (model, from the hold steps of the extracted core), because the 20 fF of wiring on the fine Cs node shares its charge too. The calibrated period errors below carry half of that step at most.
 
 Characteristics
