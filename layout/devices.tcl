@@ -272,3 +272,22 @@ proc place_cap {name w x y {side down}} {
     cut via4 $base [expr {$y - 1.6}] 0.2
     return [list $centre $base [expr {$x + $plate}]]
 }
+
+# port labels on the first track found for each net
+proc label_tracks {nets} {
+    global spans channel_track
+    foreach net $nets {
+        set found 0
+        dict for {key xs} $spans {
+            lassign $key number other
+            if {$other ne $net} continue
+            set x [tcl::mathfunc::min {*}$xs]
+            set y $channel_track($number,$net)
+            box values [snap $x] [snap $y] [snap $x] [snap $y]
+            label $net c metal3
+            set found 1
+            break
+        }
+        if {!$found} { error "no track to label $net" }
+    }
+}
