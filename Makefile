@@ -64,6 +64,8 @@ blocks: deps all
 signoff: deps all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tw_core.toml
+	$(SIGNOFF) run signoff/tw_lsup.toml
+	$(SIGNOFF) run signoff/tw_lsdn.toml
 
 clean:
 	rm -rf build

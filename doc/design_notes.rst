@@ -63,6 +63,18 @@ Untrimmed period of the extracted core
 rppd without EXTBlock
    Magic writes rppd without the EXTBlock layer, so the build adds it to the GDS over each resistor body and its heads. An rppd drawn without its guard ring has no fixed outline, so the ring is kept and tied to vss.
 
+Layout of tw_lsup
+-----------------
+
+Drains of the pull-down pair beside those of the loads
+   With each pull-down centred under its load, the drain verticals of MN2 and MP2 (both shiftedb) landed 0.195 um apart on one track, and so did those of MN3 and MP3 (shifted), failing M2.b (0.21 um) and V2.b (0.22 um). The drain of an L = 1 um load lies 0.81 um from its centre and that of an L = 0.45 um pull-down 0.415 um. The pull-downs now sit 0.395 um to the left of their loads, so each drain runs in one line with its load's drain, and the script stops if the two drift apart.
+
+Layout of tw_lsdn
+-----------------
+
+Rise delay taken at half of vdd
+   Taken from in at half of vdd, the rise delay read -0.01 ns at tt and -0.22 ns at ff_hot on the schematic, because the vddd input inverter trips near 0.6 V, early in the 3 ns input edge. The row takes in at half of vddd, which gives 0.95 ns at tt and 0.73 ns at ff_hot on the schematic.
+
 Whole circuit
 -------------
 
