@@ -24,8 +24,8 @@ array set device {
     MN5 {n 1 0.45 outb shifted vss}
 }
 
-# columns: each nmos under its pmos. The gap after MP1 keeps the vddd well
-# 1.8 um (NW.b1) from the vdd well and its tie at the row's left end.
+# columns: each nmos under its pmos. The 5 um after MP1 holds the tie of the vdd row
+# and leaves 2 um of p-well between the vddd and vdd wells (NW.b1 asks 1.8 um).
 set nmos {MN1 MN2 MN3 MN4 MN5}
 set pmos_core {MP1}
 set pmos_supply {MP2 MP3 MP4 MP5}
@@ -37,8 +37,8 @@ foreach name [concat $pmos_core $pmos_supply] gap {5.0 1.0 1.0 1.0 0.0} {
     set x [expr {$x + $width + $gap}]
 }
 
-# the pull-down pair sits 0.395 um left of its loads, so each drain runs in line
-# with the load's drain: at L = 1 um the drain is 0.81 um from the centre, at 0.45 um 0.415 um
+# the pull-down pair sits 0.395 um left of its loads, so that each drain runs in line with
+# its load's drain (0.81 um from the centre at L = 1 um, 0.415 um at 0.45 um)
 set shift 0.395
 set nmos_centres [lreplace $centres 1 2 [expr {[lindex $centres 1] - $shift}] [expr {[lindex $centres 2] - $shift}]]
 
