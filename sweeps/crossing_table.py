@@ -21,23 +21,38 @@ FIGURES = {
     "shifter_delay": ["lsup_rise_ns", "lsup_fall_ns", "lsdn_rise_ns", "lsdn_fall_ns"],
     "follower_settle": ["dip_mv", "settle_ns"],
     "follower_loop": ["phase_margin_deg", "ugf_mhz", "dc_gain_db"],
+    "vertex": ["period_us", "inl_lsb", "inl_worst_position_lsb"],
+    "calib_fast": ["lock_periods", "lock_error_pct", "period_error_pct", "slope_error_pct",
+                   "swing_pct", "vh_lock_v", "hist_inl_lsb", "hist_inl_worst_position_lsb"],
+    "model": ["period_fast_error_pct", "period_slow_error_pct", "inl_fast_lsb", "inl_slow_lsb",
+              "inl_worst_position_lsb", "fine_step_fast_pct", "fine_step_slow_pct",
+              "lock_periods_fast", "vh_lock_fast_v"],
 }
+# what each run prints: the deck's log, a post script's and a command bench's
+LOGS = ("run.log", "post.log", "command.log")
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)")
 
 
-def number(text):
-    try:
-        return f"{float(text):.4g}"
-    except ValueError:
-        return text
-
-
-def figures(log):
+def figures(folder):
+    """Each figure of one run, as its range where it is printed more than once."""
+    found = {}
+    for name in LOGS:
+        log = folder / name
+        if not log.is_file():
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            match = LINE.match(line)
+            if match:
+                found.setdefault(match.group(1), []).append(match.group(2))
     values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match:
-            values[match.group(1)] = number(match.group(2))
+    for name, texts in found.items():
+        try:
+            numbers = [float(text) for text in texts]
+        except ValueError:
+            values[name] = texts[-1]
+            continue
+        low, high = min(numbers), max(numbers)
+        values[name] = f"{low:.4g}" if low == high else f"{low:.4g}..{high:.4g}"
     return values
 
 
@@ -54,13 +69,14 @@ def main(root):
             corner = status_log.stem
             lines = status_log.read_text(errors="replace").splitlines()
             status = lines[-1].split()[-1] if lines and lines[-1].startswith("exit ") else "none"
-            runs = sorted((folder / corner / "spec" / bench).glob("*/run.log"))
+            runs = sorted(path for path in (folder / corner / "spec" / bench).glob("*")
+                          if path.is_dir())
             if not runs:
                 print(f"| {corner} | {status} | " + " | ".join("no run" for _ in names) + " |")
             for run in runs:
                 values = figures(run)
                 cells = [values.get(name, "missing") for name in names]
-                print(f"| {run.parent.name} | {status} | " + " | ".join(cells) + " |")
+                print(f"| {run.name} | {status} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":
