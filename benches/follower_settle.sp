@@ -1,12 +1,17 @@
-tw_follower recovery from a real integrator node after the sampling switch connects a charged 2 pF
+tw_follower recovery from a real integrator node after the sampling switch connects a charged 2 pF, near each end of the range
 .include ../build/spice/tw_isrc.spice
 .include ../build/spice/tw_integ.spice
 .include ../build/spice/tw_follower.spice
 
 .param ibias=1u
-.param vfar=0.42
 .param trelease=2.5u
-.param tprecharge='trelease+1.4u' tconnect='trelease+1.5u' tend='tconnect+1.5u'
+
+* rising=0: falling slope towards vL, the capacitor charged to vH.
+* rising=1: rising slope towards vH, the capacitor charged to vL.
+.param rising=0
+.param vfar='rising > 0.5 ? 0.15*vdd : 0.6*vdd'
+.param tramp='rising > 0.5 ? 2.7u : 1.3u'
+.param tprecharge='trelease+tramp-0.1u' tconnect='trelease+tramp' tend='tconnect+1.5u'
 .param side='sqrt(2p/1.5e-3)'
 .csparam tconnect={tconnect} tend={tend}
 
@@ -14,10 +19,10 @@ vsupply vdd 0 {vdd}
 vhold hold 0 {vdd/2}
 rhold hold vh 1k
 
-* restart, then a rising slope of I into each 6 pF
+* restart, then one slope of I into each 6 pF
 vrst rst_s 0 pwl(0 {vdd} {trelease} {vdd} {trelease+3n} 0)
 vrstb rstb_s 0 pwl(0 0 {trelease} 0 {trelease+3n} {vdd})
-vup up_s 0 {vdd}
+vup up_s 0 {rising*vdd}
 rrst rst_s rst 1k
 rrstb rstb_s rstb 1k
 rup up_s up 1k
@@ -74,23 +79,43 @@ xrefsample refsample 0 cap_cmim w={side} l={side} m=1
 .control
 set num_threads=1
 save vdd vint vintref out ref
-run
+let bound = 0.2e-3
 
-let supply = v(vdd)[0]
-let bound = 0.5*supply/1024
-let error = abs(v(out) - v(ref))
-let kick = abs(v(vint) - v(vintref))
-meas tran vint_connect find v(vint) at=$&tconnect
-meas tran dip max error from=$&tconnect to=$&tend
-meas tran vint_kick max kick from=$&tconnect to=$&tend
-meas tran last when error=$&bound fall=last
-let settle_ns = (last - tconnect)*1e9
-let dip_mv = dip*1e3
-let vint_kick_mv = vint_kick*1e3
-let vint_connect_pct = 100*vint_connect/supply
-echo "vint_connect_pct = $&vint_connect_pct"
-echo "vint_kick_mv = $&vint_kick_mv"
-echo "dip_mv = $&dip_mv"
-echo "settle_ns = $&settle_ns"
+* near vL first, then near vH
+let pass = 0
+while pass < 2
+  if pass > 0
+    alterparam rising=1
+    reset
+  end
+  run
+  let supply = v(vdd)[0]
+  meas tran vint_connect find v(vint) at=$&tconnect
+  let track = v(out) - v(ref)
+  meas tran offset find track at=$&tconnect
+
+  * the offset between the two chains before the switch is taken out
+  let error = abs(track - offset)
+  let kick = abs(v(vint) - v(vintref))
+  meas tran dip max error from=$&tconnect to=$&tend
+  meas tran vint_kick max kick from=$&tconnect to=$&tend
+  meas tran last when error=$&bound cross=last
+  let late = tend - 100n
+  meas tran residue max error from=$&late to=$&tend
+
+  * still outside the bound at the end: the whole window is reported
+  let settle_ns = (last - tconnect)*1e9
+  if residue > bound
+    let settle_ns = (tend - tconnect)*1e9
+  end
+  let dip_mv = dip*1e3
+  let vint_kick_mv = vint_kick*1e3
+  let vint_connect_pct = 100*vint_connect/supply
+  echo "vint_connect_pct = $&vint_connect_pct"
+  echo "vint_kick_mv = $&vint_kick_mv"
+  echo "dip_mv = $&dip_mv"
+  echo "settle_ns = $&settle_ns"
+  let pass = pass + 1
+end
 .endc
 .end
