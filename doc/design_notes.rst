@@ -27,8 +27,35 @@ Comparator delay
 Comparator offset under mismatch
    With 30 mismatch samples at tt the delay at vL had a sigma of 20.3 ns (34.6 to 121.5 ns), so the 80 +- 40 ns bound failed at 3 sigma. Enlarging only the 2.4u/1.2u NMOS load mirror four times cut the sigma to 11.5 ns, so most of the offset came from the mirror. In strong inversion the mirror's share of the offset falls with its length, so it became 1.6u/6.4u. The input pair went from 6u/1u to 12u/1u. A pair enlarged in both W and L (12u/2u) raised the delay at vL to 96.7 ns, because its capacitance grew with no gain in gm. The sigma is now 6.2 ns (69.1 to 91.2 ns) and the nominal delay at vL 80.0 ns at tt. The charge that schmitt_delay integrates into vint over 0.4 us at each trip rose from 3 to 4 fC to 5 to 8 fC. About a third of it is the ramp's steady current through the pair's gate capacitance, and the charge added at the trip itself is 3.1 fC at vL and 5.3 fC at vH (0.9 uV on 6 pF).
 
-Follower phase margin
-   The first cut had 49 degrees at 2 pF with a 5 kohm nulling resistor. A 3 uA tail, a 15 uA second stage and 25 kohm give 78 degrees.
+Phase margin of the class-A follower
+   The first cut had 49 degrees at 2 pF with a 5 kohm nulling resistor. A 3 uA tail, a 15 uA second stage and 25 kohm gave 78 degrees. That cell was replaced by the class-AB follower below.
+
+Follower bias over temperature
+   Fed from nb, the tail current is constant and the weak-inversion pair's gm falls as 1/T, so the unity-gain frequency at 2 pF moved from 23 MHz (ss, 3.6 V, -40 C, wcs, 1.1 uA) to 9.6 MHz (ff, 3.0 V, 125 C, wcs, 0.9 uA). One Widlar stage from nb gives a current that rises with temperature, but its log term falls as that current rises, and the lag on the fast ramp still moved by +18% and -12% between 27 C and the ends of the range at tt. Two cascaded stages (ratio 8 each) leave +8% and -4%. The rest of the spread (5.7 to 8.3 ns over the corners and crossings) follows the passives, because gm follows 1/R and the lag the Miller capacitors, and the kit's wcs and bcs corners move both the same way.
+
+Nulling resistor at light load
+   With 83 kohm in series with the Miller capacitors the phase margin at the first crossing was at least 65 degrees, but at 0.2 pF the loop gain stayed within 2 dB of unity from 20 to 100 MHz above the zero, so the gain margin was about 6 dB and the closed loop peaked by 2 dB. 68 and 94 kohm, each with 14 fF across it, keep a gain margin of at least 10.1 dB at 0.2 pF at the corners and the crossings of the lag figures (9.5 dB at ss, 3.6 V, -40 C, bcs, 1.1 uA) and a phase margin of at least 65 degrees at 2 pF.
+
+Output pole with small Miller capacitors
+   With 0.24 pF of Miller capacitance against about 0.1 pF on the two output gates, the output pole fell to about half of gm2/CL, and the phase margin at 2 pF was 51 to 57 degrees at the hot corners. A larger PMOS mirror (M23, M24 at 24u/2u instead of 8u/2u) puts its pole under the unity-gain frequency, above which the mirror's half of the signal is attenuated. The low-frequency gain and the lag are unchanged, and with the nulling resistors above the margin is 65 degrees or more.
+
+Mirror doublet and settling
+   A still slower mirror (40u/2u, or 32u/4u) gave 63 to 70 degrees with the sampling switch and its 2 pF on the output, but its doublet left a slow tail, and settling near vH took 221 to 244 ns at ff, 3.0 V, 125 C, wcs, 0.9 uA. The 24u/2u mirror with the larger nulling resistors settles in 166 and 187 ns there.
+
+Kick on the two output gates
+   With equal Miller capacitors the 2 pF connection moved the PMOS gate (about 70 fF to vdd) less than the NMOS gate (about 40 fF), and the floating pair took up the difference over about 60 ns. The capacitors are now in the ratio of the gate loads (128 and 93 fF), with the nulling resistors in the inverse ratio.
+
+Output device length
+   Output devices of 0.7 to 1 um, tried against the drain-voltage dependence of the quiescent current, lost 10 to 20 degrees of phase margin through their gate capacitance. They are 0.45 um, so the quiescent current follows the output level, and idd at tt is 24.9 to 29.6 uA from 15% to 60% of vdd.
+
+Class-AB stack replicas
+   Stack diodes of half a unit and a twenty-fourth of the output devices (0.75 um wide for the NMOS) gave 2.5 times the designed quiescent current and, estimated from the kit's mismatch coefficients, about 30% sigma. Each stack now carries one unit through one finger of its output device (M11, M15), so the ratio is ten. 30 mismatch samples at tt give idd 27.0 uA mean and 2.4 uA sigma at 37.5% of vdd, and 35.0 uA at most at 60%.
+
+Input pair and the kick into vint
+   A 40u/1u pair raised the kick into vint to 4.6 mV near vH at tt. A 20u/0.5u pair stays in weak inversion with a quarter of the gate area, and the kick is 0.6 mV near vL and 1.4 mV near vH (1.4 and 3.6 mV with the class-A follower).
+
+Cascoded Miller compensation
+   Miller capacitors into the fold nodes were unstable at 2 pF, because at one unit of current the cascodes are too weak to serve as the current buffer.
 
 Calibration bridge (tw_bridge)
 ------------------------------

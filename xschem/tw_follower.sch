@@ -83,7 +83,7 @@ C {lab_pin.sym} 1275 -420 0 1 {name=l75 lab=vss}
 C {lab_wire.sym} 282 -240 0 0 {name=l76 lab=foldl}
 C {lab_wire.sym} 420 -280 0 0 {name=l77 lab=foldr}
 C {sg13g2_pr/sg13_hv_pmos.sym} 588 -1040 0 1 {name=M23 l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {large: mirror pole near 10 MHz} 348 -1000 0 0 0.2 0.2 {}
+T {large: mirror pole under the unity gain} 348 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 588 -900 0 1 {name=M25 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1082 -1040 0 0 {name=M24 l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1082 -900 0 0 {name=M26 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -102,13 +102,13 @@ C {lab_wire.sym} 1175 -760 0 0 {name=l94 lab=ga}
 C {lab_wire.sym} 1175 -500 0 0 {name=l95 lab=gb}
 T {compensation} 1705 -1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1862 -840 0 0 {name=C1 model=cap_cmim w=9.2e-6 l=9.2e-6 m=1 spiceprefix=X}
-T {127 fF, pmos gate} 1878 -795 0 0 0.2 0.2 {}
+T {128 fF, pmos gate} 1878 -795 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1862 -700 0 0 {name=R5 w=0.5e-6 l=130e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {68 kohm, zero near 20 MHz} 1878 -655 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2028 -700 0 0 {name=C2 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 T {14 fF, caps the zero at light load} 2042 -655 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1862 -420 0 0 {name=C3 model=cap_cmim w=7.8e-6 l=7.8e-6 m=1 spiceprefix=X}
-T {91 fF, same kick as C1 on its gate} 1878 -375 0 0 0.2 0.2 {}
+T {93 fF, same kick as C1 on its gate} 1878 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1862 -280 0 0 {name=R6 w=0.5e-6 l=180e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {94 kohm} 1878 -235 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2028 -280 0 0 {name=C4 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
