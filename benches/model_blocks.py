@@ -99,22 +99,30 @@ def scalar(values, name):
 
 
 def comparator(corner, tref, fast):
-    """Thresholds, delay at each threshold, kickback and output edges at the ramp slope."""
+    """Thresholds, delays, input charge and kick at each threshold, output edges at the ramp slope."""
     slope = 0.9 * corner.vdd / tref
     ramp = 0.6 * corner.vdd / slope
     params = {"ibias": corner.ibias, "fast": fast, "slope": slope, "tref": tref, "t1": 0.1 * tref,
               "t2": 0.1 * tref + ramp, "t3": 0.1 * tref + 2 * ramp, "tstep": tref / 20000}
     folder, values = run_deck(corner, "comparator.sp", f"comparator_{'fast' if fast else 'slow'}",
                               params)
-    time, wave = read_record(os.path.join(folder, "comparator.dat"), ["cmpo"])
+    time, wave = read_record(os.path.join(folder, "comparator.dat"), ["cmpo", "vint", "input"])
     edges = {}
     for kind, centre in (("rise", scalar(values, "edge_rise")), ("fall", scalar(values, "edge_fall"))):
         window = (time > centre - 60e-9) & (time < centre + 60e-9)
         edges[kind] = (time[window] - centre, wave["cmpo"][window] / corner.vdd)
+
+    # each state's input from where its ramp has settled; the kick windows hold
+    # the slow tail of each trip, longer at vH
+    delay_low, delay_high = scalar(values, "delay_l"), scalar(values, "delay_h")
+    trips = (scalar(values, "edge_rise") - delay_low, scalar(values, "edge_fall") - delay_high)
+    starts = (params["t1"] + 0.02 * tref, params["t2"] + 0.005 * tref)
+    falling, rising, kick_low, kick_high = model.fit_input(
+        time, wave["vint"], wave["input"], starts, trips, (0.04 * tref, 0.08 * tref))
     return model.Comparator(
-        low=scalar(values, "vl_v"), high=scalar(values, "vh_v"),
-        delay_low=scalar(values, "delay_l"), delay_high=scalar(values, "delay_h"),
-        kick_low=scalar(values, "kick_l"), kick_high=scalar(values, "kick_h")), edges
+        low=scalar(values, "vl_v"), high=scalar(values, "vh_v"), delay_low=delay_low,
+        delay_high=delay_high, kick_low=kick_low, kick_high=kick_high, rising=rising,
+        falling=falling), edges
 
 
 def read_record(path, columns):
@@ -145,7 +153,7 @@ def drive_line(edges, vdd, marks):
     return "vcmpo cmpo 0 pwl(" + " ".join(points) + ")"
 
 
-def core_ramp(corner, tref, fast, edges):
+def core_ramp(corner, tref, fast, comparator_part, edges):
     """Slopes over the vint range, the turns at both vertices and the restart release."""
     label = "fast" if fast else "slow"
     # the hold reset's own restart of 32 clocks, so that vh has settled on its tap
@@ -164,15 +172,16 @@ def core_ramp(corner, tref, fast, edges):
         raise BlockError(f"core_probe_{label}: vint does not rise after the release")
     vinit = scalar(values, "vinit_v")
 
-    # two whole triangles from the restart level to 63% of the supply and back
-    span = (0.63 * corner.vdd - vinit) / slope
-    marks = []
-    start = release
-    for _ in range(2):
-        marks.append(("fall", start + span))
-        marks.append(("rise", start + 2 * span))
-        start += 2 * span
-    run = dict(base, tstop=start + 0.3 * span)
+    # two whole triangles that turn where the calibrated triangle does, one
+    # comparator delay beyond each threshold, because the slopes bend near the
+    # turns by an amount that depends on the level
+    top = comparator_part.high + slope * comparator_part.delay_high
+    bottom = comparator_part.low - slope * comparator_part.delay_low
+    span = (top - bottom) / slope
+    first = release + (top - vinit) / slope
+    marks = [(kind, first + number * span)
+             for number, kind in enumerate(("fall", "rise", "fall", "rise"))]
+    run = dict(base, tstop=marks[-1][1] + 0.3 * span)
     folder, values = run_deck(corner, "core_ramp.sp", f"core_ramp_{label}", run,
                               drive_line(edges, corner.vdd, marks))
     time, wave = read_record(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
@@ -286,9 +295,11 @@ def range_part(corner, fast):
     """Comparator, ramps, trim and noise of one range, in the order that each needs."""
     tref = TREF[fast]
     comparator_part, edges = comparator(corner, tref, fast)
-    ramp, reset = core_ramp(corner, tref, fast, edges)
+    ramp, reset = core_ramp(corner, tref, fast, comparator_part, edges)
     trim = core_trim(corner, fast, reset)
-    capacitance = trim.falling_reset / abs(ramp.slope(0.375 * corner.vdd, False))
+    middle = 0.375 * corner.vdd
+    capacitance = (trim.falling_reset / abs(ramp.slope(middle, False))
+                   + comparator_part.falling.capacitance(middle))
     noise = core_noise(corner, fast, tref / 2, trim.falling_reset)
     return model.Range(tref=tref, vinit=ramp.low, comparator=comparator_part, ramp=ramp,
                        trim=trim, capacitance=capacitance, noise=noise)

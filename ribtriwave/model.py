@@ -1,10 +1,11 @@
 """Period-level model of the calibrated triangle generator.
 
 Every parameter is a block measurement at one corner. The triangle is built
-edge by edge: each slope follows the time-to-voltage curve of its ramp, scaled
-by the trim, until the comparator's delay after its threshold, where the turn
-of the integrator adds its step and residual. The follower then acts on the
-sampled vint through its dc transfer and its closed-loop response.
+edge by edge: each slope follows the time-to-voltage curve of its ramp and the
+charge that the comparator's input draws on the way, scaled by the trim, until
+the comparator's delay after its threshold, where the turn of the integrator
+adds its step and residual. The follower then acts on the sampled vint through
+its dc transfer and its closed-loop response.
 """
 
 from dataclasses import dataclass, field
@@ -28,13 +29,54 @@ class ModelError(ValueError):
 
 
 @dataclass
+class Input:
+    """Charge drawn through the comparator's input against vint, with one threshold active."""
+    level: np.ndarray           # increasing, V
+    charge: np.ndarray          # C
+
+    def at(self, level):
+        level = np.asarray(level, dtype=float)
+        if np.min(level) < self.level[0] or np.max(level) > self.level[-1]:
+            raise ModelError(f"vint from {np.min(level):.3f} to {np.max(level):.3f} V is outside "
+                             f"the comparator's input record")
+        return np.interp(level, self.level, self.charge)
+
+    def capacitance(self, level):
+        return float(np.interp(level, self.level, np.gradient(self.charge, self.level)))
+
+
+@dataclass
+class Kick:
+    """Charge drawn from vint as the comparator switches, against time from its trip."""
+    offset: np.ndarray          # s
+    charge: np.ndarray          # C, from the trip
+
+    @property
+    def total(self):
+        return float(self.charge[-1])
+
+    def at(self, tau):
+        return np.interp(tau, self.offset, self.charge, left=0.0, right=self.charge[-1])
+
+
+@dataclass
 class Comparator:
     low: float          # vL, V
     high: float         # vH, V
     delay_low: float    # from vint crossing vL to cmpo at half supply, s
     delay_high: float
-    kick_low: float     # charge drawn from vint at the turn, C
-    kick_high: float
+    kick_low: Kick
+    kick_high: Kick
+    rising: Input = None        # input while vH is the threshold
+    falling: Input = None       # and while vL is
+
+    def charge(self, level, rising):
+        """Input charge at level on a slope, held beyond the trip that ends the slope."""
+        if rising:
+            return 0.0 if self.rising is None else self.rising.at(
+                np.minimum(level, self.rising.level[-1]))
+        return 0.0 if self.falling is None else self.falling.at(
+            np.maximum(level, self.falling.level[0]))
 
 
 @dataclass
@@ -49,7 +91,10 @@ class Turn:
 
 @dataclass
 class Ramp:
-    """Time as a polynomial of vint on each slope, measured at the hold reset level."""
+    """Time as a polynomial of vint on each slope, measured at the hold reset level.
+
+    The ramp run has no comparator on vint; its input charge is added per slope.
+    """
     rise: np.ndarray            # coefficients, highest power first
     fall: np.ndarray
     top: Turn
@@ -174,14 +219,20 @@ def edges(generator, part, vh, start, stop, droop=False, jitter=None):
             raise ModelError(f"a slope starts at {level:.3f} V, beyond its threshold of "
                              f"{threshold:.3f} V")
         gain = part.trim.gain(hold, rising)
-        curve = ramp.curve(rising)
-        crossing = (np.polyval(curve, threshold) - np.polyval(curve, level)) * scale / gain
-        edge = _after(curve, threshold, delay * gain / scale)
+        crossing = (slope_time(part, threshold, rising) - slope_time(part, level, rising)) * (
+            scale / gain)
+        edge = _after(ramp.curve(rising), threshold, delay * gain / scale)
         time += crossing + delay
         rows.append((time, edge, not rising))
         level = _after_turn(part, rising, edge)
         rising = not rising
     return rows, start + ramp.release.step
+
+
+def slope_time(part, level, rising):
+    """Time on a slope at the reset level: the ramp's curve and the comparator's input charge."""
+    current = part.trim.rising_reset if rising else -part.trim.falling_reset
+    return np.polyval(part.ramp.curve(rising), level) + part.comparator.charge(level, rising) / current
 
 
 def _threshold(part, rising):
@@ -202,7 +253,7 @@ def _ending_turn(part, rising):
 def _after_turn(part, rising, level):
     """vint just after the turn that ends a slope at level."""
     turn, kick = _ending_turn(part, rising)
-    return level + turn.step - kick / part.capacitance
+    return level + turn.step - kick.total / part.capacitance
 
 
 def _after(curve, level, duration):
@@ -294,25 +345,28 @@ def trajectory(generator, part, vh, periods, step, noise=True):
     start_time, start_level, rising = 0.0, level, True
     for edge_time, edge_level, next_rising in rows:
         span = (time >= start_time) & (time < edge_time)
-        wave[span] = _segment(ramp.curve(rising), start_level, edge_level, start_time,
-                              edge_time, time[span])
+        wave[span] = _segment(part, rising, start_level, edge_level, start_time, edge_time,
+                              time[span])
         start_time = edge_time
         start_level = _after_turn(part, rising, edge_level)
         rising = next_rising
     span = time >= start_time
     wave[span] = start_level
 
-    # turn residuals and the release
+    # turn residuals, the release, and each kick as it flows against its step at the edge
     wave += ramp.release.at(time)
     for edge_time, _, next_rising in rows:
-        wave += _ending_turn(part, not next_rising)[0].at(time - edge_time)
+        turn, kick = _ending_turn(part, not next_rising)
+        trip = edge_time - _threshold(part, not next_rising)[1]
+        wave += turn.at(time - edge_time)
+        wave -= (kick.at(time - trip) - kick.total * (time >= edge_time)) / part.capacitance
     return time, wave
 
 
-def _segment(curve, start_level, stop_level, start_time, stop_time, time):
+def _segment(part, rising, start_level, stop_level, start_time, stop_time, time):
     """Levels on one slope, the time curve stretched to fit its measured ends."""
     levels = np.linspace(start_level, stop_level, 2001)
-    curve_time = np.polyval(curve, levels)
+    curve_time = slope_time(part, levels, rising)
     curve_time = start_time + (curve_time - curve_time[0]) * (
         (stop_time - start_time) / (curve_time[-1] - curve_time[0]))
     return np.interp(time, curve_time, levels)
@@ -344,23 +398,34 @@ def figures(generator, part, noise=True):
 
 # parameters from block records
 
-def _line(time, wave, start, stop):
+def _on_curve(time, wave, curve, start, stop):
+    """vint against time on a slope's time curve, placed on the record between start and stop."""
     keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < 8:
-        raise ModelError("too few samples to fit a line")
-    return np.polyfit(time[keep], wave[keep], 1)
+        raise ModelError("too few samples to place a slope's time curve")
+    offset = np.mean(time[keep] - np.polyval(curve, wave[keep]))
+    levels = np.linspace(wave[keep].min() - 0.2, wave[keep].max() + 0.2, 4001)
+    times = np.polyval(curve, levels) + offset
+    order = np.argsort(times)
+    return lambda at: np.interp(at, times[order], levels[order])
 
 
-def _turn(time, wave, centre, guard, reach, before=None):
-    """Step and residual of vint at one edge, against straight lines either side."""
-    after = _line(time, wave, centre + guard, centre + reach)
-    if before is None:
-        before = _line(time, wave, centre - reach, centre - guard)
+def _turn(time, wave, centre, guard, reach, before, after):
+    """Step and residual of vint at one edge, against the slopes' time curves either side.
+
+    before and after are the time curves of the ending and the new slope, or
+    a fixed level for the ending side.
+    """
+    if np.isscalar(before):
+        level = float(before)
+        ending = lambda at: np.full(np.shape(at), level)
+    else:
+        ending = _on_curve(time, wave, before, centre - reach, centre - guard)
+    new = _on_curve(time, wave, after, centre + guard, centre + reach)
     offset = np.linspace(-guard, 2 * guard, 600)
     local = np.interp(centre + offset, time, wave)
-    lines = np.where(offset < 0, np.polyval(before, centre + offset),
-                     np.polyval(after, centre + offset))
-    return np.polyval(after, centre) - np.polyval(before, centre), offset, local - lines
+    lines = np.where(offset < 0, ending(centre + offset), new(centre + offset))
+    return float(new(centre) - ending(centre)), offset, local - lines
 
 
 def fit_ramp(time, wave, release, vinit, marks, span, order=3):
@@ -400,10 +465,10 @@ def fit_ramp(time, wave, release, vinit, marks, span, order=3):
         curves.append(np.append(solution[:order], 0.0))
         if not np.all(np.diff(np.polyval(curves[-1], np.sort(levels))) * (1 if rising else -1) > 0):
             raise ModelError("a slope of the ramp record is not monotonic")
-    tops = [_turn(time, wave, centre, guard, reach) for centre in marks[0::2]]
-    bottoms = [_turn(time, wave, centre, guard, reach) for centre in marks[1::2]]
-    flat = np.array([0.0, vinit])
-    release_turn = _turn(time, wave, release, guard, reach, before=flat)
+    rise, fall = curves
+    tops = [_turn(time, wave, centre, guard, reach, rise, fall) for centre in marks[0::2]]
+    bottoms = [_turn(time, wave, centre, guard, reach, fall, rise) for centre in marks[1::2]]
+    release_turn = _turn(time, wave, release, guard, reach, vinit, rise)
 
     def average(turns):
         return Turn(float(np.mean([t[0] for t in turns])), turns[0][1],
@@ -413,3 +478,38 @@ def fit_ramp(time, wave, release, vinit, marks, span, order=3):
     return Ramp(rise=curves[0], fall=curves[1], top=average(tops), bottom=average(bottoms),
                 release=Turn(float(release_turn[0]), release_turn[1], release_turn[2]),
                 low=float(vinit), high=top_of_fit)
+
+
+def fit_input(time, vint, current, starts, trips, windows, step=1e-3):
+    """The comparator's input charge with each threshold active, and the kick of each trip.
+
+    vint falls through vL at trips[0] and then rises through vH at trips[1];
+    starts gives where each ramp has settled. The kick is the charge drawn
+    over the window after a trip, less what the input draws in its new state
+    over the same travel of vint, against time from the trip. Returns the
+    inputs with vL and with vH active and the kicks at vL and at vH.
+    """
+    time = np.asarray(time, dtype=float)
+    vint = np.asarray(vint, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+
+    def state(start, stop, sign):
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 16 or not np.all(np.diff(vint[keep]) * sign > 0):
+            raise ModelError("vint is not monotonic on a ramp of the comparator record")
+        level = np.append(vint[keep], np.interp(stop, time, vint))[::sign]
+        drawn = np.append(charge[keep], np.interp(stop, time, charge))[::sign]
+        grid = np.append(np.arange(level[0], level[-1] - 0.5 * step, step), level[-1])
+        drawn = np.interp(grid, level, drawn)
+        return Input(grid, drawn - drawn[0])
+
+    def kick(trip, window, new):
+        offset = np.linspace(0.0, window, 400)
+        drawn = np.interp(trip + offset, time, charge) - np.interp(trip, time, charge)
+        travel = new.at(np.interp(trip + offset, time, vint)) - new.at(np.interp(trip, time, vint))
+        return Kick(offset, drawn - travel)
+
+    falling = state(starts[0], trips[0], -1)
+    rising = state(starts[1], trips[1], 1)
+    return falling, rising, kick(trips[0], windows[0], rising), kick(trips[1], windows[1], falling)

@@ -13,7 +13,11 @@ def flat_turn():
     return model.Turn(0.0, np.array([-1e-9, 1e-9]), np.zeros(2))
 
 
-def ideal(slope=SLOPE, delay=0.0, vinit=LOW, step=0.0):
+def step_kick(charge=0.0):
+    return model.Kick(np.array([0.0, 1e-12]), np.array([charge, charge]))
+
+
+def ideal(slope=SLOPE, delay=0.0, vinit=LOW, step=0.0, kick=0.0):
     """Straight slopes, no turn steps, a trim that scales the current with vh/reset."""
     ramp = model.Ramp(rise=np.array([1.0 / slope, 0.0]), fall=np.array([-1.0 / slope, 0.0]),
                       top=model.Turn(-step, np.array([-1e-9, 1e-9]), np.zeros(2)),
@@ -22,7 +26,7 @@ def ideal(slope=SLOPE, delay=0.0, vinit=LOW, step=0.0):
     hold = np.linspace(0.5, 3.0, 11)
     trim = model.Trim(reset=1.65, hold=hold, rising=hold / 1.65 * 1e-6, falling=hold / 1.65 * 1e-6,
                       rising_reset=1e-6, falling_reset=1e-6)
-    comparator = model.Comparator(LOW, HIGH, delay, delay, 0.0, 0.0)
+    comparator = model.Comparator(LOW, HIGH, delay, delay, step_kick(-kick), step_kick(kick))
     part = model.Range(tref=TREF, vinit=vinit, comparator=comparator, ramp=ramp, trim=trim,
                        capacitance=6e-12)
     steps = model.Hold(reset=1.65, fine_up=np.array([-1 / 800, VDD / 800]),
@@ -57,6 +61,66 @@ def test_turn_steps_shorten_the_period():
     step = 5e-3
     change = free_period(ideal(step=step)) - free_period(ideal())
     assert change == pytest.approx(-2 * step / SLOPE, rel=1e-6)
+
+
+def test_kicks_shorten_the_period_as_turn_steps_do():
+    generator = ideal(kick=10e-15)
+    change = free_period(generator) - free_period(ideal())
+    assert change == pytest.approx(-2 * 10e-15 / generator.fast.capacitance / SLOPE, rel=1e-6)
+
+
+def test_a_flowing_kick_ends_where_its_step_does():
+    stepped = ideal(kick=10e-15)
+    flowing = ideal(kick=10e-15)
+    offset = np.linspace(0.0, 400e-9, 50)
+    flowing.fast.comparator.kick_high = model.Kick(offset, 10e-15 * offset / offset[-1])
+    flowing.fast.comparator.kick_low = model.Kick(offset, -10e-15 * offset / offset[-1])
+    step = 1e-9
+    time, first = model.trajectory(stepped, stepped.fast, 1.65, 3, step, noise=False)
+    _, second = model.trajectory(flowing, flowing.fast, 1.65, 3, step, noise=False)
+    rows, _ = model.edges(stepped, stepped.fast, 1.65, LOW, 3 * TREF)
+    settled = np.zeros(time.size, bool)
+    for edge, _, _ in rows:
+        settled |= (time > edge + 450e-9) & (time < edge + 2e-6)
+    assert np.max(np.abs(first[settled] - second[settled])) < 1e-9
+    assert np.max(np.abs(first - second)) > 1e-3 * 10e-15 / stepped.fast.capacitance
+
+
+def test_comparator_input_lengthens_the_slopes():
+    generator = ideal()
+    # the ideal ramp's capacitance is the trim current over the slope
+    capacitance = 1e-6 / SLOPE
+    level = np.linspace(0.3, 2.5, 100)
+    load = model.Input(level, 0.01 * capacitance * level)
+    generator.fast.comparator.rising = load
+    generator.fast.comparator.falling = load
+    assert free_period(generator) == pytest.approx(1.01 * free_period(ideal()), rel=1e-6)
+
+
+def synthetic_comparator(falling_capacitance, rising_capacitance, kick):
+    """vint from 2.3 V down to 0.3 V and back at 0.3 V/us, trips at LOW and HIGH with a kick each."""
+    time = np.arange(0.0, 14e-6, 1e-9)
+    turn = 6.7e-6
+    vint = np.where(time < turn, 2.3 - SLOPE * time, 0.29 + SLOPE * (time - turn))
+    trips = ((2.3 - LOW) / SLOPE, turn + (HIGH - 0.29) / SLOPE)
+    falling_state = (time < trips[0]) | (time >= trips[1])
+    current = np.where(falling_state, falling_capacitance, rising_capacitance) * np.gradient(vint, time)
+    for trip, sign in zip(trips, (-1, 1)):
+        pulse = (time >= trip) & (time < trip + 100e-9)
+        current[pulse] += sign * kick / 100e-9
+    return time, vint, current, trips
+
+
+def test_fit_input_recovers_capacitance_and_kicks():
+    time, vint, current, trips = synthetic_comparator(20e-15, 15e-15, 3e-15)
+    falling, rising, kick_low, kick_high = model.fit_input(
+        time, vint, current, (0.2e-6, 6.75e-6), trips, (400e-9, 800e-9))
+    assert falling.capacitance(1.0) == pytest.approx(20e-15, rel=1e-3)
+    assert rising.capacitance(1.0) == pytest.approx(15e-15, rel=1e-3)
+    assert falling.level[0] == pytest.approx(LOW, abs=1e-4)
+    assert rising.level[-1] == pytest.approx(HIGH, abs=1e-4)
+    assert kick_low.total == pytest.approx(-3e-15, rel=2e-2)
+    assert kick_high.total == pytest.approx(3e-15, rel=2e-2)
 
 
 def test_trim_scales_the_window():
@@ -131,3 +195,27 @@ def test_fit_ramp_refuses_a_short_record():
 def test_trim_refuses_a_hold_outside_its_table():
     with pytest.raises(model.ModelError):
         ideal().fast.trim.gain(3.5, True)
+
+
+def test_turn_residual_leaves_out_the_slope_curvature():
+    # slopes of 0.3 and -0.25 V/us at 0.5 V that change by 2% per volt, turn steps of 2 mV
+    time = np.arange(0, 40e-6, 2e-9)
+    release, span = 2e-6, 5e-6
+    marks = [release + span, release + 2 * span, release + 3 * span, release + 4 * span]
+    wave = np.full(time.size, 0.5)
+    level, start = 0.5, release
+    for number, stop in enumerate(marks + [time[-1]]):
+        rising = number % 2 == 0
+        slope = 0.3e6 if rising else -0.25e6
+        rate = 0.02 * slope
+        # dv/dt = slope - rate * (v - 0.5)
+        final = 0.5 + slope / rate
+        piece = (time >= start) & (time < stop)
+        wave[piece] = final + (level - final) * np.exp(-rate * (time[piece] - start))
+        level = final + (level - final) * np.exp(-rate * (stop - start)) + (-2e-3 if rising else 2e-3)
+        start = stop
+    ramp = model.fit_ramp(time, wave, release, 0.5, marks, span)
+    # the samples beside the edge straddle the record's own step
+    before = ramp.top.offset < -5e-9
+    assert np.max(np.abs(ramp.top.residual[before])) < 2e-5
+    assert ramp.top.step == pytest.approx(-2e-3, abs=2e-5)

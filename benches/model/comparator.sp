@@ -1,4 +1,4 @@
-model block: tw_schmitt thresholds, delays and output edges at the ramp slope of one range
+model block: tw_schmitt thresholds, delays, input charge and output edges at the ramp slope of one range
 .include header.spice
 .include params.spice
 .include cells.spice
@@ -12,7 +12,7 @@ xdiode nb nb 0 0 sg13_hv_nmos w=2u l=4u
 vramp ramp 0 pwl(0 {0.7*vdd} {t1} {0.7*vdd} {t2} {0.1*vdd} {t3} {0.7*vdd})
 rramp ramp vint 1k
 
-* ammeter for the charge kicked back into vint
+* ammeter for the charge that the input draws from vint
 vkick vint vint_pin 0
 * no restart, string off, range as the run's
 vhigh high 0 {vdd}
@@ -37,21 +37,6 @@ meas tran th when v(vint)=v(xdut.vp) rise=1
 meas tran tho when v(cmpo)=$&half fall=1
 meas tran vl_v find v(xdut.vp) at=$&tl
 meas tran vh_v find v(xdut.vp) at=$&th
-* charge at each trip, less the input capacitance's displacement current of
-* the ramp, taken as its mean over the microsecond before the trip
-let unit = 1e-6*tref/10e-6
-let base_start = tl - 1.5*unit
-let base_stop = tl - 0.5*unit
-let kick_stop = tl + 0.4*unit
-meas tran base_l avg vkick#branch from=$&base_start to=$&base_stop
-meas tran charge_l integ vkick#branch from=$&base_stop to=$&kick_stop
-let kick_l = charge_l - base_l*0.9*unit
-let base_start = th - 1.5*unit
-let base_stop = th - 0.5*unit
-let kick_stop = th + 0.8*unit
-meas tran base_h avg vkick#branch from=$&base_start to=$&base_stop
-meas tran charge_h integ vkick#branch from=$&base_stop to=$&kick_stop
-let kick_h = charge_h - base_h*1.3*unit
 let delay_l = tlo - tl
 let delay_h = tho - th
 echo "vl_v = $&vl_v"
@@ -60,8 +45,6 @@ echo "delay_l = $&delay_l"
 echo "delay_h = $&delay_h"
 echo "edge_rise = $&tlo"
 echo "edge_fall = $&tho"
-echo "kick_l = $&kick_l"
-echo "kick_h = $&kick_h"
-wrdata comparator.dat v(cmpo)
+wrdata comparator.dat v(cmpo) v(vint) vkick#branch
 .endc
 .end

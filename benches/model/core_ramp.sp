@@ -41,11 +41,11 @@ ctapob tapob 0 20f
 
 xdut vdd 0 ibias vint vinit cmpo nb dec rst rstb fast fastb pch pchb shr shrb crs crsb hrst hrstb tw_core
 
-* next stages on vint: the follower with the ADC's capacitor, the comparator's
-* input pair (estimated) and the wire between the blocks
+* next stages on vint: the follower with the ADC's capacitor and the wire
+* between the blocks. The comparator's input is left out; the model adds the
+* charge that it draws, from the comparator's own run.
 xfollower vdd 0 nb vint out out tw_follower
 xcload out 0 cap_cmim w=36u l=36u
-cpair vint 0 25f
 cwire vint 0 20f
 cdec dec 0 10f
 
