@@ -328,7 +328,7 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
 Model
 -----
 
-The model (``ribtriwave/model.py``) builds the triangle edge by edge. Each slope follows its own time curve t(v), measured on the ramp and scaled by the trim current at the hold voltage, until one comparator delay after its threshold. At each turn vint then takes the integrator's step and residual (the steering transition and the step that C7 couples in) and the comparator's kickback charge over the vint capacitance. The follower acts on the sampled vint through its dc transfer and its closed-loop response. The calibration loop runs window by window with the sequencer's rules: the hold starts at its reset level, each share moves it by the measured step of its size and direction, the coarse step is used until dec first changes sign, lock follows four changes on the fine step, and two comparator edges in one window are a false lock. After lock the hold droops at its measured rate, and each slope's duration carries a seeded random share of the current-source noise estimate. The 13 periods after lock are resampled into 65,536 samples and measured by the same histogram code (``ribtriwave.measure``) as the transistor record. The bench model prints both ranges at every corner, and the bench agreement runs the model's 10 us range beside the whole circuit.
+The model (``ribtriwave/model.py``) builds the triangle edge by edge. Each slope follows its own time curve t(v), measured on the ramp, plus the time that the charge drawn by the comparator's input takes from the net current, both scaled by the trim current at the hold voltage, until one comparator delay after its threshold. At each turn vint then takes the integrator's step and residual (the steering transition and the step that C7 couples in), and the comparator's kickback charge over the vint capacitance as it flows after the trip. The follower acts on the sampled vint through its dc transfer and its closed-loop response. The calibration loop runs window by window with the sequencer's rules: the hold starts at its reset level, each share moves it by the measured step of its size and direction, the coarse step is used until dec first changes sign, lock follows four changes on the fine step, and two comparator edges in one window are a false lock. After lock the hold droops at its measured rate, and each slope's duration carries a seeded random share of the current-source noise estimate. The 13 periods after lock are resampled into 65,536 samples and measured by the same histogram code (``ribtriwave.measure``) as the transistor record. The bench model prints both ranges at every corner, and the bench agreement runs the model's 10 us range beside the whole circuit.
 
 Every parameter comes from a block run of the bench itself, at the bench's corner, through signoff's header and netlist (``benches/model/``, one ngspice thread each):
 
@@ -340,10 +340,10 @@ Every parameter comes from a block run of the bench itself, at the bench's corne
      - parameters
    * - comparator
      - tw_schmitt (schematic), vint ramped at the calibrated slope of each range through 1 kohm
-     - vL and vH, the delay at each, the charge drawn from vint at each trip (less the ramp's displacement current), the output edges
+     - vL and vH, the delay at each, the charge that the input draws against vint with each threshold active, the kick of each trip against time (the charge beyond what the input draws in its new state), the output edges
    * - core_ramp
-     - tw_core (extracted), cmpo driven with the comparator's recorded edges, the restart tap of a tw_schmitt, the follower and 2 pF on vint, the hold at its reset level
-     - time curve of each slope (cubic in vint), step and residual of each turn and of the release, restart level, hold reset level
+     - tw_core (extracted), cmpo driven with the comparator's recorded edges one delay after each threshold, the restart tap of a tw_schmitt, the follower and 2 pF on vint, no comparator input on vint, the hold at its reset level
+     - time curve of each slope (cubic in vint), step and residual of each turn against the two slopes' curves and of the release, restart level, hold reset level
    * - core_trim
      - tw_core (extracted), vint held at 37.5% of vdd, the hold set at seven levels
      - net rising and falling current against the hold voltage
@@ -459,6 +459,8 @@ The bench agreement runs calib_fast's whole circuit (extracted core, from the ho
 The model locks within 4.3 mV of the whole circuit's hold voltage at tt and within 1 mV at ss_cold and ff_hot. At tt, where the periods differ most, the two hold levels lie either side of one dither step.
 
 The histogram INL of one record is set by the end codes beside the vertices, which are covered only partly and collect the dwell of the turn. At tt the model's peak of each period lies between 1.98850 and 1.98864 V, against 1.98855 V in the transistor record, on both sides of the start of code 617 at 1.98838 V. The model's valleys lie between 0.47680 and 0.47694 V, 0.3 to 0.4 mV below the transistor record's 0.47723 V and just below the start of code 148 at 0.47695 V. The model therefore counts code 148 as covered, and its dwell (DNL 0.29 LSB) sets the model's INL of 0.323 LSB, against 0.224 LSB on the transistors, which do not count that code. The single-record INL of model and transistors differ by at most 0.1 LSB at each corner (0.099 LSB at tt). Moved through one code in eighths of an LSB, the worst INL differs by more: 0.403 LSB on the model against 0.630 LSB on the transistors at ff_hot, where the transistors' top code then collects a DNL of 0.59 LSB from the dwell at the peak. The follower's response is not the missing term: its delay at 15%, 37.5% and 60% of vdd is 30.2, 29.9 and 29.9 ns at ff_hot. Which term the model lacks at the turn at ff_hot is not found yet. The rows hold the single-record INL of the model, as the specification sets it.
+
+The bench agreement also compares the two INL curves code by code over the codes that both records keep (inl_curve_diff_lsb). With the comparator's measured input charge and its kick as it flows, the largest difference is 0.031 LSB at tt, 0.055 LSB at ss_cold and 0.036 LSB at ff_hot, and 0.085 LSB at ff_3v0_hot_wcs_0u9 (``signoff sim`` of the bench agreement on commit 0335e0d, outside the CI run; the model without those terms gave 0.071, 0.107, 0.067 and 0.111 LSB). The same runs give period_diff_pct of 0.043%, 0.079%, 0.117% and 0.006%, and the model locks within 2 mV of the whole circuit's hold voltage at each of them.
 
 Blocks
 ------
