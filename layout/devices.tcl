@@ -52,21 +52,32 @@ proc outline {key args} {
     return $sizes($key)
 }
 
+# generator parameters of one device, with its own additions from mos_extra(NAME)
 proc mos_params {name} {
-    global device
+    global device mos_extra
     lassign $device($name) type w l
     set generator [expr {$type eq "n" ? "sg13g2::sg13_hv_nmos" : "sg13g2::sg13_hv_pmos"}]
     set params [list w $w l $l nf 1 m 1 guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
     # narrow devices get room beside the contacts for a via landing
     if {$w < 0.5} { lappend params set_x_to_guard 1.0 }
+    if {[info exists mos_extra($name)]} { lappend params {*}$mos_extra($name) }
     return [list $generator $w $l $params]
+}
+
+# key of a device's generated cell in the outline cache
+proc mos_key {name} {
+    global mos_extra
+    lassign [mos_params $name] generator w l params
+    set key "$generator $w $l"
+    if {[info exists mos_extra($name)]} { append key " $mos_extra($name)" }
+    return $key
 }
 
 # terminals: term(NAME,PIN) = {x y}
 proc place_mos {name x y} {
     global device term placed
     lassign [mos_params $name] generator w l params
-    set cell [outline "$generator $w $l" $generator scratch$name {*}$params]
+    set cell [outline [mos_key $name] $generator scratch$name {*}$params]
     lassign [dict get $cell outline] fx0 fy0 fx1 fy1
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell $generator $name {*}$params
@@ -94,7 +105,7 @@ proc place_mos {name x y} {
 
 proc mos_width {name} {
     lassign [mos_params $name] generator w l params
-    lassign [dict get [outline "$generator $w $l" $generator scratch$name {*}$params] outline] fx0 fy0 fx1 fy1
+    lassign [dict get [outline [mos_key $name] $generator scratch$name {*}$params] outline] fx0 fy0 fx1 fy1
     return [expr {$fx1 - $fx0}]
 }
 

@@ -41,6 +41,12 @@ array set device {
     XM25 {p 4 0.45 vinit fast slow}
 }
 
+# the gate contacts of the stage1 loads cover part of L only, since the poly heads of
+# full-length contacts add 1.4 fF to stage1
+set mos_extra(XM26) {polycov 20}
+set mos_extra(XM11) {polycov 30}
+set mos_extra(XM12) {polycov 30}
+
 # dummies beside the input pair and the load mirror, every terminal on the rail
 foreach name {dM1 dM2} { set device($name) {p 12 1 vdd vdd vdd} }
 foreach name {dM3 dM4} { set device($name) {n 1.6 6.4 vss vss vss} }
@@ -170,6 +176,20 @@ proc lower_gates {names} {
     }
 }
 
+# source and drain connect at the end of their strip that faces the channel
+proc strip_ends {names side {pins {D S}}} {
+    global term device
+    foreach name $names {
+        set offset [expr {[lindex $device($name) 1] / 2.0 - 0.3}]
+        if {$offset <= 0} continue
+        if {$side eq "bottom"} { set offset [expr {-$offset}] }
+        foreach pin $pins {
+            lassign $term($name,$pin) x y
+            set term($name,$pin) [list $x [expr {$y + $offset}]]
+        }
+    }
+}
+
 # floorplan: divider on the left, comparator rows on the right with the restart
 # string above them
 set x_divider 0.0
@@ -178,30 +198,55 @@ set pitch_string 2.12
 set x_spine [expr {$x_divider + [llength $divider_slots] * $pitch_divider + 1.2}]
 set x_rows [expr {$x_spine + 4.0}]
 
-# row 1: nmos, the load mirror with its dummies under the input pair
-set row1 {dM3 XM7 XM8 dM4 XM26 XM1 XM11 XM12 XM16 XM15 XM18 XM20}
-set right1 [row $row1 $x_rows 0.0 $gap]
+# row 1: nmos, output stage and second stage at the left, then the stage1 loads beside the
+# load mirror and its dummies, which sit under the input pair. XM15 stands off XM13 so that
+# the stage2 and cmpo verticals of the output inverter do not run side by side.
+set offset15 1.5
+set row1 {XM20 XM18 XM16 XM15 XM12 XM11 XM26 dM3 XM8 XM7 dM4 XM1}
+set right1 [row [lrange $row1 0 2] $x_rows 0.0 $gap]
+set right1 [row [lrange $row1 3 end] [expr {$right1 + $gap + $offset15}] 0.0 $gap]
+strip_ends $row1 top
 up $row1
 lappend links [finish_row $row1 vss]
 take 1
 
-# channel 1: comparator, divider bottom ends. vp and vint share the top track over a vss shield.
-set divider_groups {A B C}
-set bottom_hops [hop_tracks $divider_slots $divider_heads bottom $divider_groups]
-set top [channel 1 [expr {[row_top $row1] + $margin}] [concat {
-    {force} {nb} {vss} {pbias} {first} {stage1} {stage2} {rstb} {cmpo} {cmpob} {drive} {tail} {vdd}
-} $bottom_hops {{shield} {vp vint}}]]
+# channel 1: comparator and divider bottom ends. The divider hops share the tracks of pmos
+# nets that stay right of the divider, and vp and vint share the top track over a vss shield.
+set divider_groups {C B A}
+set hops [hop_tracks $divider_slots $divider_heads bottom $divider_groups]
+set top [channel 1 [expr {[row_top $row1] + $margin}] [list \
+    {force first} cmpo vss cmpob rstb drive [concat nb [lindex $hops 0]] vdd stage2 \
+    [concat pbias [lindex $hops 1]] [concat tail [lindex $hops 2]] shield {vp vint}]]
 
-# row 2: input pair with its dummies, tail and second-stage sources, output stage, then the
-# restart switch and the tap select, which connect up to channel 2
-set row2p {dM1 XM5 XM6 dM2 XM3 XM4 XM2 XM9 XM10 XM13 XM14 XM17 XM19}
+# stage1 runs on metal3 just over its short devices instead of in the channel, because every
+# femtofarad there adds about 1.5 ns at vL
+set channel_track(1,stage1) [expr {[row_top {XM12 XM11 XM26 dM3 XM8}] + 0.35}]
+
+# row 2: output stage, second-stage sources, the input pair between its tail halves with
+# XM6's drain straight over XM8's, then the bias diode, the restart switch and the tap select, which
+# connect up to channel 2
+proc drain_offset {name} {
+    lassign [mos_params $name] generator w l params
+    set cell [outline [mos_key $name] $generator scratch$name {*}$params]
+    return [expr {[lindex [dict get $cell D] 0] - [lindex [dict get $cell outline] 0]}]
+}
+set row2left {XM19 XM17 XM14 XM13 XM10 XM9 XM3}
+set pair {dM1 XM5 XM6 dM2}
+set row2p [concat $row2left $pair XM4 XM2]
 set restartp {XM21 XM23 XM25}
 set restartn {XM22 XM24}
 set y2 [expr {$top + $margin + 1.2}]
-set right2 [row $row2p $x_rows $y2 $gap]
+set right2 [row $row2left $x_rows $y2 $gap]
+set x_pair [expr {[lindex $term(XM8,D) 0] - [drain_offset XM6] - [mos_width dM1] - [mos_width XM5] - 2 * $gap}]
+if {$x_pair < $right2 + $gap} { error "input pair overlaps the row on its left" }
+set right2 [row [concat $pair XM4 XM2] $x_pair $y2 $gap]
 set right2 [row $restartp [expr {$right2 + $gap}] $y2 $gap]
 row $restartn [expr {$right2 + 4.0}] $y2 $gap
 lower_gates $row2p
+strip_ends $row2p bottom
+strip_ends [concat {XM23 XM25} $restartn] top
+strip_ends XM21 top D
+strip_ends XM21 bottom S
 down $row2p {D G S}
 down XM21 S
 up XM21 {XM21,S}
