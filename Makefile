@@ -64,6 +64,7 @@ blocks: deps all
 signoff: deps all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tw_core.toml
+	$(SIGNOFF) run signoff/tw_schmitt.toml
 
 clean:
 	rm -rf build

@@ -63,6 +63,21 @@ Untrimmed period of the extracted core
 rppd without EXTBlock
    Magic writes rppd without the EXTBlock layer, so the build adds it to the GDS over each resistor body and its heads. An rppd drawn without its guard ring has no fixed outline, so the ring is kept and tied to vss.
 
+Layout of tw_schmitt
+--------------------
+
+Metal2 spacing between the rows
+   The nmos row connects up and the pmos row down into one channel, so two verticals of different nets at the same x collide wherever the lower one reaches past the upper one's track (M2.b). The tie strap of the tap-select nmos first dropped into the channel beside the gate of XM16, and the source of XM23 (fastnode) rose past the slow track under the head of XR78. The tie now goes up to the restart channel, and in that channel every net that reaches a transistor lies below the nets that only the string uses.
+
+Delay at vL on the first drawing
+   With the pair, the mirror and the stage1 loads spread along the rows and stage1 on a channel track beside stage2, the extracted cell took 118.7 ns at vL at tt and 123.9 ns at ff_hot, against 80.0 ns on the schematic, and the row failed. Removing extracted capacitances net by net put about 40 ns on stage1 (20.8 fF, 4.2 fF of it to stage2, which counts with the second stage's gain) and 20 ns on stage2. Without any wiring the extracted devices give 71.3 ns, because the kit's layout mode drops part of the gate overlap. The loads of stage1 now sit beside the mirror, XM6's drain lies straight over XM8's, stage1 runs on metal3 just over its own short devices, its loads have gate contacts over part of L (the poly heads of two full-length contacts carried 5.1 fF), the stage2 and cmpo verticals of the output inverter no longer run side by side, and every source and drain connects at the end of its strip facing the channel. stage1 carries 10.4 fF and the delay is 92.7 ns at tt (90.8 and 94.9 ns at ss_cold and ff_hot). About 1.5 ns per femtofarad remains, and more than half of the 10.4 fF is the generator's gate poly and drain strips.
+
+One gate contact on the stage1 loads
+   Drawing XM26, XM11 and XM12 with the top gate contact only saved another 0.6 fF but failed pSD.j and pSD.j1 at the guard rings, as in tw_core, so both contacts stay.
+
+Simulation time of the resistor bodies
+   Magic writes the body of every rppd as a node of its own that connects to nothing but its capacitances (the kit's model already holds the body capacitance at the two ends). With 94 such bodies, each coupled by a few attofarads to head nets, ngspice's default sparse solver spent 37 of the 52 s of one schmitt_delay run at tt in factoring the matrix, against 8 s on the schematic. KLU brings the run back to 9 s with every figure unchanged in the printed digits, and so does a copy of the netlist without the couplings of the bodies to other nets (every figure within 0.1%). A wider pitch with a guard ring for each unit (2.5 and 3.0 um) changed nothing. calib_fast at tt with the drawn tw_schmitt took 651 s of CPU with the sparse solver and 225 s with KLU, with two runs on the machine. The floating bodies are left as Magic writes them.
+
 Whole circuit
 -------------
 
