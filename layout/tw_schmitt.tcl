@@ -42,7 +42,7 @@ array set device {
 }
 
 # the gate contacts of the stage1 loads cover part of L only, since the poly heads of
-# full-length contacts add 1.4 fF to stage1
+# full-length contacts add 1.7 fF to stage1
 set mos_extra(XM26) {polycov 20}
 set mos_extra(XM11) {polycov 30}
 set mos_extra(XM12) {polycov 30}
@@ -70,8 +70,9 @@ set half {}
 foreach other {H1 Q1 B Q2 H2 Q2 B Q1} { lappend half U U $other }
 set string_slots [concat D $half B [lreverse $half] D]
 
-# chains of units in slot order: each entry {group name first last series}
-# series units alternate their ends, parallel units all have first at the bottom
+# head nets of each unit, {name upper lower} by slot: a group's units take their names in
+# chain order from the left or the right end, series units alternate their ends and
+# parallel units all have their first net at the bottom
 proc chain_nets {slots groups} {
     set heads {}
     foreach {group direction names nets series} $groups {
@@ -223,8 +224,8 @@ set top [channel 1 [expr {[row_top $row1] + $margin}] [list \
 set channel_track(1,stage1) [expr {[row_top {XM12 XM11 XM26 dM3 XM8}] + 0.35}]
 
 # row 2: output stage, second-stage sources, the input pair between its tail halves with
-# XM6's drain straight over XM8's, then the bias diode, the restart switch and the tap select, which
-# connect up to channel 2
+# XM6's drain straight over XM8's, then the bias diode, the restart switch and the tap
+# select, which connect up to channel 2
 proc drain_offset {name} {
     lassign [mos_params $name] generator w l params
     set cell [outline [mos_key $name] $generator scratch$name {*}$params]
@@ -305,7 +306,7 @@ foreach shield $shields {
     cut via3 $x_spine $y 0.2
 }
 
-# port and probe labels on the lowest track of each net
+# port and probe labels, each on one track of its net
 foreach net {vdd vss nb vint rst rstb cal calb fast fastb cmpo cmpob vinit vp} {
     foreach number {1 2 3 4} {
         if {[dict exists $spans "$number $net"]} {
