@@ -76,7 +76,7 @@ One gate contact on the stage1 loads
    Drawing XM26, XM11 and XM12 with the top gate contact only saved another 0.6 fF but failed pSD.j and pSD.j1 at the guard rings, as in tw_core, so both contacts stay.
 
 Simulation time of the resistor bodies
-   Magic writes the body of every rppd as a node of its own that connects to nothing but its capacitances (the kit's model already holds the body capacitance at the two ends). With 94 such bodies, each coupled by a few attofarads to head nets, ngspice's default sparse solver spent 37 of the 52 s of one schmitt_delay run at tt in factoring the matrix, against 8 s on the schematic. KLU brings the run back to 9 s with every figure unchanged in the printed digits, and so does a copy of the netlist without the couplings of the bodies to other nets (every figure within 0.1%). A wider pitch with a guard ring for each unit (2.5 and 3.0 um) took 46 s. With the drawn tw_schmitt, calib_fast took 651 s of CPU at tt with the sparse solver and 225 s with KLU, and at ss_cold it did not finish within its 35-minute time-out with the sparse solver, against 375 s with KLU (other runs on the machine in both cases). The whole-circuit benches therefore need KLU (``klu`` in the options of ``signoff/ribtriwave.toml``, with ``.option sparse`` in the one deck that runs .noise, ``benches/model/core_noise.sp``) or time-outs about three times longer. Neither is applied yet.
+   Magic writes the body of every rppd as a node of its own that connects to nothing but its capacitances (the kit's model already holds the body capacitance at the two ends). With 94 such bodies, each coupled by a few attofarads to head nets, ngspice's default sparse solver spent 37 of the 52 s of one schmitt_delay run at tt in factoring the matrix, against 8 s on the schematic. KLU brings the run back to 9 s with every figure unchanged in the printed digits, and so does a copy of the netlist without the couplings of the bodies to other nets (every figure within 0.1%). A wider pitch with a guard ring for each unit (2.5 and 3.0 um) took 46 s. With the drawn tw_schmitt, calib_fast took 651 s of CPU at tt with the sparse solver and 225 s with KLU, and at ss_cold it did not finish within its 35-minute time-out with the sparse solver, against 375 s with KLU (other runs on the machine in both cases). The whole-circuit benches therefore need KLU (``klu`` in the options of ``signoff/ribtriwave.toml``, with ``.option sparse`` in the one deck that runs .noise, ``benches/model/core_noise.sp``) or time-outs about three times longer. Both lie outside this cell, and the configuration still uses the sparse solver.
 
 Whole circuit
 -------------
