@@ -66,6 +66,7 @@ signoff: deps all
 	$(SIGNOFF) run signoff/tw_core.toml
 	$(SIGNOFF) run signoff/tw_lsup.toml
 	$(SIGNOFF) run signoff/tw_lsdn.toml
+	$(SIGNOFF) run signoff/tw_schmitt.toml
 
 clean:
 	rm -rf build
