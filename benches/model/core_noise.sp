@@ -18,6 +18,9 @@ cdec dec 0 10f
 * the hold reset sets vh, because .noise needs an operating point and the
 * frozen hold has none; its tap resistors then add noise that the frozen hold lacks
 vvint vint 0 {0.375*vdd}
+
+* KLU, which the configuration sets for the rppd bodies of the drawn cells, breaks .noise
+.option sparse
 hsense sense 0 vvint 1
 xdut vdd 0 ibias vint vinit cmpo nb dec 0 high fast fastb high 0 0 high high 0 high 0 tw_core
 
