@@ -19,8 +19,10 @@ cdec dec 0 10f
 * frozen hold has none; its tap resistors then add noise that the frozen hold lacks
 vvint vint 0 {0.375*vdd}
 
-* KLU, which the configuration sets for the rppd bodies of the drawn cells, breaks .noise
-.option sparse
+* KLU, which the configuration sets for the rppd bodies of the drawn cells, breaks .noise.
+* The closed precharge leaves the decision latch bistable, so every node gets 1e14 ohm to
+* ground for the operating point (16 fA into the hold, no noise worth counting)
+.option sparse rshunt=1e14
 hsense sense 0 vvint 1
 xdut vdd 0 ibias vint vinit cmpo nb dec 0 high fast fastb high 0 0 high high 0 high 0 tw_core
 
