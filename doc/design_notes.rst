@@ -188,3 +188,12 @@ Vertex level on the model's time grid
 
 INL curve of the model against the transistors
    The model's INL curve and the whole circuit's differed in shape by up to 0.071, 0.107 and 0.067 LSB code by code at tt, ss_cold and ff_hot, and 0.111 LSB at ff_3v0_hot_wcs_0u9 (bench agreement, extracted core). Three terms were missing. The ramp run carried a fixed 25 fF in place of the comparator's input, which the comparator run measures at 15.5 to 17.3 fF while vH is the threshold and 17.4 to 19.9 fF while vL is, rising to 27 and 31 fF (and 45 fF at the trip) over the last 250 mV before each threshold (tt), so the slopes slow by up to 0.4% as they near a turn. The ramp run turned at 63% of vdd, 90 mV above the triangle's peak, where the rising slope speeds up (0.48 mV off a straight line at the turn at ss_cold); the turn residual, taken against straight lines, carried that into the model's peak and began with a 0.04 mV jump 260 ns before the edge. The kick was a step at the edge, while at vL it flows within 100 ns of the trip, mostly before the edge, and at vH over about 400 ns. The comparator run now records the input charge against vint with each threshold active, and the model adds its time to each slope. The kick is the charge beyond what the input draws in its new state, applied as it flows. The ramp run turns one comparator delay beyond each threshold, without the comparator on vint, and the turn residuals are taken against the two slopes' own time curves. The largest difference is then 0.031, 0.055 and 0.036 LSB, and 0.085 LSB at ff_3v0_hot_wcs_0u9, and the model's block runs at ss_cold take 221 s of CPU in place of 253 s. The net currents' dependence on vint grows by about 30% from the hold reset level to the lock level at ss_cold (core_trim at five vint levels), but the rising and falling slopes change in opposite directions and the histogram does not see it. At the crossing the transistor follower lags its input by 38.8 ns on the falling slopes and 39.3 ns on the rising ones, against 39.6 ns from the model's linear response (core_ramp record with the follower output saved), and the model's valley lies up to 0.07 LSB below the transistors' in the 75 ns after the turn. That direction-dependent lag is not modelled.
+
+C7 sized for the class-A follower
+   With the class-AB follower, whose lag behind the fast ramp is 5.7 to 8.3 ns against 24 to 43 ns before, the 25 fF C7 overcompensated every vertex. The vertex bench (free-running on the hold reset level, every cell but the follower drawn) gave a worst-position INL of 1.31, 1.28 and 1.38 LSB at tt, ss_cold and ff_hot and 1.33 LSB at ff_3v0_hot_wcs_0u9. C7 scales with the lag, so its plate went from 4.0 to 2.1 um (about 7 fF), which gives 0.14, 0.11, 0.20 and 0.17 LSB on the same bench.
+
+Planted faults on the schematic of a drawn cell
+   Once tw_schmitt was drawn, the faults long_string_unit and string_unit_divider_length, which lengthen one unit of the restart string in the schematic, no longer reached any simulation: the benches simulate the extracted cell, and LVS does not compare resistor bodies, so the extraction still matched. The model at tt gave 0.2151% in the 100 us range with and without the fault. Drawing the one unit longer in the layout's resistor array broke its DRC and LVS, because the array takes one length for all its units. Both faults stay in the configuration and are listed as missed. A fault in a drawn cell now changes its schematic and its layout together, as fine_cs_without_wiring does.
+
+Operating point of the noise block
+   With the 2.5 um fine Cs, the operating point of core_noise in the 100 us range failed at tt (gmin and source stepping), because the closed precharge leaves the decision latch bistable. ngspice then fell back to a transient operating point, which the model's block runner counts as a failed run. A shunt of 1e14 ohm on every node gives the operating point directly, at 16 fA into the hold.
