@@ -32,7 +32,9 @@ rramp ramp_s ramp_in 1k
 xramp vddramp 0 nbramp ramp_in ramp_out ramp_out tw_follower
 xloadramp ramp_out 0 cap_cmim w={side} l={side} m=1
 
-.option reltol=1e-4 method=gear
+* KLU, which the configuration sets for the rppd bodies of the drawn cells, loses the
+* loop gain through the 1e9 H break: its ac solution finds no unity-gain crossing
+.option reltol=1e-4 method=gear sparse
 
 .control
 set num_threads=1
