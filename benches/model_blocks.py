@@ -67,6 +67,10 @@ def run_deck(corner, deck, step, params, drive=""):
     lines = [f".param {key}={value:.9g}" for key, value in params.items()]
     lines += [f".csparam {key}={value:.9g}" for key, value in params.items()]
     lines.append(".csparam vdd={vdd}")
+    # KLU finds no operating point for some blocks with floating nodes behind open switches
+    # and bistable latches (core_probe_fast and core_trim at ss_cold), and the fallback counts
+    # as a failed run, so the block runs keep the sparse solver
+    lines.append(".option sparse")
     with open(os.path.join(folder, "params.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     with open(os.path.join(folder, "drive.spice"), "w") as handle:

@@ -3,7 +3,7 @@ ribtriwave datasheet
 
 ribtriwave generates a triangle wave between 15% and 60% of its supply for the histogram self-test of a 10-bit SAR ADC. Its period, 10 us or 100 us, is calibrated against a reference clock of 32 cycles for each period. After lock the hold is frozen and the triangle runs free. The macro works from 3.0 to 3.6 V and from -40 to 125 C on IHP SG13G2.
 
-The core (tw_isrc, tw_integ and tw_bridge) is drawn, and every whole-circuit figure here (calib_fast, calib_slow, startup, agreement) comes from its extracted netlist, with the comparator, the follower and the level shifters from their schematic netlists (xschem). The block benches simulate the schematic netlists of their cells. The model takes its parameters from block runs of the extracted core and of the schematics at the same corner. Each table names the run that made it and whether its figures come from the model, the schematic or the extracted layout.
+The core (tw_isrc, tw_integ and tw_bridge), the comparator tw_schmitt and the level shifters tw_lsup and tw_lsdn are drawn, and every whole-circuit run simulates their extracted netlists. The follower tw_follower is simulated from its schematic netlist (xschem), because its class-AB redesign is not drawn yet. The model takes its parameters from block runs of the same netlists at the same corner. Each table names the run that made it and whether its figures come from the model, the schematic or the extracted layout. Tables that name the CI run on commit ac4f76f describe the earlier circuit (class-A follower, 4.1 um fine Cs, 4.0 um C7, only tw_core drawn); the section Present circuit gives the figures of the circuit as it is now.
 
 Pins
 ----
@@ -139,7 +139,79 @@ A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycle
 
 Both lock and fail are raised by tw_seq on its clock, so without the reference clock neither is ever raised, and restart can be left high. The host must bound its wait on a time base of its own: lock comes within 128 reference periods of the release of rst_n, and fail after 255 periods at the latest. A host that has seen neither lock nor fail 256 reference periods after the release (2.56 ms in the 10 us range, 25.6 ms in the 100 us range) must treat the self-test as failed. tw_seq has no watchdog of its own yet.
 
-The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.257 V at the shortest untrimmed period, 2.349 V at the longest, calib_fast on the extracted core). On the schematic of tw_bridge the fine step stays under 0.5% of the period wherever the hold locks (bridge_step). On the extracted core the fine step at the lock level is 0.51% to 0.63% of the period (model, from the hold steps of the extracted core), because the 20 fF of wiring on the fine Cs node shares its charge too. The calibrated period errors below carry half of that step at most.
+The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.257 V at the shortest untrimmed period, 2.349 V at the longest, calib_fast on the extracted core of the earlier circuit). Each fine share moves the period by at most 0.5% wherever the hold locks: with its 2.5 um plate and the 19.6 fF of wiring on its node, the fine Cs gives 0.373% at tt and 0.403% at ss_cold at the lock level (model bench, from the hold steps of the extracted core). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
+
+Present circuit
+---------------
+
+The figures below are from single-bench runs (``signoff sim signoff/ribtriwave.toml BENCH --corner C``) on commit 352fee2 and later, with every cell but the follower extracted, and the crossing from ``sweeps/crossings.toml``. They were taken with other runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_3v0_hot_wcs_0u9
+   * - calibrated period error, 10 us range (calib_fast)
+     - 0.325% to 0.327%
+     - 0.339% to 0.356%
+     - 0.104% to 0.106%
+     - 0.522% to 0.524%
+   * - reference periods to lock (calib_fast)
+     - 16.5
+     - 29.3
+     - 17.8
+     - 39.5
+   * - hold at lock (calib_fast)
+     - 1.740 V
+     - 1.755 V
+     - 1.756 V
+     - 1.874 V
+   * - histogram INL as recorded / at the worst of 16 positions (calib_fast)
+     - 0.147 / 0.154 LSB
+     - 0.124 / 0.204 LSB
+     - 0.160 / 0.196 LSB
+     - 0.208 / 0.223 LSB
+   * - swing at the follower output (calib_fast)
+     - 46.38%
+     - 46.36%
+     - 46.44%
+     - 46.54%
+   * - supply current after lock (calib_fast)
+     - 45.3 uA
+     - 37.3 uA
+     - 56.1 uA
+     - 44.5 uA
+   * - follower lag behind the fast ramp (follower_loop, schematic)
+     - 6.5 ns
+     - 7.6 ns
+     - 5.7 ns
+     - 8.3 ns
+   * - follower back within 0.2 mV after 2 pF connects, output near vL / near vH (follower_settle, schematic)
+     - 142 / 140 ns
+     - 113 / 115 ns
+     - 142 / 133 ns
+     - 187 / 166 ns
+   * - follower phase margin at 2 pF, worst of five input levels (follower_loop, schematic)
+     - 69.8 deg
+     - 70.6 deg
+     - 67.4 deg
+     - 66.0 deg
+
+The model at tt gives 0.356% to 0.442% in the 10 us range and 0.143% to 0.215% in the 100 us range, a histogram INL of 0.136 LSB (0.157 LSB at the worst position) and a fine step of 0.373%. calib_slow at tt gives 0.161% to 0.162%, and startup at ss_cold 27.5 us.
+
+Follower
+~~~~~~~~
+
+tw_follower is a two-stage Miller amplifier with a PMOS input pair in unity gain. The pair drives a folded cascode, and a floating class-AB control sets the quiescent current of the push-pull output from two translinear loops. Its bias comes from nb through two Widlar stages, so its currents rise with temperature and hold the unity-gain frequency, and with it the lag behind the ramp, within 5.7 to 8.3 ns over the corners and crossings run. It draws 24.9 to 29.6 uA at tt over the input range. The vertex correction C7 (a 2.1 um plate, about 7 fF, from the steering control to vint) cancels most of that lag at each turn in the 10 us range.
+
+The converter's sampling capacitor must be given at least 250 ns of acquisition time after it connects to the output: within that time the output is back within 0.2 mV of its track from either end of the range at every corner run (187 ns at the worst). A converter with a shorter acquisition time books its previous sample as nonlinearity.
+
+The block benches that hold no follower ran at every crossing of ``make crossings`` on the present circuit (tw_core and tw_schmitt extracted), each run exiting 0: delay at vL 81.2 to 107.1 ns (schmitt_delay), thresholds 14.98% to 14.99% and 60.00% to 60.01% of vdd, fast tap 14.28%, fine steps under 0.23% and coarse steps 0.96% to 2.63% of the period on the schematic of tw_bridge (bridge_step), a hold droop of at most 0.77 mV over 1.3 ms, and shifter delays of at most 4.2 ns. The runs of follower_settle, follower_loop, fixed_hold, vertex, model and calib_fast at the crossings are not made yet on the present circuit, apart from ff_3v0_hot_wcs_0u9 in the table above.
+
+``make mismatch-blocks`` with 30 samples at tt on the present circuit gives a delay at vL of 91.2 ns mean with a sigma of 7.2 ns (79.0 to 105.7 ns, extracted tw_schmitt), restart taps within 14.248% to 14.315% of vdd, and slopes of 0.282 to 0.309 V/us on the schematic ramp. bridge_step did not converge in 4 of its 30 samples (samples 9, 20, 23 and 27, time step too small at cmpo or in the transient operating point), against 1 of 30 with the sparse solver before. ``make mismatch-calib`` is not run on the present circuit.
 
 Characteristics
 ---------------

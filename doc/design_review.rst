@@ -115,3 +115,53 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
      - Every leaf schematic is redrawn with wires, PMOS at the top and NMOS at the bottom, signal flow from left to right, labels only for supplies, bias lines and controls, and a symbol for each cell.
      - The seven netlists before and after, compared device by device (sorted device lines with nodes and parameters, and the subcircuit line), are identical.
 
+
+Review of the finished specification
+------------------------------------
+
+With every row of the specification met, the design was reviewed again from its netlists, layout script, benches and CI records. The runs named below are ``signoff sim`` runs of single benches on commit 352fee2 and later, with tw_core, tw_schmitt, tw_lsup and tw_lsdn extracted and tw_follower on its schematic, unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The stimulus's own histogram INL depended on where each vertex falls within a code: 0.630 LSB at ff_hot with the CI record moved by 10/16 LSB, and 0.62 to 1.26 LSB at 9 of 16 positions at ff, 3.0 V, 125 C, passives wcs, ibias 0.9 uA. C7 added a fixed step sized for the class-A follower's lag, whose unity-gain frequency fell from 6.5 to 3.7 MHz over temperature and bias.
+     - serious
+     - A class-AB follower whose lag behind the fast ramp is 5.7 to 8.3 ns over the corners and crossings (24 to 43 ns before), and C7 scaled down with it from a 4.0 um to a 2.1 um plate. The histogram is judged at 16 positions within one code.
+     - Rows inl_any_position (calib_fast) and inl_any_position_model, at most 0.5 LSB at every corner. calib_fast worst-position INL 0.154, 0.204 and 0.196 LSB at tt, ss_cold and ff_hot, and 0.223 LSB at ff_3v0_hot_wcs_0u9 (1.135 LSB before). Model 0.157 LSB at tt. The crossings other than ff_3v0_hot_wcs_0u9 are not run yet.
+   * - D2
+     - After the converter's sampling switch connected 2 pF charged to the far end of the range, the follower output took 448 to 628 ns to come back within 0.2 mV of its track, slew-bound by its 15 uA class-A pull-up.
+     - serious
+     - Class-AB output stage with a floating class-AB control, a folded-cascode PMOS input pair and a PTAT bias from nb, 29.6 uA at most at tt.
+     - Row follower_settling, at most 250 ns: 142 and 140 ns at tt, 113 and 115 ns at ss_cold, 142 and 133 ns at ff_hot, 187 and 166 ns at ff_3v0_hot_wcs_0u9 (output near vL and near vH). follower_stability at least 65.3 deg at 2 pF over five input levels at every corner and crossing run. On the schematic.
+   * - D3
+     - The fine hold step on the drawn core was 0.566%, 0.626% and 0.511% of the period at tt, ss_cold and ff_hot, because 19.6 fF of wiring on cs sits beside the fine Cs, and a frozen hold can sit anywhere within one step.
+     - moderate
+     - Fine Cs plate 2.5 um (was 4.1 um). The datasheet states that a frozen hold sits anywhere within one fine step.
+     - Row fine_step_model, at most 0.5%: 0.373% at tt and 0.403% at ss_cold (model bench on the extracted core). Planted fault fine_cs_without_wiring puts the 4.1 um plate back and is caught. Lock after 16.5, 29.3 and 17.8 reference periods (calib_fast). The trim extremes are not run yet.
+   * - D4
+     - Without a reference clock neither lock nor fail is ever raised.
+     - moderate
+     - The datasheet states that fail needs the reference clock and gives the host's time-out of 256 reference periods. A watchdog in tw_seq is not built yet.
+     - None yet: the watchdog and its testbench cases come with the next logic work.
+   * - D5
+     - The comparator, the follower and the level shifters were not drawn, so every analog row was met on the schematic.
+     - moderate
+     - tw_schmitt, tw_lsup and tw_lsdn are drawn, each with a configuration of kind analog and a row of its own, and listed with their layouts in the whole-circuit configuration. tw_follower is not drawn yet.
+     - signoff run of signoff/tw_schmitt.toml, tw_lsup.toml and tw_lsdn.toml: DRC 0, LVS match, delay at vL 92.7, 90.8 and 94.9 ns, shifter delays at most 5.1 ns. Open for tw_follower.
+   * - D6
+     - The model bench stopped at a corner whose bias is written with a SPICE unit.
+     - low
+     - Corner parameters are read with their SPICE units (measure.spice_number, with tests).
+     - The agreement bench at ff_3v0_hot_wcs_0u9 (ibias = "0.9u"). make crossings with the model at every crossing is not run yet.
+   * - D7
+     - The model's INL curve and the transistor record's differed in shape.
+     - low
+     - The comparator's input charge against vint in each state, the kick as it flows, the ramp run turning where the triangle turns, and turn residuals against the slopes' own curves.
+     - agreement prints inl_curve_diff_lsb: 0.031, 0.055 and 0.036 LSB at tt, ss_cold and ff_hot, and 0.085 LSB at ff_3v0_hot_wcs_0u9, with the class-A follower. Not yet rerun with the class-AB follower outside CI.

@@ -25,32 +25,28 @@ ribtriwave is a self-calibrating triangle-wave stimulus generator for the histog
 
 ## Results
 
-Every row of the specification is met. The figures below come from one run of `.ci/run` on a clean clone of commit ac4f76f (`signoff run signoff/ribtriwave.toml`, ending SIGNOFF PASS). Later commits change only the documents and the time-outs. In every whole-circuit run (calib_fast, calib_slow, startup, agreement) the drawn core tw_core is simulated from its extracted netlist (Magic, capacitance), and the comparator, the follower and the level shifters from their schematic netlists. signoff calls these rows "met on the schematic", because those three blocks are not drawn. The model takes its parameters from block runs of the same netlists at the same corner, in the same bench. The limits are the specification's, and each value is the worst over the corners and runs named.
+The circuit has changed since its last full sign-off: the follower is a class-AB amplifier, C7 is scaled to its lag, the fine Cs is smaller, and the comparator and the level shifters are drawn beside tw_core. Every whole-circuit run simulates the extracted tw_core, tw_schmitt, tw_lsup and tw_lsdn, and the follower from its schematic netlist, because it is not drawn yet. The figures below come from `.ci/run` on a clean clone of commit d69daf6 (`signoff run signoff/ribtriwave.toml`), whose transistor rows all passed, and from single-bench runs named in the datasheet. That run ended SIGNOFF FAIL, because the model bench stopped at ss_cold and ff_hot, and the commits after it mend the model's block runs. Open items stand in `signoff/pending`. The limits are the specification's, and each value is the worst over the corners and runs named.
 
 | row | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | calibrated period error, 10 us range | at most 2% | 0.330% | tt | extracted tw_core | calib_fast |
-| period_fast | calibrated period error, 10 us range | at most 2% | 0.512% | ff_hot (tt 0.330%, ss_cold 0.306%) | extracted tw_core | calib_fast |
-| period_slow | calibrated period error, 100 us range | at most 2% | 0.517% | tt | extracted tw_core | calib_slow |
-| period_slow_model | calibrated period error, 100 us range | at most 2% | 0.699% | ss_cold (tt 0.596%, ff_hot 0.437%) | model | model |
-| lock_time | reference periods from reset to lock | at most 128 | 26.7 | ss_cold (tt 15.2, ff_hot 13.9) | extracted tw_core | calib_fast |
-| lock_error | error of the first period after lock | at most 2% | 0.511% | ff_hot (tt 0.329%, ss_cold 0.305%) | extracted tw_core | calib_fast |
-| slope | slope deviation from its line, central 90% | at most 0.05% of swing | 0.0157% | ff_hot | extracted tw_core | calib_fast |
-| swing | swing at the follower output | 43% to 49% of vdd | 45.80% to 45.81% | all three | extracted tw_core | calib_fast |
-| inl | histogram INL, 13 periods, 65,536 samples, worse range | at most 0.5 LSB | 0.229 LSB | tt, 10 us range (ss_cold 0.126, ff_hot 0.198; 100 us range at most 0.061) | model | model |
-| supply_current | vdd, vddd and bias current after lock | at most 60 uA | 38.5 uA | tt | extracted tw_core | calib_fast |
-| follower_stability | follower phase margin, 0.2 pF and 2 pF | at least 60 deg | 71.8 deg | ff_hot, 2 pF | schematic | follower_loop |
-| startup | supply at 90% to the fourth comparator transition | at most 60 us | 26.6 us | ss_cold | extracted tw_core | startup |
-| period_fast_mismatch | calibrated period error under mismatch | at most 2% | 0.382% | tt, 4 samples | extracted tw_core | calib_fast |
-| lock_time_mismatch | reference periods to lock under mismatch | at most 128 | 16.5 | tt, 4 samples | extracted tw_core | calib_fast |
-| model_agreement | model against transistors, calibrated period, 10 us range | at most 1% | 0.229% | tt (ss_cold 0.225%, ff_hot 0.147%) | model and extracted tw_core | agreement |
-| sequencer_bench | failed checks of the sequencer testbench | 0 | 0 | logic | RTL | seq |
-| sequencer_reset | outputs unknown after reset | 0 | 0 | logic | RTL | seq |
-| flow_violations | routing violations after the stock OpenROAD flow | 0 | 0 | slow and fast Liberty | routed tw_seq | flow |
-| flow_slack_slow | worst setup or hold slack, slow Liberty, 5% derate | at least 0 ns | +0.318 ns (hold) | 1.08 V, 125 C | routed tw_seq | flow |
-| flow_slack_fast | worst setup or hold slack, fast Liberty, 5% derate | at least 0 ns | +0.102 ns (hold) | 1.32 V, -40 C | routed tw_seq | flow |
+| function_typical | calibrated period error, 10 us range | at most 2% | 0.327% | tt | extracted cells, follower schematic | calib_fast |
+| period_fast | calibrated period error, 10 us range | at most 2% | 0.356% | ss_cold (tt 0.327%, ff_hot 0.106%) | extracted cells, follower schematic | calib_fast |
+| period_slow | calibrated period error, 100 us range | at most 2% | 0.162% | tt | extracted cells, follower schematic | calib_slow |
+| lock_time | reference periods from reset to lock | at most 128 | 29.3 | ss_cold (tt 16.5, ff_hot 17.8) | extracted cells, follower schematic | calib_fast |
+| lock_error | error of the first period after lock | at most 2% | 0.339% | ss_cold | extracted cells, follower schematic | calib_fast |
+| slope | slope deviation from its line, central 90% | at most 0.05% of swing | 0.0139% | ff_hot | extracted cells, follower schematic | calib_fast |
+| swing | swing at the follower output | 43% to 49% of vdd | 46.36% to 46.44% | all three | extracted cells, follower schematic | calib_fast |
+| supply_current | vdd, vddd and bias current after lock | at most 60 uA | 45.3 uA | tt | extracted cells, follower schematic | calib_fast |
+| follower_stability | follower phase margin, 0.2 pF and 2 pF, five input levels | at least 60 deg | 67.4 deg | ff_hot, 2 pF | schematic | follower_loop |
+| startup | supply at 90% to the fourth comparator transition | at most 60 us | 27.5 us | ss_cold | extracted cells, follower schematic | startup |
+| period_fast_mismatch | calibrated period error under mismatch | at most 2% | 0.383% | tt, 4 samples | extracted cells, follower schematic | calib_fast |
+| lock_time_mismatch | reference periods to lock under mismatch | at most 128 | 16.5 | tt, 4 samples | extracted cells, follower schematic | calib_fast |
+| sequencer_bench / sequencer_reset | failed checks, unknown outputs | 0 | 0 / 0 | logic | RTL | seq |
+| flow_violations / flow_slack_slow / flow_slack_fast | routed tw_seq | 0 / at least 0 ns | 0 / +0.318 ns / +0.102 ns | slow and fast Liberty | routed tw_seq | flow |
+| inl_any_position (own) | histogram INL at the worst of 16 positions within a code | at most 0.5 LSB | 0.204 LSB | ss_cold (tt 0.154, ff_hot 0.196) | extracted cells, follower schematic | calib_fast |
+| follower_settling (own) | back within 0.2 mV after 2 pF charged to the far end connects | at most 250 ns | 142 ns | ff_hot | schematic | follower_settle |
 
-The stretch rows are met too, in the same run: period error 0.512% in the 10 us range (limit 0.7%, extracted tw_core, calib_fast at ff_hot), 0.699% in the 100 us range (0.7%, model, at ss_cold), and INL 0.229 LSB (0.25 LSB, model, at tt). The drawn core has a configuration of its own, `signoff/tw_core.toml`, which ends SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match, the extraction, and its own row, the change of the net integrator current over the vint range (at most 0.3%, worst 0.071% at ff_hot, extracted tw_core alone, core_slope). Five planted faults (three in circuits, one in the layout, one in the logic) must each fail the check that guards them, and do. Both faults of the model are caught by the model's 100 us period row at every corner in the same run, long_string_unit at ff_hot by 0.04% only.
+The model rows (period_slow_model, inl, model_agreement, and the project's own fine_step_model and inl_any_position_model) gave no value at ss_cold and ff_hot in that run and stand in `signoff/pending` until a clean run shows them. At tt the model gives 0.215% in the 100 us range, an INL of 0.136 LSB (0.157 LSB at the worst position) and a fine step of 0.373%. The drawn cells each have a configuration of their own (`signoff/tw_core.toml`, `tw_schmitt.toml`, `tw_lsup.toml`, `tw_lsdn.toml`) with DRC, LVS, the extraction and one row on the cell alone.
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner, the model and its agreement with the transistors, the sequencer's flow, the block figures, the crossing and mismatch runs, and the layout.
 
