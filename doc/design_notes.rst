@@ -197,3 +197,9 @@ Planted faults on the schematic of a drawn cell
 
 Operating point of the noise block
    With the 2.5 um fine Cs, the operating point of core_noise in the 100 us range failed at tt (gmin and source stepping), because the closed precharge leaves the decision latch bistable. ngspice then fell back to a transient operating point, which the model's block runner counts as a failed run. A shunt of 1e14 ohm on every node gives the operating point directly, at 16 fA into the hold.
+
+Model block runs under KLU
+   With KLU set for every simulation of the whole-circuit configuration, the model's block runs core_probe_fast and core_trim_fast at ss_cold found no operating point (gmin and source stepping failed) and fell back to a transient one, which the block runner counts as a failed run, so the model and agreement benches stopped there in the CI run on d69daf6. A shunt of 1e14 ohm on every node did not help core_trim. The block runs now set the sparse solver, as they did before KLU.
+
+Model ramp fit at ff_hot
+   On the present circuit (class-AB follower, 2.1 um C7) the model bench stops at ff_hot with a ramp record whose fitted slope is not monotonic, with either solver. The cause is not found yet, and the model rows stand open at that corner.
