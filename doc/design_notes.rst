@@ -203,3 +203,6 @@ Model block runs under KLU
 
 Model ramp fit at ff_hot
    On the present circuit (class-AB follower, 2.1 um C7) the model bench stops at ff_hot with a ramp record whose fitted slope is not monotonic, with either solver. The cause is not found yet, and the model rows stand open at that corner.
+
+C7 resized in the layout only
+   C7 went from a 4.0 um to a 2.1 um plate in tw_core's layout script, but the schematic of tw_integ kept 4.0 um. Every whole-circuit bench simulates the extracted core and so ran with 2.1 um, while tw_core's LVS reported the two areas apart (16 against 4.41 um2) and its planted floating-well fault could not be caught. The schematic now gives 2.1 um, and LVS matches.

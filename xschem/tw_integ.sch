@@ -144,7 +144,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 260 0 0 {name=C3 model=cap_cmim w=31.5e-6 l=31.5
 C {sg13g2_pr/cap_cmim.sym} 1400 260 0 0 {name=C4 model=cap_cmim w=31.5e-6 l=31.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1500 -470 0 0 {name=C5 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1100 -70 0 0 {name=C6 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1000 330 3 0 {name=C7 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 330 3 0 {name=C7 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -20 0 0 {name=MP10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 80 0 1 {name=MP11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 200 0 1 {name=MN8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
