@@ -262,8 +262,9 @@ proc take {number} {
     set downs {}
 }
 
-# capacitors: top plate through TopVia1 and bottom plate on metal5, both down on metal4
-proc place_cap {name w x y {side down}} {
+# capacitors: top plate through TopVia1 and bottom plate on metal5, both down on metal4.
+# A plate of 3 um or less needs its bottom tab nearer the corner (base 0.9) to clear the top tab.
+proc place_cap {name w x y {side down} {base 1.0}} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell sg13g2::cap_cmim $name w $w l $w
     set plate [expr {$w + 1.2}]
@@ -278,7 +279,7 @@ proc place_cap {name w x y {side down}} {
     cut via5 $centre $tab 0.62
     rect metal5 [expr {$centre - 0.45}] [expr {$tab - 0.45}] [expr {$centre + 0.45}] [expr {$tab + 0.45}]
     cut via4 $centre $tab 0.2
-    set base [expr {$x + 1.0}]
+    set base [expr {$x + $base}]
     rect metal5 [expr {$base - 0.5}] [expr {$y - 2.0}] [expr {$base + 0.5}] [expr {$y + 0.5}]
     cut via4 $base [expr {$y - 1.6}] 0.2
     return [list $centre $base [expr {$x + $plate}]]
