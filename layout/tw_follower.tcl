@@ -57,14 +57,15 @@ foreach {names count} {{XM2} 2 {XM3} 16 {XM5} 8 {XM16} 4 {XM17 XM18 dM17 dM18} 2
     foreach name $names { set mos_extra($name) [list nf $count conn_gates 1] }
 }
 
-# the pin on the even strips of each fingered device (the outer strips among them), and the
-# end of the gate bar that the gate leaves from
+# the pin on the even strips of each fingered device, and the end of the gate bar that the
+# gate leaves from. With an even count the sources take the outer strips, as the kit's model
+# assumes, so that the drain carries the junction area of the schematic.
 array set fingers {
-    XM2  {D left}   XM3  {S left}   XM5  {S left}   XM16 {S left}
-    XM17 {D right}  XM18 {D left}   dM17 {D left}   dM18 {D left}
+    XM2  {S left}   XM3  {S left}   XM5  {S left}   XM16 {S left}
+    XM17 {S right}  XM18 {S right}  dM17 {S left}   dM18 {S left}
     XM19 {S left}   XM20 {S left}   dM19 {S left}   dM20 {S left}
     XM23 {S left}   XM24 {S left}   dM23 {S left}   dM24 {S left}
-    XM29 {S left}   XM30 {S right}
+    XM29 {S left}   XM30 {S left}
 }
 
 # channel side of each terminal: up to the channel above the row, down to the one below
@@ -286,15 +287,19 @@ set x_rows [expr {$x_spines + 0.8 * [llength $left_spines] + 2.0}]
 
 # columns
 set row4_bias {XM6 XM7 XM13 XM11}
-set x_mid [expr {$x_rows + [mos_width XM2] + [mos_width XM3] + 2 * $well_gap + [total_width $row4_bias $gap] + 6.0}]
+set x_mirror [expr {$x_rows + [mos_width XM2] + [mos_width XM3] + 2 * $well_gap + [total_width $row4_bias $gap] + 6.0}]
 set sinks {dM19 XM19 XM20 dM20}
 set pair {dM17 XM17 XM18 dM18}
 set loads {dM23 XM23 XM24 dM24}
 set cascodes {dM25 XM25 XM26 dM26}
+set x_mid [expr {$x_mirror + [total_width $loads $gap] + 4.0}]
 set centre_pair [expr {$x_mid + [total_width $sinks $gap] / 2.0}]
-set x_mirror [expr {$x_mid + [total_width $sinks $gap] + 4.0}]
-set x_right [expr {$x_mirror + [total_width $loads $gap] + 4.0}]
-set x_output [expr {$x_right + [mos_width XM27] + $well_gap}]
+set x_right [expr {$x_mid + [total_width $sinks $gap] + 4.0}]
+
+# C3 and C4 sit between the class-AB control and the output devices, so that gb, whose every
+# femtofarad costs about a quarter of a degree of phase margin at 2 pF, stays short
+set x_gb_caps [expr {$x_right + [mos_width XM27] + 2.5}]
+set x_output [expr {$x_gb_caps + 7.8 + 1.2 + 2.0 + 3.0 + 1.2 + 3.0}]
 
 # row 1: nmos bias, then the folding sinks between their dummies under the input pair
 set row1 [concat {XM1 XM4 XM5 XM9 XM10 XM15} $sinks]
@@ -361,29 +366,30 @@ take 4
 set top [channel 4 [expr {max([row_top $row4] + $margin + 0.6, $column_top + $margin)}] {{vdd} {net1} {yn} {yp}}]
 set cell_top $top
 
-# compensation right of the output over channel 2: the Miller capacitors with their
-# nulling resistors and the capacitors across them, za's group left of zb's
-set x_supply [expr {[row_right {XM29 XM30}] + 2.5}]
-set x [expr {$x_supply + 3.0}]
-set y_caps [expr {$channel2_top + 4.0}]
-set cap_links {}
-foreach {name top_net bottom_net w} {XC1 ga za 9.2 XC2 za out 3} {
-    lassign [place_cap $name $w $x $y_caps down [expr {$w > 3.0 ? 1.0 : 0.9}]] centre base right
-    lappend cap_links [list $centre [expr {$y_caps - 2.1}] $top_net metal4 $name,top] [list $base [expr {$y_caps - 1.6}] $bottom_net metal4 $name,bottom]
-    set x [expr {$right + 2.0}]
+# compensation over channel 2: C3 and C4 left of the output devices, C1, C2 and the nulling
+# resistors right of the supply spines
+proc cap_group {list x} {
+    global y_caps
+    set links {}
+    foreach {name top_net bottom_net w} $list {
+        lassign [place_cap $name $w $x $y_caps down [expr {$w > 3.0 ? 1.0 : 0.9}]] centre base right
+        lappend links [list $centre [expr {$y_caps - 2.1}] $top_net metal4 $name,top] [list $base [expr {$y_caps - 1.6}] $bottom_net metal4 $name,bottom]
+        set x [expr {$right + 2.0}]
+    }
+    return [list $links $x]
 }
+set y_caps [expr {$channel2_top + 4.0}]
+lassign [cap_group {XC3 gb zb 7.8 XC4 zb out 3} $x_gb_caps] cap_links
+lappend rowlinks [list 2 down $cap_links]
+set x_supply [expr {[row_right {XM29 XM30}] + 2.5}]
+lassign [cap_group {XC1 ga za 9.2 XC2 za out 3} [expr {$x_supply + 3.0}]] cap_links x
+lappend rowlinks [list 2 down $cap_links]
 set y_nulling [expr {$channel2_top + 1.6}]
 foreach {name first last count length} {R5 za out 4 32.5 R6 out zb 6 30} {
     lassign [resistor_units X$name $first $last $count $length [expr {$x + 1.4}] $y_nulling bottom] ends right
     resistor_links $ends 2 3
     set x [expr {$right + 2.0}]
 }
-foreach {name top_net bottom_net w} {XC4 zb out 3 XC3 gb zb 7.8} {
-    lassign [place_cap $name $w $x $y_caps down [expr {$w > 3.0 ? 1.0 : 0.9}]] centre base right
-    lappend cap_links [list $centre [expr {$y_caps - 2.1}] $top_net metal4 $name,top] [list $base [expr {$y_caps - 1.6}] $bottom_net metal4 $name,bottom]
-    set x [expr {$right + 2.0}]
-}
-lappend rowlinks [list 2 down $cap_links]
 
 # output drains: every strip to the out track, where the two devices' strips line up
 lappend rowlinks [list 2 down [strip_links XM29 D]] [list 2 up [strip_links XM30 D]]
