@@ -67,6 +67,7 @@ signoff: deps all
 	$(SIGNOFF) run signoff/tw_lsup.toml
 	$(SIGNOFF) run signoff/tw_lsdn.toml
 	$(SIGNOFF) run signoff/tw_schmitt.toml
+	$(SIGNOFF) run signoff/tw_follower.toml
 
 clean:
 	rm -rf build

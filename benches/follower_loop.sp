@@ -32,7 +32,10 @@ rramp ramp_s ramp_in 1k
 xramp vddramp 0 nbramp ramp_in ramp_out ramp_out tw_follower
 xloadramp ramp_out 0 cap_cmim w={side} l={side} m=1
 
+* KLU's gmin stepping fails on this operating point, and its fallback, a transient one, leaves
+* the loop-break inductor open with the output at vdd, so this deck keeps the sparse solver
 .option reltol=1e-4 method=gear
+.option sparse
 
 .control
 set num_threads=1

@@ -120,6 +120,21 @@ One gate contact on the stage1 loads
 Simulation time of the resistor bodies
    Magic writes the body of every rppd as a node of its own that connects to nothing but its capacitances (the kit's model already holds the body capacitance at the two ends). With 94 such bodies, each coupled by a few attofarads to head nets, ngspice's default sparse solver spent 37 of the 52 s of one schmitt_delay run at tt in factoring the matrix, against 8 s on the schematic. KLU brings the run back to 9 s with every figure unchanged in the printed digits, and so does a copy of the netlist without the couplings of the bodies to other nets (every figure within 0.1%). A wider pitch with a guard ring for each unit (2.5 and 3.0 um) took 46 s. With the drawn tw_schmitt, calib_fast took 651 s of CPU at tt with the sparse solver and 225 s with KLU, and at ss_cold it did not finish within its 35-minute time-out with the sparse solver, against 375 s with KLU (other runs on the machine in both cases). The whole-circuit benches therefore need KLU (``klu`` in the options of ``signoff/ribtriwave.toml``, with ``.option sparse`` in the one deck that runs .noise, ``benches/model/core_noise.sp``) or time-outs about three times longer. Both lie outside this cell, and the configuration still uses the sparse solver.
 
+Layout of tw_follower
+---------------------
+
+Phase margin on the first drawing
+   With C3 at the far right of the compensation, gb ran 132 um along its channel and carried 31.1 fF (14.0 fF of it to vss), and the input pair had its drains on the outer strips of its two fingers, which gave foldl and foldr twice the drain area that the kit's model assumes for two fingers. The extracted cell gave 62.3 deg at ff_hot (15% of vdd, 2 pF) against 67.4 deg on the schematic. Removing the extracted capacitances net by net put 7.6 deg on gb, about a quarter of a degree per femtofarad, and 2.7 deg on the fold nodes, while the 29 fF on ga cost 1.3 deg. C3 and C4 now sit between the class-AB control and the output devices, the mirror column stands left of the input stage so that gb crosses no other column, and every fingered device has its sources on the outer strips. gb carries 21.4 fF over 41 um of track and foldl and foldr 8.3 fF each, and the margin is 66.2 deg at ff_hot (67.9 and 68.7 deg at tt and ss_cold). The extracted cell without any of its wiring capacitance gives 69.3 deg at ff_hot, 1.8 deg above the schematic, because its devices are simulated in the kit's layout mode, and without gb's wiring alone it gives 70.4 deg.
+
+Metal5 spacing at the small capacitors
+   The 3 um plates of C2 and C4 left 0.15 um between the top plate's tab and the bottom plate's strip on metal5 (M5.b asks 0.21 um), because the strip sits 1.0 um in from the plate's corner. Plates of 3 um and less now take it 0.9 um in, through an optional argument of the capacitor helper that leaves tw_core's drawing unchanged.
+
+Drain and source of the floating pair on one line
+   With XM27 and XM28 centred on one x, the drain of one and the source of the other, which swap ga and gb, came down and up on the same vertical into the channel between them, and the layout script stopped at its check of the metal2 verticals. XM28 stands 1.2 um right of XM27.
+
+Loop operating point under KLU
+   With ``klu`` in the whole-circuit configuration, follower_loop gave no phase margin at 37.5%, 48.75% and 60% of vdd at tt, on the schematic too. The dynamic gmin stepping of the operating point failed (singular matrix at zb), and the transient operating point that ngspice falls back on ends with the 1e9 H loop-break inductor open, out at vdd, inn at 3 mV and idd at 9.2 uA. The same deck converges with the sparse solver, and with KLU when a 0 V source replaces the inductor. follower_loop and follower_pm therefore set ``.option sparse``. On the extracted cell follower_loop then takes 45 s at tt for both loads.
+
 Whole circuit
 -------------
 

@@ -51,7 +51,7 @@ foreach name {dM19 dM20} { set device($name) {n 4 2 vss vss vss} }
 foreach name {dM23 dM24} { set device($name) {p 8 2 vdd vdd vdd} }
 foreach name {dM25 dM26} { set device($name) {p 8 1 vdd vdd vdd} }
 
-# fingers; the generator's metal1 bars join the gates
+# finger counts, the gates joined by the generator's metal1 bars
 foreach {names count} {{XM2} 2 {XM3} 16 {XM5} 8 {XM16} 4 {XM17 XM18 dM17 dM18} 2
         {XM19 XM20 dM19 dM20} 3 {XM23 XM24 dM23 dM24} 3 {XM29 XM30} 10} {
     foreach name $names { set mos_extra($name) [list nf $count conn_gates 1] }
@@ -196,9 +196,9 @@ proc strip_links {name pin} {
 }
 
 # series units of one resistor side by side on a shared guard ring; neighbours are joined on
-# metal2 at alternate ends. Returns the two end links and the right edge.
+# metal2 at alternate ends. Returns the links of both ends and of the ring tie, and the right edge.
 proc resistor_units {name first last count length x y first_side} {
-    global rowlinks resistor_tops
+    global resistor_tops
     set pitch 1.62
     set heads {}
     for {set index 0} {$index < $count} {incr index} {
@@ -236,7 +236,6 @@ proc resistor_units {name first last count length x y first_side} {
     lappend ends [list [expr {$x - 1.2}] [expr {$y - 0.06}] vss metal2 $name,ring bottom]
     return [list $ends $right]
 }
-
 
 # a resistor's ends into the channels under and over it
 proc resistor_links {ends below above} {
@@ -292,19 +291,20 @@ set sinks {dM19 XM19 XM20 dM20}
 set pair {dM17 XM17 XM18 dM18}
 set loads {dM23 XM23 XM24 dM24}
 set cascodes {dM25 XM25 XM26 dM26}
-set x_mid [expr {$x_mirror + [total_width $loads $gap] + 4.0}]
-set centre_pair [expr {$x_mid + [total_width $sinks $gap] / 2.0}]
-set x_right [expr {$x_mid + [total_width $sinks $gap] + 4.0}]
+set x_pair [expr {$x_mirror + [total_width $loads $gap] + 4.0}]
+set centre_pair [expr {$x_pair + [total_width $sinks $gap] / 2.0}]
+set x_right [expr {$x_pair + [total_width $sinks $gap] + 4.0}]
 
 # C3 and C4 sit between the class-AB control and the output devices, so that gb, whose every
-# femtofarad costs about a quarter of a degree of phase margin at 2 pF, stays short
+# femtofarad costs about a quarter of a degree of phase margin at 2 pF, stays short; each
+# plate is w + 1.2 um wide
 set x_gb_caps [expr {$x_right + [mos_width XM27] + 2.5}]
-set x_output [expr {$x_gb_caps + 7.8 + 1.2 + 2.0 + 3.0 + 1.2 + 3.0}]
+set x_output [expr {$x_gb_caps + (7.8 + 1.2) + 2.0 + (3.0 + 1.2) + 3.0}]
 
 # row 1: nmos bias, then the folding sinks between their dummies under the input pair
 set row1 [concat {XM1 XM4 XM5 XM9 XM10 XM15} $sinks]
 row [lrange $row1 0 5] $x_rows $y1 $gap
-row $sinks $x_mid $y1 $gap
+row $sinks $x_pair $y1 $gap
 route $row1
 lappend downs [finish_row $row1 vss]
 take 1
@@ -364,7 +364,6 @@ route $row4
 lappend links [finish_row XM2 vdd] [finish_row XM3 net1] [finish_row [concat $row4_bias XM16 $loads] vdd]
 take 4
 set top [channel 4 [expr {max([row_top $row4] + $margin + 0.6, $column_top + $margin)}] {{vdd} {net1} {yn} {yp}}]
-set cell_top $top
 
 # compensation over channel 2: C3 and C4 left of the output devices, C1, C2 and the nulling
 # resistors right of the supply spines
