@@ -33,7 +33,9 @@ xramp vddramp 0 nbramp ramp_in ramp_out ramp_out tw_follower
 xloadramp ramp_out 0 cap_cmim w={side} l={side} m=1
 
 * KLU, which the configuration sets for the rppd bodies of the drawn cells, loses the
-* loop gain through the 1e9 H break: its ac solution finds no unity-gain crossing
+* loop gain through the 1e9 H break (its ac solution finds no unity-gain crossing), and on
+* the extracted follower its gmin stepping fails and its transient fallback leaves the
+* break open with the output at vdd, so this deck keeps the sparse solver
 .option reltol=1e-4 method=gear sparse
 
 .control
