@@ -1,3 +1,12 @@
+# open the cell named by top_cell; the generated devices are saved in cells/ of the run folder
+crashbackups stop
+drc off
+load $top_cell -force
+units microns
+snap internal
+set scratch [file normalize cells]
+file mkdir $scratch
+
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {

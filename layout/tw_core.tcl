@@ -1,13 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tw_core.tcl
 # run from build/layout/tw_core; writes tw_core.gds there
 
-crashbackups stop
-drc off
-load tw_core -force
-units microns
-snap internal
-set scratch [file normalize cells]
-file mkdir $scratch
 set top_cell tw_core
 source [file join [file dirname [info script]] devices.tcl]
 

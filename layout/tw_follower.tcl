@@ -1,13 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tw_follower.tcl
 # run from build/layout/tw_follower; writes tw_follower.gds there
 
-crashbackups stop
-drc off
-load tw_follower -force
-units microns
-snap internal
-set scratch [file normalize cells]
-file mkdir $scratch
 set top_cell tw_follower
 source [file join [file dirname [info script]] devices.tcl]
 

@@ -1,13 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tw_lsup.tcl
 # run from build/layout/tw_lsup; writes tw_lsup.gds there
 
-crashbackups stop
-drc off
-load tw_lsup -force
-units microns
-snap internal
-set scratch [file normalize cells]
-file mkdir $scratch
 set top_cell tw_lsup
 source [file join [file dirname [info script]] devices.tcl]
 

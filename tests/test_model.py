@@ -160,8 +160,9 @@ def test_follower_with_a_flat_response_passes_the_input():
     assert np.allclose(follower.apply(1e-9, wave), wave, atol=1e-9)
 
 
-def synthetic_ramp(step):
-    """Two triangles from a release at 0.5 V, slopes 0.3 and -0.25 V/us, turn steps of +-step."""
+def synthetic_ramp(step, change=0.0):
+    """Triangles from a release at 0.5 V, slopes 0.3 and -0.25 V/us at 0.5 V that change by
+    the fraction change per volt, turn steps of +-step."""
     time = np.arange(0, 40e-6, 2e-9)
     release, span = 2e-6, 5e-6
     marks = [release + span, release + 2 * span, release + 3 * span, release + 4 * span]
@@ -170,9 +171,17 @@ def synthetic_ramp(step):
     for number, stop in enumerate(marks + [time[-1]]):
         rising = number % 2 == 0
         slope = 0.3e6 if rising else -0.25e6
-        span_mask = (time >= start) & (time < stop)
-        wave[span_mask] = level + slope * (time[span_mask] - start)
-        level = level + slope * (stop - start) + (-step if rising else step)
+        piece = (time >= start) & (time < stop)
+        if change:
+            # dv/dt = slope - rate * (v - 0.5)
+            rate = change * slope
+            final = 0.5 + slope / rate
+            wave[piece] = final + (level - final) * np.exp(-rate * (time[piece] - start))
+            level = final + (level - final) * np.exp(-rate * (stop - start))
+        else:
+            wave[piece] = level + slope * (time[piece] - start)
+            level = level + slope * (stop - start)
+        level += -step if rising else step
         start = stop
     return time, wave, release, marks, span
 
@@ -198,22 +207,7 @@ def test_trim_refuses_a_hold_outside_its_table():
 
 
 def test_turn_residual_leaves_out_the_slope_curvature():
-    # slopes of 0.3 and -0.25 V/us at 0.5 V that change by 2% per volt, turn steps of 2 mV
-    time = np.arange(0, 40e-6, 2e-9)
-    release, span = 2e-6, 5e-6
-    marks = [release + span, release + 2 * span, release + 3 * span, release + 4 * span]
-    wave = np.full(time.size, 0.5)
-    level, start = 0.5, release
-    for number, stop in enumerate(marks + [time[-1]]):
-        rising = number % 2 == 0
-        slope = 0.3e6 if rising else -0.25e6
-        rate = 0.02 * slope
-        # dv/dt = slope - rate * (v - 0.5)
-        final = 0.5 + slope / rate
-        piece = (time >= start) & (time < stop)
-        wave[piece] = final + (level - final) * np.exp(-rate * (time[piece] - start))
-        level = final + (level - final) * np.exp(-rate * (stop - start)) + (-2e-3 if rising else 2e-3)
-        start = stop
+    time, wave, release, marks, span = synthetic_ramp(2e-3, change=0.02)
     ramp = model.fit_ramp(time, wave, release, 0.5, marks, span)
     # the samples beside the edge straddle the record's own step
     before = ramp.top.offset < -5e-9
