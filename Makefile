@@ -74,6 +74,7 @@ clean:
 
 # block benches at the crossings of the ranges, outside CI. Every run is kept
 # with its exit status, and the target fails at the end if any run failed.
+# Nominal devices only: mismatch is the subject of the mismatch targets.
 CROSSING_CONFIG := sweeps/crossings.toml
 CROSSING_DIR ?= build/crossings
 CROSSING_BENCHES := schmitt_delay integ_ramp isrc_trim bridge_step shifter_delay follower_settle follower_loop fixed_hold trim_level vertex model calib_fast
@@ -89,7 +90,7 @@ crossings: deps all
 
 $(CROSSING_DIR)/%.log:
 	@mkdir -p $(@D)
-	@$(SIGNOFF) sim $(CROSSING_CONFIG) $(*D) --corner $(*F) --out $(CROSSING_DIR)/$* > $@.part 2>&1; \
+	@$(SIGNOFF) sim $(CROSSING_CONFIG) $(*D) --corner $(*F) --samples 0 --out $(CROSSING_DIR)/$* > $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@; head -1 $@
 
 # drawn cells: layout, and for tw_core the netlist that its LVS compares
