@@ -16,6 +16,10 @@ TREF = {1: 10e-6, 0: 100e-6}
 LINE = re.compile(r"^(\w+) = (.+)$")
 CPU_SECONDS = {}
 
+# either side of a comparator edge's crossing of half supply; the slow range's
+# edges leave the rail up to 60 ns before it at ff_hot
+EDGE_WINDOW = 250e-9
+
 # the kit's device models are Verilog-A, loaded before the deck is read
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -113,7 +117,7 @@ def comparator(corner, tref, fast):
     time, wave = read_record(os.path.join(folder, "comparator.dat"), ["cmpo", "vint", "input"])
     edges = {}
     for kind, centre in (("rise", scalar(values, "edge_rise")), ("fall", scalar(values, "edge_fall"))):
-        window = (time > centre - 60e-9) & (time < centre + 60e-9)
+        window = (time > centre - EDGE_WINDOW) & (time < centre + EDGE_WINDOW)
         edges[kind] = (time[window] - centre, wave["cmpo"][window] / corner.vdd)
 
     # each state's input from where its ramp has settled; the kick windows hold
@@ -139,22 +143,30 @@ def read_record(path, columns):
 
 
 def edge_pwl(edges, kind, centre, vdd):
-    """The recorded edge from 0.5% to 99.5% of its swing, on 24 points."""
+    """The recorded edge from 0.5% to 99.5% of its swing, on 24 points: times and levels."""
     offset, share = edges[kind]
-    moving = np.nonzero((share > 0.005) & (share < 0.995))[0]
-    if moving.size < 2:
-        raise BlockError(f"the comparator's {kind} edge is not resolved")
-    grid = np.linspace(offset[moving[0] - 1], offset[moving[-1] + 1], 24)
-    levels = np.interp(grid, offset, share)
-    return " ".join(f"{centre + t:.12g} {vdd * v:.6g}" for t, v in zip(grid, levels))
+    still = np.nonzero((share <= 0.005) | (share >= 0.995))[0]
+    before, after = still[offset[still] < 0], still[offset[still] > 0]
+    if before.size == 0 or after.size == 0:
+        raise BlockError(f"the comparator's {kind} edge runs beyond its recorded window")
+    grid = np.linspace(offset[before[-1]], offset[after[0]], 24)
+    return centre + grid, vdd * np.interp(grid, offset, share)
 
 
 def drive_line(edges, vdd, marks):
     """cmpo as the comparator drives it: high, then the recorded edges at the given times."""
-    points = ["0 0", f"0.5e-6 {vdd:.6g}"]
+    times, levels = [np.array([0.0, 0.5e-6])], [np.array([0.0, vdd])]
     for kind, centre in marks:
-        points.append(edge_pwl(edges, kind, centre, vdd))
-    return "vcmpo cmpo 0 pwl(" + " ".join(points) + ")"
+        edge_times, edge_levels = edge_pwl(edges, kind, centre, vdd)
+        times.append(edge_times)
+        levels.append(edge_levels)
+    times, levels = np.concatenate(times), np.concatenate(levels)
+
+    # ngspice only warns of a pwl that runs back in time, and then drives it wrongly
+    if np.any(np.diff(times) <= 0):
+        raise BlockError("the comparator edges on cmpo overlap")
+    points = " ".join(f"{t:.12g} {v:.6g}" for t, v in zip(times, levels))
+    return f"vcmpo cmpo 0 pwl({points})"
 
 
 def core_ramp(corner, tref, fast, comparator_part, edges):
