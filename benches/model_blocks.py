@@ -114,7 +114,7 @@ def comparator(corner, tref, fast):
               "t2": 0.1 * tref + ramp, "t3": 0.1 * tref + 2 * ramp, "tstep": tref / 20000}
     folder, values = run_deck(corner, "comparator.sp", f"comparator_{'fast' if fast else 'slow'}",
                               params)
-    time, wave = read_record(os.path.join(folder, "comparator.dat"), ["cmpo", "vint", "input"])
+    time, wave = measure.read_table(os.path.join(folder, "comparator.dat"), ["cmpo", "vint", "input"])
     edges = {}
     for kind, centre in (("rise", scalar(values, "edge_rise")), ("fall", scalar(values, "edge_fall"))):
         window = (time > centre - EDGE_WINDOW) & (time < centre + EDGE_WINDOW)
@@ -131,15 +131,6 @@ def comparator(corner, tref, fast):
         low=scalar(values, "vl_v"), high=scalar(values, "vh_v"), delay_low=delay_low,
         delay_high=delay_high, kick_low=kick_low, kick_high=kick_high, rising=rising,
         falling=falling), edges
-
-
-def read_record(path, columns):
-    """An ngspice wrdata file, without the repeated time point that a breakpoint can leave."""
-    data = np.loadtxt(path, ndmin=2)
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    data = data[keep]
-    np.savetxt(path, data)
-    return measure.read_table(path, columns)
 
 
 def edge_pwl(edges, kind, centre, vdd):
@@ -181,7 +172,7 @@ def core_ramp(corner, tref, fast, comparator_part, edges):
     probe = dict(base, tstop=release + 0.15 * tref)
     folder, values = run_deck(corner, "core_ramp.sp", f"core_probe_{label}", probe,
                               drive_line(edges, corner.vdd, []))
-    time, wave = read_record(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
+    time, wave = measure.read_table(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
     late = (time > release + 0.05 * tref) & (time < release + 0.15 * tref)
     slope = np.polyfit(time[late], wave["vint"][late], 1)[0]
     if not slope > 0:
@@ -200,7 +191,7 @@ def core_ramp(corner, tref, fast, comparator_part, edges):
     run = dict(base, tstop=marks[-1][1] + 0.3 * span)
     folder, values = run_deck(corner, "core_ramp.sp", f"core_ramp_{label}", run,
                               drive_line(edges, corner.vdd, marks))
-    time, wave = read_record(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
+    time, wave = measure.read_table(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
     reset, late = scalar(values, "vreset_v"), scalar(values, "vreset_end_v")
     if abs(late - reset) > 1e-3:
         raise BlockError(f"core_ramp_{label}: vh moved from {reset:.4f} to {late:.4f} V")

@@ -31,7 +31,10 @@ def read_table(path, columns):
     """Read an ngspice wrdata file of (time, value) column pairs.
 
     Returns the time vector of the first pair and one value vector for each
-    of the named columns, in order.
+    of the named columns, in order. A time point that the file repeats is
+    read once, at its first row, because ngspice writes time with nine
+    significant digits and can write a point twice at a breakpoint. Time
+    that runs back is an error.
     """
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -40,11 +43,16 @@ def read_table(path, columns):
     if data.shape[1] != 2 * len(columns):
         raise MeasurementError(
             f"{path}: {data.shape[1]} columns, expected {2 * len(columns)} for {columns}")
-    if data.shape[0] < 3 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: too few or non-finite samples")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite samples")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        back = data[1:, 0][step < 0][0]
+        raise MeasurementError(f"{path}: time runs back at {back:.9g} s")
+    data = data[np.concatenate(([True], step > 0))]
+    if data.shape[0] < 3:
+        raise MeasurementError(f"{path}: too few samples")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{path}: time is not increasing")
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
 
 

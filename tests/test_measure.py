@@ -95,6 +95,22 @@ def test_read_table(tmp_path):
     assert columns["b"] == pytest.approx(time * 3)
 
 
+def test_read_table_reads_a_repeated_time_point_once(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n1e-9 2 1e-9 6\n2e-9 3 2e-9 7\n3e-9 4 3e-9 8\n")
+    time, columns = measure.read_table(path, ["a", "b"])
+    assert time == pytest.approx([0, 1e-9, 2e-9, 3e-9])
+    assert columns["a"] == pytest.approx([1, 2, 3, 4])
+    assert columns["b"] == pytest.approx([5, 6, 7, 8])
+
+
+def test_read_table_refuses_time_that_runs_back(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n2e-9 2\n1e-9 3\n3e-9 4\n")
+    with pytest.raises(measure.MeasurementError, match="runs back"):
+        measure.read_table(path, ["a"])
+
+
 def test_read_table_missing_or_garbled(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.read_table(tmp_path / "none.txt", ["a"])
