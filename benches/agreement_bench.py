@@ -63,6 +63,7 @@ def start_circuit(corner):
 
 def main():
     corner = model_blocks.Corner()
+    model_blocks.SLOTS.acquire()
     folder, log, process = start_circuit(corner)
     try:
         generator = model_blocks.generator(corner, slow=False)
@@ -73,6 +74,7 @@ def main():
     finally:
         process.wait()
         log.close()
+        model_blocks.SLOTS.release()
     with open(os.path.join(folder, "run.log")) as handle:
         text = handle.read()
     if process.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -19,6 +20,9 @@ CPU_SECONDS = {}
 # either side of a comparator edge's crossing of half supply; the slow range's
 # edges leave the rail up to 60 ns before it at ff_hot
 EDGE_WINDOW = 250e-9
+
+# ngspice runs at once, each on one thread; the agreement bench's whole circuit takes one
+SLOTS = threading.BoundedSemaphore(int(os.environ.get("RIBTRIWAVE_JOBS", "4")))
 
 # the kit's device models are Verilog-A, loaded before the deck is read
 SPICEINIT = """set num_threads=1
@@ -80,7 +84,7 @@ def run_deck(corner, deck, step, params, drive=""):
     with open(os.path.join(folder, "drive.spice"), "w") as handle:
         handle.write(drive + "\n")
     log = os.path.join(folder, "run.log")
-    with open(log, "w") as handle:
+    with SLOTS, open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
