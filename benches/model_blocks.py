@@ -18,7 +18,7 @@ LINE = re.compile(r"^(\w+) = (.+)$")
 CPU_SECONDS = {}
 
 # either side of a comparator edge's crossing of half supply; the slow range's
-# edges leave the rail up to 60 ns before it at ff_hot
+# edges leave the rail about 60 ns before it at ff_hot
 EDGE_WINDOW = 250e-9
 
 # ngspice runs at once, each on one thread; the agreement bench's whole circuit takes one

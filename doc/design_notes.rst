@@ -217,7 +217,10 @@ Model block runs under KLU
    With KLU set for every simulation of the whole-circuit configuration, the model's block runs core_probe_fast and core_trim_fast at ss_cold found no operating point (gmin and source stepping failed) and fell back to a transient one, which the block runner counts as a failed run, so the model and agreement benches stopped there in the CI run on d69daf6. A shunt of 1e14 ohm on every node did not help core_trim. The block runs now set the sparse solver, as they did before KLU.
 
 Comparator edges cut short in the model's ramp run
-   The model bench stopped at ff_hot, with either solver, because a slope of the ramp record was not monotonic. The ramp run drives cmpo with the comparator's own edges, which the block runner cut from the comparator run within 60 ns of each crossing of half supply and resampled from the last sample on a rail before the edge to the first after it. In the 100 us range at ff_hot the extracted tw_schmitt's output leaves its rail (0.5% of vdd) 57 to 59 ns before that crossing, so the first sample in the window, on 5 ns steps, already lay on the edge. The index before it wrapped round to the window's last sample, and both edges ran back in time. ngspice only warned of the non-increasing pwl points and then drove cmpo wrongly (it fell 26 us before the release), so the integrator turned at the wrong times and the record held no whole slopes. The follower, C7 and the solver took no part in it. The edges are now cut from 250 ns either side of the crossing, a block run fails where an edge leaves that window, and the drive is refused where its time does not increase. The drives at tt and ss_cold are unchanged point for point, and the model's figures there with them.
+   The model bench stopped at ff_hot, with either solver, because a slope of the ramp record was not monotonic. The ramp run drives cmpo with the comparator's own edges, which the block runner cut from the comparator run within 60 ns of each crossing of half supply and resampled from the last sample on a rail before the edge to the first after it. In the 100 us range at ff_hot the extracted tw_schmitt's output leaves its rail (0.5% of vdd) about 60 ns before that crossing, and on the comparator run's 5 ns steps the first sample in the window already lay on the edge. The index before it wrapped round to the window's last sample, and both edges ran back in time. ngspice only warned of the non-increasing pwl points and then drove cmpo wrongly (it fell 26 us before the release), so the integrator turned at the wrong times and the record held no whole slopes. The follower, C7 and the solver took no part in it. The edges are now cut from 250 ns either side of the crossing, a block run fails where an edge leaves that window, and the drive is refused where its time does not increase. The drives at tt and ss_cold are unchanged point for point, and the model's figures there with them.
+
+Repeated time point in the whole circuit's record
+   The agreement bench stopped at ss_cold because the record of its whole-circuit run held one time twice, which the record reader refused. ngspice writes time with nine significant digits, which is 1 ps at 200 us. At 201.72 us its steps fell to 1 ps and below, and two points less than 1 ps apart were both written as 2.0172075e-04 s, with follower outputs 76 nV apart. The model's block runs already dropped such a point, in a reader of their own that also dropped points where time ran back and rewrote the record. Every bench now reads its records through one function, which reads a repeated time once, at its first row, and fails where time runs back.
 
 C7 resized in the layout only
    C7 went from a 4.0 um to a 2.1 um plate in tw_core's layout script, but the schematic of tw_integ kept 4.0 um. Every whole-circuit bench simulates the extracted core and so ran with 2.1 um, while tw_core's LVS reported the two areas apart (16 against 4.41 um2) and its planted floating-well fault could not be caught. The schematic now gives 2.1 um, and LVS matches.

@@ -31,10 +31,10 @@ def read_table(path, columns):
     """Read an ngspice wrdata file of (time, value) column pairs.
 
     Returns the time vector of the first pair and one value vector for each
-    of the named columns, in order. A time point that the file repeats is
-    read once, at its first row, because ngspice writes time with nine
-    significant digits and can write a point twice at a breakpoint. Time
-    that runs back is an error.
+    of the named columns, in order. ngspice writes time with nine
+    significant digits, so two points closer than that come out alike; a
+    repeated time is read once, at its first row. Time that runs back is an
+    error.
     """
     try:
         data = np.loadtxt(path, ndmin=2)
