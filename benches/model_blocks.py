@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -15,6 +16,13 @@ DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model")
 TREF = {1: 10e-6, 0: 100e-6}
 LINE = re.compile(r"^(\w+) = (.+)$")
 CPU_SECONDS = {}
+
+# either side of a comparator edge's crossing of half supply; the slow range's
+# edges leave the rail about 60 ns before it at ff_hot
+EDGE_WINDOW = 250e-9
+
+# ngspice runs at once, each on one thread; the agreement bench's whole circuit takes one
+SLOTS = threading.BoundedSemaphore(int(os.environ.get("RIBTRIWAVE_JOBS", "4")))
 
 # the kit's device models are Verilog-A, loaded before the deck is read
 SPICEINIT = """set num_threads=1
@@ -76,7 +84,7 @@ def run_deck(corner, deck, step, params, drive=""):
     with open(os.path.join(folder, "drive.spice"), "w") as handle:
         handle.write(drive + "\n")
     log = os.path.join(folder, "run.log")
-    with open(log, "w") as handle:
+    with SLOTS, open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -110,10 +118,10 @@ def comparator(corner, tref, fast):
               "t2": 0.1 * tref + ramp, "t3": 0.1 * tref + 2 * ramp, "tstep": tref / 20000}
     folder, values = run_deck(corner, "comparator.sp", f"comparator_{'fast' if fast else 'slow'}",
                               params)
-    time, wave = read_record(os.path.join(folder, "comparator.dat"), ["cmpo", "vint", "input"])
+    time, wave = measure.read_table(os.path.join(folder, "comparator.dat"), ["cmpo", "vint", "input"])
     edges = {}
     for kind, centre in (("rise", scalar(values, "edge_rise")), ("fall", scalar(values, "edge_fall"))):
-        window = (time > centre - 60e-9) & (time < centre + 60e-9)
+        window = (time > centre - EDGE_WINDOW) & (time < centre + EDGE_WINDOW)
         edges[kind] = (time[window] - centre, wave["cmpo"][window] / corner.vdd)
 
     # each state's input from where its ramp has settled; the kick windows hold
@@ -129,32 +137,31 @@ def comparator(corner, tref, fast):
         falling=falling), edges
 
 
-def read_record(path, columns):
-    """An ngspice wrdata file, without the repeated time point that a breakpoint can leave."""
-    data = np.loadtxt(path, ndmin=2)
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    data = data[keep]
-    np.savetxt(path, data)
-    return measure.read_table(path, columns)
-
-
 def edge_pwl(edges, kind, centre, vdd):
-    """The recorded edge from 0.5% to 99.5% of its swing, on 24 points."""
+    """The recorded edge from 0.5% to 99.5% of its swing, on 24 points: times and levels."""
     offset, share = edges[kind]
-    moving = np.nonzero((share > 0.005) & (share < 0.995))[0]
-    if moving.size < 2:
-        raise BlockError(f"the comparator's {kind} edge is not resolved")
-    grid = np.linspace(offset[moving[0] - 1], offset[moving[-1] + 1], 24)
-    levels = np.interp(grid, offset, share)
-    return " ".join(f"{centre + t:.12g} {vdd * v:.6g}" for t, v in zip(grid, levels))
+    still = np.nonzero((share <= 0.005) | (share >= 0.995))[0]
+    before, after = still[offset[still] < 0], still[offset[still] > 0]
+    if before.size == 0 or after.size == 0:
+        raise BlockError(f"the comparator's {kind} edge runs beyond its recorded window")
+    grid = np.linspace(offset[before[-1]], offset[after[0]], 24)
+    return centre + grid, vdd * np.interp(grid, offset, share)
 
 
 def drive_line(edges, vdd, marks):
     """cmpo as the comparator drives it: high, then the recorded edges at the given times."""
-    points = ["0 0", f"0.5e-6 {vdd:.6g}"]
+    times, levels = [np.array([0.0, 0.5e-6])], [np.array([0.0, vdd])]
     for kind, centre in marks:
-        points.append(edge_pwl(edges, kind, centre, vdd))
-    return "vcmpo cmpo 0 pwl(" + " ".join(points) + ")"
+        edge_times, edge_levels = edge_pwl(edges, kind, centre, vdd)
+        times.append(edge_times)
+        levels.append(edge_levels)
+    times, levels = np.concatenate(times), np.concatenate(levels)
+
+    # ngspice only warns of a pwl that runs back in time, and then drives it wrongly
+    if np.any(np.diff(times) <= 0):
+        raise BlockError("the comparator edges on cmpo overlap")
+    points = " ".join(f"{t:.12g} {v:.6g}" for t, v in zip(times, levels))
+    return f"vcmpo cmpo 0 pwl({points})"
 
 
 def core_ramp(corner, tref, fast, comparator_part, edges):
@@ -169,7 +176,7 @@ def core_ramp(corner, tref, fast, comparator_part, edges):
     probe = dict(base, tstop=release + 0.15 * tref)
     folder, values = run_deck(corner, "core_ramp.sp", f"core_probe_{label}", probe,
                               drive_line(edges, corner.vdd, []))
-    time, wave = read_record(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
+    time, wave = measure.read_table(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
     late = (time > release + 0.05 * tref) & (time < release + 0.15 * tref)
     slope = np.polyfit(time[late], wave["vint"][late], 1)[0]
     if not slope > 0:
@@ -188,7 +195,7 @@ def core_ramp(corner, tref, fast, comparator_part, edges):
     run = dict(base, tstop=marks[-1][1] + 0.3 * span)
     folder, values = run_deck(corner, "core_ramp.sp", f"core_ramp_{label}", run,
                               drive_line(edges, corner.vdd, marks))
-    time, wave = read_record(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
+    time, wave = measure.read_table(os.path.join(folder, "core_ramp.dat"), ["vint", "cmpo"])
     reset, late = scalar(values, "vreset_v"), scalar(values, "vreset_end_v")
     if abs(late - reset) > 1e-3:
         raise BlockError(f"core_ramp_{label}: vh moved from {reset:.4f} to {late:.4f} V")
