@@ -208,7 +208,10 @@ C7 sized for the class-A follower
    With the class-AB follower, whose lag behind the fast ramp is 5.7 to 8.3 ns against 24 to 43 ns before, the 25 fF C7 overcompensated every vertex. The vertex bench (free-running on the hold reset level, every cell but the follower drawn) gave a worst-position INL of 1.31, 1.28 and 1.38 LSB at tt, ss_cold and ff_hot and 1.33 LSB at ff_3v0_hot_wcs_0u9. C7 scales with the lag, so its plate went from 4.0 to 2.1 um (about 7 fF), which gives 0.14, 0.11, 0.20 and 0.17 LSB on the same bench.
 
 Planted faults on the schematic of a drawn cell
-   Once tw_schmitt was drawn, the faults long_string_unit and string_unit_divider_length, which lengthen one unit of the restart string in the schematic, no longer reached any simulation: the benches simulate the extracted cell, and LVS does not compare resistor bodies, so the extraction still matched. The model at tt gave 0.2151% in the 100 us range with and without the fault. Drawing the one unit longer in the layout's resistor array broke its DRC and LVS, because the array takes one length for all its units. Both faults stay in the configuration and are listed as missed. A fault in a drawn cell now changes its schematic and its layout together, as fine_cs_without_wiring does.
+   Once tw_schmitt was drawn, the faults long_string_unit and string_unit_divider_length, which lengthened one unit of the restart string in the schematic only, no longer reached any simulation: the benches simulate the extracted cell, and LVS does not compare resistor bodies, so the extraction still matched. The model at tt gave 0.2151% in the 100 us range with and without the fault. A fault in a drawn cell now changes its schematic and its layout together, as fine_cs_without_wiring does, and both string faults draw XR90 at their wrong length too.
+
+Contacts of a longer unit in the restart string
+   The units of the restart string share the sides of their guard rings with their neighbours, and the contact rows on those sides coincide only while every unit has the same length. Drawn 60 um long among 30 um units, XR90 centred its side contacts 0.13 um off its neighbours' pitch, and the overlapping cuts merged into short bars (CntB.a1, CntB.b, CntB.b2 and CntB.h1 in tw_schmitt's DRC). Leaving out XR90's side contacts (glc 0, grc 0) left 30 um of its ring without a contact (LU.d1). In the two string faults the long unit is therefore placed higher by the offset of its contact rows, 0.13 um at 60 um and 0.01 um at 150 um, and DRC and LVS of tw_schmitt pass on both faulty copies.
 
 Operating point of the noise block
    With the 2.5 um fine Cs, the operating point of core_noise in the 100 us range failed at tt (gmin and source stepping), because the closed precharge leaves the decision latch bistable. ngspice then fell back to a transient operating point, which the model's block runner counts as a failed run. A shunt of 1e14 ohm on every node gives the operating point directly, at 16 fA into the hold.
