@@ -37,9 +37,6 @@ x3 vdd 0 0 pch3 pch3b shr3 shr3b pch3 pch3b 0 vdd vh3 dec3 tw_bridge
 * every node 1e14 ohm to ground (16 fA at 1.65 V, 2 uV of droop in 1.3 ms):
 * under mismatch they otherwise stopped with "timestep too small" at cmpo
 .nodeset v(x1.master)={vdd} v(x1.slave)=0 v(x2.master)={vdd} v(x2.slave)=0 v(x3.master)={vdd} v(x3.slave)=0
-* the holds from their start values too, since .ic does not reach the trim-gain
-* operating points, which under mismatch otherwise failed in 4 of 30 samples
-.nodeset v(vh1)=1.13 v(vh2)=2.31 v(vh3)=1.65
 
 * trim gate and dec loads
 xtrim1 0 vh1 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
