@@ -227,3 +227,9 @@ Repeated time point in the whole circuit's record
 
 C7 resized in the layout only
    C7 went from a 4.0 um to a 2.1 um plate in tw_core's layout script, but the schematic of tw_integ kept 4.0 um. Every whole-circuit bench simulates the extracted core and so ran with 2.1 um, while tw_core's LVS reported the two areas apart (16 against 4.41 um2) and its planted floating-well fault could not be caught. The schematic now gives 2.1 um, and LVS matches.
+
+Hold step bench under mismatch
+   In ``make mismatch-blocks`` bridge_step finds no operating point in 4 of 30 samples at tt (samples 9, 20, 23 and 27). The trim-gain operating points stop on a singular matrix at the internal node of an rppd unit of tw_bridge, and sample 9 stops in the transient with a time step too small at cmpo. The sparse solver failed in 3 other samples of the same 30, and nodesets on the three holds did not clear sample 9. No fix is found, so the bench's spread comes from the 26 samples that ran.
+
+Crossings with mismatch samples
+   The whole-circuit configuration runs four mismatch samples beside each nominal calib_fast run, and ``make crossings`` inherited them, so three crossings at once started fifteen ngspice runs. The crossings now run on nominal devices only (``--samples 0``), and mismatch is left to the mismatch targets.
