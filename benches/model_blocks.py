@@ -21,6 +21,10 @@ CPU_SECONDS = {}
 # edges leave the rail about 60 ns before it at ff_hot
 EDGE_WINDOW = 250e-9
 
+# the comparator's second ramp, against the first; the calibrated triangle
+# runs a few percent steeper than 0.9 vdd per period
+STEEP = 1.1
+
 # ngspice runs at once, each on one thread; the agreement bench's whole circuit takes one
 SLOTS = threading.BoundedSemaphore(int(os.environ.get("RIBTRIWAVE_JOBS", "4")))
 
@@ -114,8 +118,11 @@ def comparator(corner, tref, fast):
     """Thresholds, delays, input charge and kick at each threshold, output edges at the ramp slope."""
     slope = 0.9 * corner.vdd / tref
     ramp = 0.6 * corner.vdd / slope
+    steep_ramp = ramp / STEEP
     params = {"ibias": corner.ibias, "fast": fast, "slope": slope, "tref": tref, "t1": 0.1 * tref,
-              "t2": 0.1 * tref + ramp, "t3": 0.1 * tref + 2 * ramp, "tstep": tref / 20000}
+              "t2": 0.1 * tref + ramp, "t3": 0.1 * tref + 2 * ramp,
+              "t4": 0.1 * tref + 2 * ramp + steep_ramp, "t5": 0.1 * tref + 2 * ramp + 2 * steep_ramp,
+              "tstep": tref / 20000}
     folder, values = run_deck(corner, "comparator.sp", f"comparator_{'fast' if fast else 'slow'}",
                               params)
     time, wave = measure.read_table(os.path.join(folder, "comparator.dat"), ["cmpo", "vint", "input"])
@@ -134,7 +141,9 @@ def comparator(corner, tref, fast):
     return model.Comparator(
         low=scalar(values, "vl_v"), high=scalar(values, "vh_v"), delay_low=delay_low,
         delay_high=delay_high, kick_low=kick_low, kick_high=kick_high, rising=rising,
-        falling=falling), edges
+        falling=falling, slope=slope, steep_slope=STEEP * slope,
+        steep_delay_low=scalar(values, "steep_delay_l"),
+        steep_delay_high=scalar(values, "steep_delay_h")), edges
 
 
 def edge_pwl(edges, kind, centre, vdd):

@@ -69,6 +69,23 @@ class Comparator:
     kick_high: Kick
     rising: Input = None        # input while vH is the threshold
     falling: Input = None       # and while vL is
+    slope: float = None         # ramp of the delays, V/s
+    steep_slope: float = None   # a steeper ramp
+    steep_delay_low: float = None
+    steep_delay_high: float = None
+
+    def delay(self, rising, slope):
+        """Delay at the threshold that ends a slope, for vint moving at slope there.
+
+        The comparator decides sooner on a steeper ramp, because its overdrive
+        grows faster. The delay follows the power law through the two ramps.
+        """
+        delay = self.delay_high if rising else self.delay_low
+        if self.slope is None:
+            return delay
+        steep = self.steep_delay_high if rising else self.steep_delay_low
+        power = np.log(steep / delay) / np.log(self.steep_slope / self.slope)
+        return delay * (abs(slope) / self.slope) ** power
 
     def charge(self, level, rising):
         """Input charge at level on a slope, held beyond the trip that ends the slope."""
@@ -201,8 +218,8 @@ def edges(generator, part, vh, start, stop, droop=False, jitter=None):
 
     Each slope runs on its own time curve, scaled by the trim at the hold
     voltage of its start, until one comparator delay after its threshold.
-    Returns (time, level before the turn, rising after the edge) rows and the
-    release level.
+    Returns (time, level before the turn, rising after the edge, comparator
+    delay) rows and the release level.
     """
     ramp = part.ramp
     time = 0.0
@@ -214,16 +231,17 @@ def edges(generator, part, vh, start, stop, droop=False, jitter=None):
         hold = vh + (np.polyval(generator.hold.droop, vh) * time if droop else 0.0)
         scale = 1.0 + (jitter[index] if jitter is not None else 0.0)
         index += 1
-        threshold, delay = _threshold(part, rising)
+        threshold = _threshold(part, rising)
         if (threshold - level) * (1 if rising else -1) <= 0:
             raise ModelError(f"a slope starts at {level:.3f} V, beyond its threshold of "
                              f"{threshold:.3f} V")
         gain = part.trim.gain(hold, rising)
         crossing = (slope_time(part, threshold, rising) - slope_time(part, level, rising)) * (
             scale / gain)
+        delay = part.comparator.delay(rising, _approach(part, threshold, rising) * gain / scale)
         edge = _after(ramp.curve(rising), threshold, delay * gain / scale)
         time += crossing + delay
-        rows.append((time, edge, not rising))
+        rows.append((time, edge, not rising, delay))
         level = _after_turn(part, rising, edge)
         rising = not rising
     return rows, start + ramp.release.step
@@ -236,11 +254,15 @@ def slope_time(part, level, rising):
 
 
 def _threshold(part, rising):
-    """The comparator's threshold that ends a slope, and its delay there."""
-    comparator = part.comparator
-    if rising:
-        return comparator.high, comparator.delay_high
-    return comparator.low, comparator.delay_low
+    """The comparator's threshold that ends a slope."""
+    return part.comparator.high if rising else part.comparator.low
+
+
+def _approach(part, threshold, rising, travel=0.02):
+    """Slope of vint over its last travel before a threshold, at the reset level."""
+    start = threshold - travel if rising else threshold + travel
+    return (threshold - start) / (slope_time(part, threshold, rising)
+                                  - slope_time(part, start, rising))
 
 
 def _ending_turn(part, rising):
@@ -280,7 +302,7 @@ def window_decision(generator, part, vh):
     rows, _ = edges(generator, part, vh, part.vinit, part.tref)
     state = True
     rises = 0
-    for time, _, rising in rows:
+    for time, _, rising, _ in rows:
         if time > part.tref:
             break
         state = rising
@@ -343,7 +365,7 @@ def trajectory(generator, part, vh, periods, step, noise=True):
     # each slope between its edges, on its own time curve
     ramp = part.ramp
     start_time, start_level, rising = 0.0, level, True
-    for edge_time, edge_level, next_rising in rows:
+    for edge_time, edge_level, next_rising, _ in rows:
         span = (time >= start_time) & (time < edge_time)
         wave[span] = _segment(part, rising, start_level, edge_level, start_time, edge_time,
                               time[span])
@@ -355,9 +377,9 @@ def trajectory(generator, part, vh, periods, step, noise=True):
 
     # turn residuals, the release, and each kick as it flows against its step at the edge
     wave += ramp.release.at(time)
-    for edge_time, _, next_rising in rows:
+    for edge_time, _, next_rising, delay in rows:
         turn, kick = _ending_turn(part, not next_rising)
-        trip = edge_time - _threshold(part, not next_rising)[1]
+        trip = edge_time - delay
         wave += turn.at(time - edge_time)
         wave -= (kick.at(time - trip) - kick.total * (time >= edge_time)) / part.capacitance
     return time, wave

@@ -40,7 +40,7 @@ def ideal(slope=SLOPE, delay=0.0, vinit=LOW, step=0.0, kick=0.0):
 
 def free_period(generator, vh=1.65):
     rows, _ = model.edges(generator, generator.fast, vh, generator.fast.vinit, 5 * TREF)
-    rises = [time for time, _, rising in rows if rising]
+    rises = [time for time, _, rising, _ in rows if rising]
     return rises[2] - rises[1]
 
 
@@ -80,7 +80,7 @@ def test_a_flowing_kick_ends_where_its_step_does():
     _, second = model.trajectory(flowing, flowing.fast, 1.65, 3, step, noise=False)
     rows, _ = model.edges(stepped, stepped.fast, 1.65, LOW, 3 * TREF)
     settled = np.zeros(time.size, bool)
-    for edge, _, _ in rows:
+    for edge, _, _, _ in rows:
         settled |= (time > edge + 450e-9) & (time < edge + 2e-6)
     assert np.max(np.abs(first[settled] - second[settled])) < 1e-9
     assert np.max(np.abs(first - second)) > 1e-3 * 10e-15 / stepped.fast.capacitance
@@ -213,3 +213,29 @@ def test_turn_residual_leaves_out_the_slope_curvature():
     before = ramp.top.offset < -5e-9
     assert np.max(np.abs(ramp.top.residual[before])) < 2e-5
     assert ramp.top.step == pytest.approx(-2e-3, abs=2e-5)
+
+
+def test_comparator_delay_follows_the_power_law_of_its_two_ramps():
+    comparator = model.Comparator(LOW, HIGH, 90e-9, 60e-9, step_kick(), step_kick(), slope=SLOPE,
+                                  steep_slope=1.1 * SLOPE, steep_delay_low=85e-9,
+                                  steep_delay_high=59e-9)
+    assert comparator.delay(False, -SLOPE) == pytest.approx(90e-9)
+    assert comparator.delay(True, 1.1 * SLOPE) == pytest.approx(59e-9)
+    power = np.log(85 / 90) / np.log(1.1)
+    assert comparator.delay(False, 1.05 * SLOPE) == pytest.approx(90e-9 * 1.05 ** power)
+    assert ideal(delay=50e-9).fast.comparator.delay(True, 2 * SLOPE) == 50e-9
+
+
+def test_a_steeper_ramp_shortens_the_delay_and_the_period():
+    slow = ideal(delay=80e-9)
+    quick = ideal(delay=80e-9)
+    quick.fast.comparator.slope = SLOPE
+    quick.fast.comparator.steep_slope = 1.1 * SLOPE
+    quick.fast.comparator.steep_delay_low = 70e-9
+    quick.fast.comparator.steep_delay_high = 70e-9
+    for generator in (slow, quick):
+        generator.fast.trim = model.Trim(reset=1.65, hold=np.linspace(0.5, 3.0, 11),
+                                         rising=1.1e-6 * np.ones(11), falling=1.1e-6 * np.ones(11),
+                                         rising_reset=1e-6, falling_reset=1e-6)
+    shorter = 4 * (80e-9 - quick.fast.comparator.delay(True, 1.1 * SLOPE))
+    assert free_period(slow) - free_period(quick) == pytest.approx(shorter, rel=1e-3)

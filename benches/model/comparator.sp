@@ -3,13 +3,14 @@ model block: tw_schmitt thresholds, delays, input charge and output edges at the
 .include params.spice
 .include cells.spice
 
-* params.spice: ibias, slope (V/s) and the ramp's turning times t1 t2 t3
+* params.spice: ibias, slope (V/s) and the ramp's turning times t1 to t5
 vsupply vdd 0 {vdd}
 ibias 0 nb {ibias}
 xdiode nb nb 0 0 sg13_hv_nmos w=2u l=4u
 
 * vint starts above vH, where only the low state exists
-vramp ramp 0 pwl(0 {0.7*vdd} {t1} {0.7*vdd} {t2} {0.1*vdd} {t3} {0.7*vdd})
+vramp ramp 0 pwl(0 {0.7*vdd} {t1} {0.7*vdd} {t2} {0.1*vdd} {t3} {0.7*vdd} {t4} {0.1*vdd}
++ {t5} {0.7*vdd})
 rramp ramp vint 1k
 
 * ammeter for the charge that the input draws from vint
@@ -24,7 +25,7 @@ xdut vdd 0 nb vint_pin 0 high 0 high fast fastb cmpo cmpob vinit tw_schmitt
 xloado cmpo 0 cap_cmim w=5e-6 l=5e-6 m=1
 xloadb cmpob 0 cap_cmim w=5e-6 l=5e-6 m=1
 
-.tran {tstep} {t3}
+.tran {tstep} {t5}
 
 .control
 set num_threads=1
@@ -43,6 +44,14 @@ echo "vl_v = $&vl_v"
 echo "vh_v = $&vh_v"
 echo "delay_l = $&delay_l"
 echo "delay_h = $&delay_h"
+meas tran tl2 when v(vint)=v(xdut.vp) fall=2
+meas tran tlo2 when v(cmpo)=$&half rise=2
+meas tran th2 when v(vint)=v(xdut.vp) rise=2
+meas tran tho2 when v(cmpo)=$&half fall=2
+let steep_delay_l = tlo2 - tl2
+let steep_delay_h = tho2 - th2
+echo "steep_delay_l = $&steep_delay_l"
+echo "steep_delay_h = $&steep_delay_h"
 echo "edge_rise = $&tlo"
 echo "edge_fall = $&tho"
 wrdata comparator.dat v(cmpo) v(vint) vkick#branch
