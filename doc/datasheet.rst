@@ -3,7 +3,7 @@ ribtriwave datasheet
 
 ribtriwave generates a triangle wave between 15% and 60% of its supply for the histogram self-test of a 10-bit SAR ADC. Its period, 10 us or 100 us, is calibrated against a reference clock of 32 cycles for each period. After lock the hold is frozen and the triangle runs free. The macro works from 3.0 to 3.6 V and from -40 to 125 C on IHP SG13G2.
 
-The core (tw_isrc, tw_integ and tw_bridge), the comparator tw_schmitt and the level shifters tw_lsup and tw_lsdn are drawn, and every whole-circuit run simulates their extracted netlists. The follower tw_follower is simulated from its schematic netlist (xschem), because its class-AB redesign is not drawn yet. The model takes its parameters from block runs of the same netlists at the same corner. Each table names the run that made it and whether its figures come from the model, the schematic or the extracted layout. Tables that name the CI run on commit ac4f76f describe the earlier circuit (class-A follower, 4.1 um fine Cs, 4.0 um C7, only tw_core drawn); the section Present circuit gives the figures of the circuit as it is now.
+Every analog cell is drawn: the core (tw_isrc, tw_integ and tw_bridge), the comparator tw_schmitt, the follower tw_follower and the level shifters tw_lsup and tw_lsdn. Every whole-circuit run simulates their extracted netlists, and the kit's buffer sg13g2_buf_2 that stands for the sequencer's output drivers is extracted from the kit's layout. The model takes its parameters from block runs of the same netlists at the same corner. Each table names the run that made it and whether its figures come from the model, the schematic or the extracted layout. The block benches (section Blocks) and some earlier tables name the commits they ran on, and those describe the circuit of that commit.
 
 Pins
 ----
@@ -141,82 +141,17 @@ Both lock and fail are raised by tw_seq on its clock, so without the reference c
 
 The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.257 V at the shortest untrimmed period, 2.349 V at the longest, calib_fast on the extracted core of the earlier circuit). Each fine share moves the period by at most 0.5% wherever the hold locks: with its 2.5 um plate and the 19.6 fF of wiring on its node, the fine Cs gives 0.373% at tt and 0.403% at ss_cold at the lock level (model bench, from the hold steps of the extracted core). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
 
-Present circuit
----------------
-
-The figures below are from single-bench runs (``signoff sim signoff/ribtriwave.toml BENCH --corner C``) on commit 352fee2 and later, with every cell but the follower extracted, and the crossing from ``sweeps/crossings.toml``. They were taken with other runs on the machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - ff_3v0_hot_wcs_0u9
-   * - calibrated period error, 10 us range (calib_fast)
-     - 0.325% to 0.327%
-     - 0.339% to 0.356%
-     - 0.104% to 0.106%
-     - 0.522% to 0.524%
-   * - reference periods to lock (calib_fast)
-     - 16.5
-     - 29.3
-     - 17.8
-     - 39.5
-   * - hold at lock (calib_fast)
-     - 1.740 V
-     - 1.755 V
-     - 1.756 V
-     - 1.874 V
-   * - histogram INL as recorded / at the worst of 16 positions (calib_fast)
-     - 0.147 / 0.154 LSB
-     - 0.124 / 0.204 LSB
-     - 0.160 / 0.196 LSB
-     - 0.208 / 0.223 LSB
-   * - swing at the follower output (calib_fast)
-     - 46.38%
-     - 46.36%
-     - 46.44%
-     - 46.54%
-   * - supply current after lock (calib_fast)
-     - 45.3 uA
-     - 37.3 uA
-     - 56.1 uA
-     - 44.5 uA
-   * - follower lag behind the fast ramp (follower_loop, schematic)
-     - 6.5 ns
-     - 7.6 ns
-     - 5.7 ns
-     - 8.3 ns
-   * - follower back within 0.2 mV after 2 pF connects, output near vL / near vH (follower_settle, schematic)
-     - 142 / 140 ns
-     - 113 / 115 ns
-     - 142 / 133 ns
-     - 187 / 166 ns
-   * - follower phase margin at 2 pF, worst of five input levels (follower_loop, schematic)
-     - 69.8 deg
-     - 70.6 deg
-     - 67.4 deg
-     - 66.0 deg
-
-The model at tt gives 0.356% to 0.442% in the 10 us range and 0.143% to 0.215% in the 100 us range, a histogram INL of 0.136 LSB (0.157 LSB at the worst position) and a fine step of 0.373%. calib_slow at tt gives 0.161% to 0.162%, and startup at ss_cold 27.5 us.
-
 Follower
-~~~~~~~~
+--------
 
-tw_follower is a two-stage Miller amplifier with a PMOS input pair in unity gain. The pair drives a folded cascode, and a floating class-AB control sets the quiescent current of the push-pull output from two translinear loops. Its bias comes from nb through two Widlar stages, so its currents rise with temperature and hold the unity-gain frequency, and with it the lag behind the ramp, within 5.7 to 8.3 ns over the corners and crossings run. It draws 24.9 to 29.6 uA at tt over the input range. The vertex correction C7 (a 2.1 um plate, about 7 fF, from the steering control to vint) cancels most of that lag at each turn in the 10 us range.
+tw_follower is a two-stage Miller amplifier with a PMOS input pair in unity gain. The pair drives a folded cascode, and a floating class-AB control sets the quiescent current of the push-pull output from two translinear loops. Its bias comes from nb through two Widlar stages, so its currents rise with temperature and hold the unity-gain frequency, and with it the lag behind the ramp, within 5.3 to 8.5 ns over the corners and crossings (extracted tw_follower, follower_loop). It draws 24.8 to 29.5 uA at tt over the input range (18.3 to 22.3 uA at ss_cold, 34.1 to 39.1 uA at ff_hot). The vertex correction C7 (a 2.1 um plate, about 7 fF, from the steering control to vint) cancels most of that lag at each turn in the 10 us range.
 
-The converter's sampling capacitor must be given at least 250 ns of acquisition time after it connects to the output: within that time the output is back within 0.2 mV of its track from either end of the range at every corner run (187 ns at the worst). A converter with a shorter acquisition time books its previous sample as nonlinearity.
-
-The block benches that hold no follower ran at every crossing of ``make crossings`` on the present circuit (tw_core and tw_schmitt extracted), each run exiting 0: delay at vL 81.2 to 107.1 ns (schmitt_delay), thresholds 14.98% to 14.99% and 60.00% to 60.01% of vdd, fast tap 14.28%, fine steps under 0.23% and coarse steps 0.96% to 2.63% of the period on the schematic of tw_bridge (bridge_step), a hold droop of at most 0.77 mV over 1.3 ms, and shifter delays of at most 4.2 ns. The runs of follower_settle, follower_loop, fixed_hold, vertex, model and calib_fast at the crossings are not made yet on the present circuit, apart from ff_3v0_hot_wcs_0u9 in the table above.
-
-``make mismatch-blocks`` with 30 samples at tt on the present circuit gives a delay at vL of 91.2 ns mean with a sigma of 7.2 ns (79.0 to 105.7 ns, extracted tw_schmitt), restart taps within 14.248% to 14.315% of vdd, and slopes of 0.282 to 0.309 V/us on the schematic ramp. bridge_step did not converge in 4 of its 30 samples (samples 9, 20, 23 and 27, time step too small at cmpo or in the transient operating point), against 1 of 30 with the sparse solver before. ``make mismatch-calib`` is not run on the present circuit.
+The converter's sampling capacitor must be given at least 250 ns of acquisition time after it connects to the output. Within that time the output is back within 0.2 mV of its track from either end of the range at every corner and crossing run (203 ns at the worst, at ff, 3.0 V, 125 C, wcs, 0.9 uA). A converter with a shorter acquisition time books its previous sample as nonlinearity.
 
 Characteristics
 ---------------
 
-The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The transistor rows are from the CI run of ``.ci/run`` on a clean clone of commit ac4f76f (``signoff run signoff/ribtriwave.toml``). Later commits change only the documents and the time-outs. It is called the CI run below. The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock.
+The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The figures are from the CI run of ``.ci/run`` on a clean clone of commit 6776670 (``signoff run signoff/ribtriwave.toml``), called the CI run below, with every analog cell and the kit's buffer sg13g2_buf_2 simulated from their extracted layouts. The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock. Rows marked as own are the project's, beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -229,170 +164,205 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
      - source
      - run
    * - function_typical, period_fast: calibrated period error, 10 us range
-     - 0.330%
-     - 0.306%
-     - 0.512%
+     - 0.299% to 0.301%
+     - 0.311% to 0.327%
+     - 0.066% to 0.067%
      - 2%
-     - extracted tw_core
+     - every cell extracted
      - calib_fast
    * - period_fast_mismatch: the same, 4 mismatch samples
-     - 0.125% to 0.382%
-     - 
-     - 
+     - 0.134% to 0.432%
+     -
+     -
      - 2%
-     - extracted tw_core
+     - every cell extracted
      - calib_fast
    * - period_slow: calibrated period error, 100 us range
-     - 0.517%
-     - 
-     - 
+     - 0.490% to 0.491%
+     -
+     -
      - 2%
-     - extracted tw_core
+     - every cell extracted
      - calib_slow
    * - period_slow_model: calibrated period error, 100 us range
-     - 0.523% to 0.596%
-     - 0.622% to 0.699%
-     - 0.357% to 0.437%
-     - 2% (stretch 0.7%)
+     - 0.114% to 0.187%
+     - 0.234% to 0.311%
+     - 0.170% to 0.251%
+     - 2%
      - model
      - model
-   * - calibrated period error, 10 us range, outside the rows
-     - 0.038% to 0.125%
-     - 0.466% to 0.557%
-     - 0.340% to 0.424%
-     - 
+   * - calibrated period error, 10 us range, of the model
+     - 0.309% to 0.396%
+     - 0.281% to 0.373%
+     - 0.220% to 0.305%
+     -
      - model
      - model
    * - lock_time: reference periods from reset release to lock, 10 us range
+     - 16.5
+     - 28.0
      - 15.2
-     - 26.7
-     - 13.9
      - 128
-     - extracted tw_core
+     - every cell extracted
      - calib_fast
    * - lock_time_mismatch: the same, 4 mismatch samples
-     - 12.6 to 16.5
-     - 
-     - 
+     - 12.6 to 22.9
+     -
+     -
      - 128
-     - extracted tw_core
+     - every cell extracted
      - calib_fast
    * - lock_error: error of the first period after lock, 10 us range
-     - 0.329%
-     - 0.305%
-     - 0.511%
+     - 0.299%
+     - 0.311%
+     - 0.066%
      - 2%
-     - extracted tw_core
+     - every cell extracted
      - calib_fast
    * - slope: deviation from the best-fit line, central 90%, share of the swing
-     - 0.0145%
-     - 0.0148%
-     - 0.0157%
+     - 0.0128%
+     - 0.0131%
+     - 0.0136%
      - 0.05%
-     - extracted tw_core
+     - every cell extracted
      - calib_fast
    * - swing: swing at out, share of vdd
-     - 45.80%
-     - 45.81%
-     - 45.81%
+     - 46.38%
+     - 46.36%
+     - 46.45%
      - 43% to 49%
-     - extracted tw_core
+     - every cell extracted
      - calib_fast
-   * - inl: histogram INL, worse range (10 us)
-     - 0.229 LSB
+   * - inl: histogram INL of the model, worse range (10 us)
      - 0.126 LSB
-     - 0.198 LSB
-     - 0.5 LSB (stretch 0.25)
-     - model
-     - model
-   * - histogram INL, 100 us range
-     - 0.044 LSB
-     - 0.052 LSB
-     - 0.061 LSB
+     - 0.159 LSB
+     - 0.217 LSB
      - 0.5 LSB
      - model
      - model
+   * - inl_any_position_model: the same at the worst of 16 positions within a code
+     - 0.206 LSB
+     - 0.190 LSB
+     - 0.244 LSB
+     - 0.5 LSB (own row)
+     - model
+     - model
+   * - fine_step_model: period change of one fine share at the lock level
+     - 0.375%
+     - 0.408%
+     - 0.354%
+     - 0.5% (own row)
+     - model
+     - model
+   * - histogram INL of the model, 100 us range
+     - 0.061 LSB
+     - 0.054 LSB
+     - 0.073 LSB
+     -
+     - model
+     - model
    * - supply_current: vdd, vddd and bias after lock, 10 us range
-     - 38.5 uA
-     - 37.1 uA
-     - 40.0 uA
-     - 60 uA at tt
-     - extracted tw_core
+     - 45.2 uA
+     - 37.2 uA
+     - 56.0 uA
+     - 60 uA (at tt)
+     - every cell extracted
      - calib_fast
-   * - follower_stability: phase margin, 2 pF / 0.2 pF
-     - 77.8 / 106 deg
-     - 82.7 / 116 deg
-     - 71.8 / 96.9 deg
+   * - follower_stability: phase margin, 2 pF / 0.2 pF, least of five input levels
+     - 67.9 / 87.7 deg
+     - 68.7 / 83.2 deg
+     - 66.2 / 100.0 deg
      - 60 deg
-     - schematic
+     - extracted tw_follower
+     - follower_loop
+   * - follower_settling: back within 0.2 mV after 2 pF at the far end connects, near vL / near vH
+     - 159.8 / 156.5 ns
+     - 140.1 / 136.6 ns
+     - 160.7 / 152.7 ns
+     - 250 ns (own row)
+     - extracted tw_follower
+     - follower_settle
+   * - follower lag behind the fast ramp
+     - 6.65 ns
+     - 7.75 ns
+     - 5.83 ns
+     -
+     - extracted tw_follower
      - follower_loop
    * - startup: supply at 90% to the fourth comparator transition
-     - 23.4 us
-     - 26.6 us
-     - 21.3 us
+     - 23.9 us
+     - 27.5 us
+     - 21.5 us
      - 60 us
-     - extracted tw_core
+     - every cell extracted
      - startup
    * - model_agreement: model against transistors, mean calibrated period, 10 us range
-     - 0.229%
-     - 0.225%
-     - 0.147%
+     - 0.071%
+     - 0.027%
+     - 0.179%
      - 1%
-     - model and extracted tw_core
+     - model and every cell extracted
      - agreement
    * - sequencer_bench, sequencer_reset: failed checks, unknown outputs
-     - 0, 0
-     - 
-     - 
-     - 0, 0
-     - RTL in Icarus
+     - 0 / 0
+     -
+     -
+     - 0
+     - RTL
      - seq
    * - flow_violations: routing violations
      - 0
-     - 
-     - 
+     -
+     -
      - 0
      - routed tw_seq
      - flow
    * - flow_slack_slow, flow_slack_fast: worst slack, 5% derate
-     - +0.318 ns (slow Liberty), +0.102 ns (fast Liberty)
-     - 
-     - 
+     - +0.318 / +0.102 ns
+     -
+     -
      - 0 ns
      - routed tw_seq
      - flow
    * - hold voltage at lock, 10 us range
-     - 1.729 V
-     - 1.746 V
-     - 1.749 V
-     - 
-     - extracted tw_core
+     - 1.740 V
+     - 1.755 V
+     - 1.755 V
+     -
+     - every cell extracted
      - calib_fast
    * - histogram INL and DNL of the transistor record, 10 us range (hist_inl_lsb, hist_dnl_lsb)
-     - 0.224, 0.211 LSB
-     - 0.129, 0.046 LSB
-     - 0.160, 0.148 LSB
-     - 
-     - extracted tw_core
+     - 0.132 / 0.131 LSB
+     - 0.169 / 0.088 LSB
+     - 0.192 / 0.071 LSB
+     -
+     - every cell extracted
+     - calib_fast
+   * - inl_any_position: histogram INL of the transistor record at the worst of 16 positions
+     - 0.179 LSB
+     - 0.225 LSB
+     - 0.234 LSB
+     - 0.5 LSB (own row)
+     - every cell extracted
      - calib_fast
    * - histogram INL of the transistor record, 100 us range
-     - 0.049 LSB
-     - 
-     - 
-     - 
-     - extracted tw_core
+     - 0.048 LSB
+     -
+     -
+     -
+     - every cell extracted
      - calib_slow
    * - untrimmed period, hold at half the supply
-     - 1.058 Tref
-     - 1.207 Tref
-     - 0.964 Tref
+     - 1.066 Tref
+     - 1.216 Tref
+     - 0.971 Tref
      - 0.75 to 1.5 Tref
-     - extracted tw_core
+     - every cell extracted
      - startup
-   * - change of the net integrator current over vint 0.42 to 1.83 V (tw_core alone)
-     - 0.042%
-     - 0.035%
-     - 0.071%
+   * - net_current: change of the net integrator current over vint 0.42 to 1.83 V (tw_core alone)
+     -
+     -
+     - 0.071% (worst)
      - 0.3%
      - extracted tw_core
      - core_slope (``signoff/tw_core.toml``)
@@ -441,56 +411,56 @@ The model's figures, from the bench model in the CI run:
      - ss_cold
      - ff_hot
    * - calibrated period error, 100 us range, 13 periods
-     - 0.523% to 0.596%
-     - 0.622% to 0.699%
-     - 0.357% to 0.437%
+     - 0.114% to 0.187%
+     - 0.234% to 0.311%
+     - 0.170% to 0.251%
    * - calibrated period error, 10 us range, 13 periods
-     - 0.038% to 0.125%
-     - 0.466% to 0.557%
-     - 0.340% to 0.424%
+     - 0.309% to 0.396%
+     - 0.281% to 0.373%
+     - 0.220% to 0.305%
    * - histogram INL, 10 us range, with the noise estimate / without
-     - 0.229 / 0.323 LSB
-     - 0.126 / 0.111 LSB
-     - 0.198 / 0.192 LSB
+     - 0.126 / 0.103 LSB
+     - 0.159 / 0.159 LSB
+     - 0.217 / 0.205 LSB
    * - histogram INL, 100 us range, with the noise estimate / without
-     - 0.044 / 0.037 LSB
-     - 0.052 / 0.035 LSB
-     - 0.061 / 0.075 LSB
-   * - worst INL over the record's position within a code, 10 us / 100 us
-     - 0.229 / 0.074 LSB
-     - 0.165 / 0.074 LSB
-     - 0.417 / 0.106 LSB
+     - 0.061 / 0.047 LSB
+     - 0.054 / 0.039 LSB
+     - 0.073 / 0.080 LSB
+   * - worst INL over 16 positions within a code, 10 us / 100 us
+     - 0.206 / 0.068 LSB
+     - 0.190 / 0.067 LSB
+     - 0.244 / 0.116 LSB
    * - reference periods to lock, 10 us / 100 us
-     - 16.4 / 11.3
-     - 26.7 / 25.4
+     - 16.4 / 12.6
+     - 27.9 / 27.9
      - 13.8 / 15.1
    * - hold at lock, 10 us / 100 us
-     - 1.733 / 1.705 V
-     - 1.745 / 1.725 V
-     - 1.750 / 1.721 V
+     - 1.739 / 1.706 V
+     - 1.756 / 1.726 V
+     - 1.760 / 1.712 V
    * - fine step at the lock level, share of the period, 10 us / 100 us
-     - 0.566% / 0.567%
-     - 0.626% / 0.620%
-     - 0.511% / 0.521%
+     - 0.375% / 0.372%
+     - 0.408% / 0.399%
+     - 0.345% / 0.354%
    * - period sigma from current-source noise, 10 us / 100 us (estimate)
      - 564 / 463 ppm
      - 593 / 488 ppm
      - 547 / 439 ppm
    * - hold droop over the 13 frozen periods, 10 us / 100 us
+     - 0 / -0.008 mV
      - 0 / 0 mV
-     - 0 / 0 mV
-     - 0.021 / 0.210 mV
+     - 0.021 / 0.220 mV
    * - CPU time of the block runs, every core busy
-     - 153 s
-     - 243 s
-     - 146 s
+     - 853 s
+     - 1835 s
+     - 804 s
 
 The droop reads 0 at tt and ss_cold, below what the 60 us frozen run resolves. The period errors of both ranges sit within half a fine step of Tref, and where the hold lands in its dither decides the sign and size.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench agreement runs calib_fast's whole circuit (extracted core, from the hold reset through lock and 13 frozen periods) beside the model's 10 us range at the same corner, and prints the difference of their mean calibrated periods (period_diff_pct). The histograms compare the model without its noise estimate, because the transistor record has none. The figures are from the bench agreement in the CI run.
+The bench agreement runs calib_fast's whole circuit (every analog cell extracted, from the hold reset through lock and 13 frozen periods) beside the model's 10 us range at the same corner, and prints the difference of their mean calibrated periods (period_diff_pct). The histograms compare the model without its noise estimate, because the transistor record is noiseless. The figures are from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -499,40 +469,42 @@ The bench agreement runs calib_fast's whole circuit (extracted core, from the ho
      - tt
      - ss_cold
      - ff_hot
-   * - mean calibrated period error, model / extracted core
-     - +0.100% / +0.328%
-     - +0.530% / +0.305%
-     - -0.364% / -0.511%
+   * - mean calibrated period error, model / circuit
+     - +0.371% / +0.300%
+     - +0.346% / +0.319%
+     - -0.245% / -0.066%
    * - period_diff_pct (limit 1%)
-     - 0.229%
-     - 0.225%
-     - 0.147%
-   * - reference periods to lock, model / extracted core
-     - 16.4 / 15.2
-     - 26.7 / 26.7
-     - 13.8 / 13.9
-   * - hold at lock, model / extracted core
-     - 1.7328 / 1.7286 V
-     - 1.7447 / 1.7455 V
-     - 1.7499 / 1.7492 V
-   * - histogram INL, model / extracted core (hist_inl_lsb of calib_fast)
-     - 0.323 / 0.224 LSB
-     - 0.111 / 0.129 LSB
-     - 0.192 / 0.160 LSB
-   * - histogram DNL, model / extracted core
-     - 0.289 / 0.211 LSB
-     - 0.040 / 0.046 LSB
-     - 0.163 / 0.148 LSB
-   * - worst INL over the record's position within a code, model / extracted core
-     - 0.323 / 0.284 LSB
-     - 0.144 / 0.213 LSB
-     - 0.403 / 0.630 LSB
+     - 0.071%
+     - 0.027%
+     - 0.179%
+   * - reference periods to lock, model / circuit
+     - 16.4 / 16.5
+     - 27.9 / 28.0
+     - 13.8 / 15.2
+   * - hold at lock, model / circuit
+     - 1.7389 / 1.7400 V
+     - 1.7557 / 1.7552 V
+     - 1.7599 / 1.7549 V
+   * - histogram INL, model / circuit (hist_inl_lsb of calib_fast)
+     - 0.103 / 0.132 LSB
+     - 0.159 / 0.169 LSB
+     - 0.205 / 0.192 LSB
+   * - histogram DNL, model / circuit
+     - 0.081 / 0.131 LSB
+     - 0.052 / 0.088 LSB
+     - 0.070 / 0.071 LSB
+   * - worst INL over 16 positions within a code, model / circuit
+     - 0.188 / 0.179 LSB
+     - 0.175 / 0.225 LSB
+     - 0.235 / 0.234 LSB
+   * - largest code-by-code difference of the INL curves (inl_curve_diff_lsb), at code
+     - 0.079 LSB, 145
+     - 0.050 LSB, 148
+     - 0.042 LSB, 187
 
-The model locks within 4.3 mV of the whole circuit's hold voltage at tt and within 1 mV at ss_cold and ff_hot. At tt, where the periods differ most, the two hold levels lie either side of one dither step.
+The model locks within 5 mV of the whole circuit's hold voltage at every corner. At ff_hot the model locks 1.4 periods earlier, on a hold 5 mV higher, and its mean period lies 0.18% below the circuit's, about half a fine step.
 
-The histogram INL of one record is set by the end codes beside the vertices, which are covered only partly and collect the dwell of the turn. At tt the model's peak of each period lies between 1.98850 and 1.98864 V, against 1.98855 V in the transistor record, on both sides of the start of code 617 at 1.98838 V. The model's valleys lie between 0.47680 and 0.47694 V, 0.3 to 0.4 mV below the transistor record's 0.47723 V and just below the start of code 148 at 0.47695 V. The model therefore counts code 148 as covered, and its dwell (DNL 0.29 LSB) sets the model's INL of 0.323 LSB, against 0.224 LSB on the transistors, which do not count that code. The single-record INL of model and transistors differ by at most 0.1 LSB at each corner (0.099 LSB at tt). Moved through one code in eighths of an LSB, the worst INL differs by more: 0.403 LSB on the model against 0.630 LSB on the transistors at ff_hot, where the transistors' top code then collects a DNL of 0.59 LSB from the dwell at the peak. The follower's response is not the missing term: its delay at 15%, 37.5% and 60% of vdd is 30.2, 29.9 and 29.9 ns at ff_hot. Which term the model lacks at the turn at ff_hot is not found yet. The rows hold the single-record INL of the model, as the specification sets it.
-
-The bench agreement also compares the two INL curves code by code over the codes that both records keep (inl_curve_diff_lsb). With the comparator's measured input charge and its kick as it flows, the largest difference is 0.031 LSB at tt, 0.055 LSB at ss_cold and 0.036 LSB at ff_hot, and 0.085 LSB at ff_3v0_hot_wcs_0u9 (``signoff sim`` of the bench agreement on commit 0335e0d, outside the CI run; the model without those terms gave 0.071, 0.107, 0.067 and 0.111 LSB). The same runs give period_diff_pct of 0.043%, 0.079%, 0.117% and 0.006%, and the model locks within 2 mV of the whole circuit's hold voltage at each of them.
+The two INL curves differ by less than 0.1 LSB at every code that both records keep. The model takes the comparator's delay against the slope at which vint approaches each threshold, from two ramps of its block run, because the calibrated triangle runs about 3% steeper than the block run's ramp and the delay at vL falls with the slope. Without that term the curves differed by 0.115 LSB at code 145 at tt (design notes, Comparator delay on the calibrated ramp). The agreement bench was not run outside the three corners on the present model.
 
 Blocks
 ------
@@ -614,101 +586,90 @@ The block figures below are from ``make blocks`` on commit e496bb5, which runs e
 Crossings
 ---------
 
-``make crossings`` runs every block bench once at the crossings of the ranges: slow transistors at 3.6 V and -40 C, fast ones at 3.0 V and 125 C, each with the passives (res, cap, hbt) at both of their corners and the bias current at 0.9 and 1.1 uA, and at the two crossings that set the trim extremes. The longest untrimmed period comes with slow transistors at 3.6 V, wcs passives and 0.9 uA at 125 C (trim_long), the shortest with fast transistors at 3.0 V, bcs passives and 1.1 uA at -40 C (trim_short), as isrc_trim and schmitt_delay at both temperatures show. The figures below are from the run on commit e496bb5, on the schematic netlists of the blocks. All 90 runs finished, and no block stops working or misses a budget of the architecture at any crossing: the comparator delay at vL stays within 40 to 120 ns, the untrimmed period within 0.75 to 1.5 Tref, the follower's phase margin above 60 deg, and the shifters' delay under 100 ns. The untrimmed period and the hold level for Tref come from fixed_hold, a free-running loop at a fixed hold voltage.
+``make crossings`` runs every block bench, the vertex bench, the model and calib_fast once at the crossings of the ranges: slow transistors at 3.6 V and -40 C, fast ones at 3.0 V and 125 C, each with the passives (res, cap, hbt) at both of their corners and the bias current at 0.9 and 1.1 uA, and at the two crossings that set the trim extremes. The longest untrimmed period comes with slow transistors at 3.6 V, wcs passives and 0.9 uA at 125 C (trim_long), the shortest with fast transistors at 3.0 V, bcs passives and 1.1 uA at -40 C (trim_short). The runs are on nominal devices, with every analog cell and the kit's buffer extracted (commit 4b45649 for the circuit benches, whose netlists, layouts and decks are unchanged since). All 110 runs of the circuit benches exited 0, and no block misses a budget of the architecture at any crossing: the comparator delay at vL stays within 40 to 120 ns, the untrimmed period within 0.75 to 1.5 Tref and the follower's phase margin above 60 deg. The untrimmed period and the hold level for Tref come from fixed_hold, a free-running loop at a fixed hold voltage, and the follower figures are the worst of five input levels (phase margin) and of both ends of the range (settling).
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
      - delay at vL (ns)
-     - I, 10 us range, hold at half the supply (uA)
      - untrimmed period (Tref)
      - hold for Tref (V)
-     - follower phase margin at 2 pF (deg) / unity gain (MHz)
-     - tw_lsup delay, rise / fall (ns)
+     - follower phase margin at 2 pF (deg)
+     - follower lag (ns)
      - follower settling after the 2 pF connects (ns)
    * - ss, 3.6 V, -40 C, wcs, 0.9 uA
-     - 81.4
-     - 1.865
-     - 1.172
-     - 1.983
-     - 81.4 / 5.98
-     - 0.87 / 1.97
-     - 529
+     - 94.6
+     - 1.181
+     - 1.992
+     - 69.9
+     - 7.5
+     - 135
    * - ss, 3.6 V, -40 C, wcs, 1.1 uA
-     - 75.2
-     - 2.094
-     - 1.044
-     - 1.856
-     - 84.2 / 7.32
-     - 0.87 / 1.97
-     - 451
-   * - ss, 3.6 V, -40 C, bcs, 0.9 uA
-     - 81.3
+     - 87.5
+     - 1.052
      - 1.865
-     - 0.965
-     - 1.759
-     - 74.2 / 6.82
-     - 0.87 / 1.97
-     - 461
+     - 69.0
+     - 7.4
+     - 134
+   * - ss, 3.6 V, -40 C, bcs, 0.9 uA
+     - 94.5
+     - 0.973
+     - 1.768
+     - 68.3
+     - 5.4
+     - 111
    * - ss, 3.6 V, -40 C, bcs, 1.1 uA
-     - 75.1
-     - 2.094
-     - 0.860
-     - 1.595
-     - 76.7 / 8.13
-     - 0.87 / 1.97
-     - 397
+     - 87.4
+     - 0.867
+     - 1.605
+     - 67.2
+     - 5.3
+     - 110
    * - ff, 3.0 V, 125 C, wcs, 0.9 uA
-     - 85.8
-     - 1.501
-     - 1.217
-     - 1.821
-     - 76.5 / 3.70
-     - 0.90 / 2.41
-     - 511
+     - 98.7
+     - 1.226
+     - 1.834
+     - 66.1
+     - 8.5
+     - 203
    * - ff, 3.0 V, 125 C, wcs, 1.1 uA
-     - 78.9
-     - 1.728
-     - 1.058
-     - 1.608
-     - 79.0 / 4.43
-     - 0.90 / 2.41
-     - 444
+     - 90.7
+     - 1.066
+     - 1.622
+     - 66.0
+     - 8.3
+     - 198
    * - ff, 3.0 V, 125 C, bcs, 0.9 uA
-     - 85.7
-     - 1.501
-     - 1.003
-     - 1.504
-     - 70.8 / 4.38
-     - 0.90 / 2.41
-     - 514
+     - 98.6
+     - 1.011
+     - 1.518
+     - 64.9
+     - 6.1
+     - 168
    * - ff, 3.0 V, 125 C, bcs, 1.1 uA
-     - 78.9
-     - 1.728
-     - 0.871
-     - 1.203
-     - 72.6 / 5.17
-     - 0.90 / 2.41
-     - 379
+     - 90.7
+     - 0.879
+     - 1.221
+     - 64.9
+     - 6.0
+     - 165
    * - trim_long: ss, 3.6 V, 125 C, wcs, 0.9 uA
-     - 92.5
-     - 1.639
-     - 1.335
-     - 2.305
-     - 75.7 / 3.59
-     - 0.91 / 2.37
-     - 578
+     - 107.1
+     - 1.346
+     - 2.321
+     - 67.0
+     - 8.5
+     - 200
    * - trim_short: ff, 3.0 V, -40 C, bcs, 1.1 uA
-     - 70.3
-     - 1.853
-     - 0.811
-     - 1.190
-     - 77.4 / 8.50
-     - 0.88 / 2.02
-     - 341
+     - 81.2
+     - 0.817
+     - 1.202
+     - 67.2
+     - 5.3
+     - 134
 
-calib_fast at the two trim extremes, on the extracted core (``signoff sim sweeps/crossings.toml calib_fast``, commit e496bb5):
+calib_fast at every crossing, from the hold reset through lock and 13 frozen periods. The worst-position INL moves the frozen record through 16 positions within one code. The vertex bench runs the same loop free at the hold reset level.
 
 .. list-table::
    :header-rows: 1
@@ -716,28 +677,91 @@ calib_fast at the two trim extremes, on the extracted core (``signoff sim sweeps
    * - crossing
      - periods to lock
      - period error
-     - slope deviation
      - hold at lock
      - hist_inl_lsb
-   * - trim_long
-     - 43.4
-     - 0.536%
-     - 0.0189%
-     - 2.349 V
-     - 0.370
-   * - trim_short
-     - 28.0
-     - 0.357%
-     - 0.0145%
-     - 1.257 V
-     - 0.456
+     - worst of 16 positions (LSB)
+     - vertex bench, worst of 16 positions (LSB)
+   * - ss, 3.6 V, -40 C, wcs, 0.9 uA
+     - 24.2
+     - 0.360% to 0.382%
+     - 2.022 V
+     - 0.126
+     - 0.204
+     - 0.115
+   * - ss, 3.6 V, -40 C, wcs, 1.1 uA
+     - 17.8
+     - 0.252% to 0.269%
+     - 1.900 V
+     - 0.161
+     - 0.162
+     - 0.130
+   * - ss, 3.6 V, -40 C, bcs, 0.9 uA
+     - 10.1
+     - 0.155% to 0.179%
+     - 1.808 V
+     - 0.149
+     - 0.164
+     - 0.129
+   * - ss, 3.6 V, -40 C, bcs, 1.1 uA
+     - 17.8
+     - 0.195% to 0.212%
+     - 1.658 V
+     - 0.146
+     - 0.146
+     - 0.136
+   * - ff, 3.0 V, 125 C, wcs, 0.9 uA
+     - 39.5
+     - 0.501% to 0.502%
+     - 1.873 V
+     - 0.260
+     - 0.260
+     - 0.212
+   * - ff, 3.0 V, 125 C, wcs, 1.1 uA
+     - 24.2
+     - 0.347% to 0.348%
+     - 1.671 V
+     - 0.203
+     - 0.249
+     - 0.221
+   * - ff, 3.0 V, 125 C, bcs, 0.9 uA
+     - 17.8
+     - 0.488% to 0.490%
+     - 1.570 V
+     - 0.226
+     - 0.255
+     - 0.235
+   * - ff, 3.0 V, 125 C, bcs, 1.1 uA
+     - 30.6
+     - 0.052% to 0.054%
+     - 1.303 V
+     - 0.227
+     - 0.247
+     - 0.252
+   * - trim_long: ss, 3.6 V, 125 C, wcs, 0.9 uA
+     - 48.5
+     - 0.488% to 0.490%
+     - 2.365 V
+     - 0.130
+     - 0.246
+     - 0.188
+   * - trim_short: ff, 3.0 V, -40 C, bcs, 1.1 uA
+     - 29.3
+     - 0.179% to 0.180%
+     - 1.265 V
+     - 0.152
+     - 0.158
+     - 0.165
 
-bridge_step gives the hold steps at 1.13 and 2.31 V, the ends of the lock range on the schematic. Where the hold locks, the largest fine step is 0.26% of the period up at 1.13 V (trim_short) and 0.37% down at 2.31 V (trim_long), inside 0.5%. At 2.31 V on the cold crossings and at trim_short the down step reaches 0.49% to 0.54%, at a level where the hold does not lock there. The coarse step runs from 1.08% to 2.94% of the period, wider than the planned 1.5% to 2.5%. The droop of a frozen hold over 1.3 ms is at most 0.16 mV. The release offset of integ_ramp (vint at the release against its fitted ramp) is +10.9 to +13.1 mV at the crossings and includes the step of C7.
+The worst-position INL stays within 0.26 LSB at every crossing (0.5 LSB allowed), and the acquisition time of 250 ns covers the slowest settling (203 ns at ff, 3.0 V, 125 C, wcs, 0.9 uA). The shifters' delays are at most 4.15 ns (tw_lsup falling) at every crossing.
+
+The model at the crossings is not shown on the present model. On commit 4b45649, before the model took the comparator delay against the ramp's slope, it gave a fine step at the lock level of 0.512% at ss, 3.6 V, -40 C, bcs, 0.9 uA, over the 0.5% of the project's row, and 0.491% at the same crossing with wcs passives, because the trim gain is highest cold (84 to 89 %/V at the hold for Tref). It stopped at ff, 3.0 V, 125 C, wcs, 1.1 uA on a comparator record whose vint is not monotonic on a ramp. Its rerun on the present model, with the block runs one at a time, passed the bench's 30 min time-out at the cold crossings. These runs are listed as open.
+
+bridge_step gives the hold steps of the schematic tw_bridge, without the wiring of the drawn core, at 1.13 and 2.31 V, the ends of the lock range. The fine steps are 0.04% to 0.22% of the period and the coarse steps 0.96% to 2.63%. The drawn core's wiring on cs roughly triples the fine step, so the fine step that counts is the model's, taken from the extracted core at the lock level. The droop of a frozen hold over 1.3 ms is at most 0.77 mV (fast, hot crossings).
 
 Mismatch
 --------
 
-``make mismatch`` runs schmitt_delay, integ_ramp and bridge_step with 30 mismatch samples at tt and calib_fast with 16, each sample with its own fixed seed. The figures are from the run on commit e496bb5, except bridge_step, which was run again on commit 25d6856 after its operating points were mended. The block benches simulate the schematic netlists, and calib_fast the extracted tw_core. One bridge_step sample of 30 (seed 1) still stops in its operating point with "timestep too small" at cmpo, and is listed as a miss. The rising slope of integ_ramp depends on how well 2I matches twice I, so the duty cycle spreads by about 3% (sigma), while the period is calibrated and each slope stays straight.
+``make mismatch`` runs schmitt_delay, integ_ramp and bridge_step with 30 mismatch samples at tt and calib_fast with 16, each sample with its own fixed seed. The figures are from the runs on commit 4b45649 (the blocks and calib_fast) and dec327d (bridge_step again, on its committed deck), whose netlists and layouts are those of the CI run. schmitt_delay simulates the extracted tw_schmitt, integ_ramp and bridge_step the schematics of tw_integ and tw_bridge, and calib_fast the whole circuit with every analog cell extracted. bridge_step stops in 4 of its 30 samples (samples 9, 20, 23 and 27), three in the operating points of its trim gain on a singular matrix inside an rppd unit of tw_bridge, and sample 9 with a time step too small at cmpo. These are listed misses, and the bridge_step rows come from the 26 samples that ran.
 
 .. list-table::
    :header-rows: 1
@@ -748,90 +772,97 @@ Mismatch
      - least
      - greatest
    * - schmitt_delay: delay at vL, 30 samples
-     - 81.3 ns
-     - 6.2 ns
-     - 69.1 ns
      - 91.2 ns
+     - 7.2 ns
+     - 79.0 ns
+     - 105.7 ns
    * - schmitt_delay: thresholds, share of vdd
-     - 14.983%, 60.003%
-     - 0.010%, 0.027%
-     - 14.964%, 59.941%
-     - 15.000%, 60.066%
+     - 14.984%, 60.002%
+     - 0.008%, 0.020%
+     - 14.969%, 59.960%
+     - 14.996%, 60.040%
    * - schmitt_delay: fast restart tap, share of vdd
-     - 14.281%
-     - 0.019%
-     - 14.245%
-     - 14.333%
+     - 14.279%
+     - 0.018%
+     - 14.248%
+     - 14.315%
    * - schmitt_delay: charge into vint at the vL and vH trips
-     - -5.23, +7.36 fC
-     - 0.06, 0.04 fC
-     - -5.36, +7.28 fC
-     - -5.13, +7.45 fC
+     - -4.23, +5.70 fC
+     - 0.03, 0.03 fC
+     - -4.27, +5.66 fC
+     - -4.17, +5.76 fC
    * - integ_ramp: rising slope
-     - 0.296 V/us
+     - 0.297 V/us
      - 0.008 V/us
-     - 0.282 V/us
+     - 0.283 V/us
      - 0.309 V/us
    * - integ_ramp: rising against falling slope
      - 1.004
      - 0.029
      - 0.934
      - 1.064
-   * - integ_ramp: ramp at the release against its fitted line
-     - 11.92 mV
+   * - integ_ramp: ramp at the release against its fitted line, with the step of C7
+     - 2.24 mV
      - 0.06 mV
-     - 11.80 mV
-     - 12.04 mV
-   * - bridge_step: fine step up at 1.13 V, 29 of 30 samples
-     - 0.262%
-     - 0.008%
-     - 0.241%
-     - 0.281%
+     - 2.12 mV
+     - 2.35 mV
+   * - bridge_step: fine step up at 1.13 V, 26 of 30 samples
+     - 0.108%
+     - 0.002%
+     - 0.104%
+     - 0.112%
    * - bridge_step: fine step down at 2.31 V
-     - 0.447%
-     - 0.007%
-     - 0.430%
-     - 0.461%
+     - 0.184%
+     - 0.003%
+     - 0.178%
+     - 0.189%
    * - bridge_step: coarse step up at 1.13 V, down at 2.31 V
-     - 1.41%, 2.44%
-     - 0.04%, 0.04%
-     - 1.31%, 2.35%
-     - 1.52%, 2.52%
+     - 1.27%, 2.19%
+     - 0.03%, 0.03%
+     - 1.22%, 2.13%
+     - 1.31%, 2.26%
    * - bridge_step: trim gain at 1.13 and 2.31 V
-     - 43.5, 70.5 %/V
-     - 1.3, 1.1 %/V
-     - 40.4, 67.8 %/V
-     - 46.7, 72.7 %/V
+     - 43.6, 70.6 %/V
+     - 0.9, 1.0 %/V
+     - 41.8, 68.7 %/V
+     - 45.2, 72.7 %/V
    * - calib_fast: calibrated period error, 16 samples
-     - 0.289%
-     - 0.119%
-     - 0.042%
-     - 0.487%
+     - 0.299%
+     - 0.093%
+     - 0.134%
+     - 0.478%
    * - calib_fast: reference periods to lock
-     - 14.6
-     - 1.5
-     - 12.6
-     - 17.8
+     - 16.0
+     - 3.4
+     - 11.4
+     - 22.9
    * - calib_fast: slope deviation, share of the swing
-     - 0.0088%
+     - 0.0072%
      - 0.0050%
-     - 0.0030%
-     - 0.0154%
+     - 0.0014%
+     - 0.0133%
    * - calib_fast: hold at lock
-     - 1.737 V
-     - 0.027 V
-     - 1.700 V
-     - 1.778 V
+     - 1.739 V
+     - 0.033 V
+     - 1.689 V
+     - 1.800 V
    * - calib_fast: supply current
-     - 38.4 uA
-     - 1.0 uA
-     - 36.0 uA
+     - 45.4 uA
+     - 2.0 uA
      - 40.8 uA
+     - 48.5 uA
    * - calib_fast: hist_inl_lsb
-     - 0.191
-     - 0.105
-     - 0.059
-     - 0.413
+     - 0.173
+     - 0.024
+     - 0.140
+     - 0.219
+   * - calib_fast: worst of 16 positions
+     - 0.191 LSB
+     - 0.025 LSB
+     - 0.159 LSB
+     - 0.257 LSB
+
+Over the 16 calib_fast samples the worst-position INL stays within 0.26 LSB and the calibrated period error within 0.48%.
 
 Sequencer
 ---------

@@ -236,3 +236,9 @@ Crossings with mismatch samples
 
 Comparator delay on the calibrated ramp
    With the class-AB follower the model's INL curve and the whole circuit's differed by 0.115 LSB at code 145, the first code above the valley, at tt (bench agreement, extracted core). The model's valleys lay at 144.82 LSB and the transistors' at 144.99 LSB, so the turn's rounding fell mostly in the dropped code 144 in the model and in code 145 in the circuit, which got 140 and 156 samples against a mean of 138. The offset was already in vint, where the slopes' fitted lines met 0.59 mV lower in the model than in a calib_fast record with vint saved, while the follower's offset was 0.38 mV in both. The comparator run ramps vint at 0.9 vdd per period (0.297 V/us at tt), but the calibrated triangle runs at 0.305 V/us, and the comparator decides sooner on the steeper ramp, because its overdrive grows faster. The comparator run now adds a second fall and rise 10% steeper, and the model takes each delay from the power law through the two runs at the slope with which vint approaches the threshold. At tt the delay at vL is 93.0 ns at 0.297 V/us and 89.7 ns at 0.327 V/us, and at vH 60.8 and 60.3 ns. The largest difference is then 0.079 LSB at code 145 at tt and 0.050 LSB at code 148 at ss_cold, where it was 0.050 LSB before. The model's valley still lies 0.27 mV below the transistors', and its peak 0.3 mV above. In the whole circuit cmpo crosses half supply 91.5 ns after vint crosses vL and 60.1 ns after it crosses vH, where the model now gives 92.1 and 60.7 ns. The comparator's bias differs as well: the core's mirrors set nb 4.1 mV above the diode at ibias that the comparator run uses (about 3.5% more current at tt), and with nb taken from an extracted core in the comparator run the delays at 0.297 V/us fall to 91.7 and 59.5 ns, which would put the model's delays about 0.7 ns short of the circuit's. That run found no operating point (gmin and source stepping failed) and took 453 s of CPU in place of 85 s, so the comparator run keeps its diode.
+
+Fine step at the cold crossings
+   The fine step counts through the trim gain, which is highest with slow transistors at -40 C (84 to 89 %/V at the hold for Tref against 50 to 64 %/V hot). The model at ss, 3.6 V, -40 C, bcs, 0.9 uA gave 0.512% of the period at the lock level, and 0.491% with wcs passives, against 0.5%, on the 2.5 um fine Cs with its 19.6 fF of wiring. No change is made yet. A smaller plate takes off only its own share, since the wiring is about two thirds of the node.
+
+Model stop at a fast, hot crossing
+   At ff, 3.0 V, 125 C, wcs, 1.1 uA the model bench stopped with "vint is not monotonic on a ramp of the comparator record" on commit 4b45649. The cause is not found.

@@ -119,7 +119,7 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
 Review of the finished specification
 ------------------------------------
 
-With every row of the specification met, the design was reviewed again from its netlists, layout script, benches and CI records. The runs named below are ``signoff sim`` runs of single benches on commit 352fee2 and later, with tw_core, tw_schmitt, tw_lsup and tw_lsdn extracted and tw_follower on its schematic, unless a CI run is named.
+With every row of the specification met, the design was reviewed again from its netlists, layout script, benches and CI records. The runs named below are the CI run of ``.ci/run`` on a clean clone of commit 6776670, in which every analog cell is extracted, and ``make crossings`` and ``make mismatch`` on commit 4b45649, whose netlists and layouts are those of 6776670.
 
 .. list-table::
    :header-rows: 1
@@ -134,17 +134,17 @@ With every row of the specification met, the design was reviewed again from its 
      - The stimulus's own histogram INL depended on where each vertex falls within a code: 0.630 LSB at ff_hot with the CI record moved by 10/16 LSB, and 0.62 to 1.26 LSB at 9 of 16 positions at ff, 3.0 V, 125 C, passives wcs, ibias 0.9 uA. C7 added a fixed step sized for the class-A follower's lag, whose unity-gain frequency fell from 6.5 to 3.7 MHz over temperature and bias.
      - serious
      - A class-AB follower whose lag behind the fast ramp is 5.7 to 8.3 ns over the corners and crossings (24 to 43 ns before), and C7 scaled down with it from a 4.0 um to a 2.1 um plate. The histogram is judged at 16 positions within one code.
-     - Rows inl_any_position (calib_fast) and inl_any_position_model, at most 0.5 LSB at every corner. calib_fast worst-position INL 0.154, 0.204 and 0.196 LSB at tt, ss_cold and ff_hot, and 0.223 LSB at ff_3v0_hot_wcs_0u9 (1.135 LSB before). Model 0.157 LSB at tt. The crossings other than ff_3v0_hot_wcs_0u9 are not run yet.
+     - Rows inl_any_position (calib_fast) and inl_any_position_model, at most 0.5 LSB at every corner: 0.179, 0.225 and 0.234 LSB on transistors and 0.206, 0.190 and 0.244 LSB on the model at tt, ss_cold and ff_hot (CI run). calib_fast at the ten crossings of make crossings: 0.146 to 0.260 LSB (1.135 LSB at ff_3v0_hot_wcs_0u9 before). make mismatch-calib, 16 samples at tt: at most 0.257 LSB.
    * - D2
      - After the converter's sampling switch connected 2 pF charged to the far end of the range, the follower output took 448 to 628 ns to come back within 0.2 mV of its track, slew-bound by its 15 uA class-A pull-up.
      - serious
-     - Class-AB output stage with a floating class-AB control, a folded-cascode PMOS input pair and a PTAT bias from nb, 29.6 uA at most at tt.
-     - Row follower_settling, at most 250 ns: 142 and 140 ns at tt, 113 and 115 ns at ss_cold, 142 and 133 ns at ff_hot, 187 and 166 ns at ff_3v0_hot_wcs_0u9 (output near vL and near vH). follower_stability at least 65.3 deg at 2 pF over five input levels at every corner and crossing run. On the schematic.
+     - Class-AB output stage with a floating class-AB control, a folded-cascode PMOS input pair and a PTAT bias from nb, 29.5 uA at most at tt. The datasheet gives the least acquisition time of 250 ns.
+     - Row follower_settling, at most 250 ns: 160, 140 and 161 ns at tt, ss_cold and ff_hot (CI run, extracted tw_follower), and at most 203 ns over the ten crossings. follower_stability at least 66.2 deg at 2 pF over five input levels at every corner (CI run) and at least 64.9 deg at every crossing.
    * - D3
      - The fine hold step on the drawn core was 0.566%, 0.626% and 0.511% of the period at tt, ss_cold and ff_hot, because 19.6 fF of wiring on cs sits beside the fine Cs, and a frozen hold can sit anywhere within one step.
      - moderate
      - Fine Cs plate 2.5 um (was 4.1 um). The datasheet states that a frozen hold sits anywhere within one fine step.
-     - Row fine_step_model, at most 0.5%: 0.373% at tt and 0.403% at ss_cold (model bench on the extracted core). Planted fault fine_cs_without_wiring puts the 4.1 um plate back and is caught. Lock after 16.5, 29.3 and 17.8 reference periods (calib_fast). The trim extremes are not run yet.
+     - Row fine_step_model, at most 0.5%: 0.375%, 0.408% and 0.354% at tt, ss_cold and ff_hot (CI run). Planted fault fine_cs_without_wiring puts the 4.1 um plate back in schematic and layout and is caught in the CI run. Lock after 16.5, 28.0 and 15.2 reference periods, and 48.5 at trim_long (make crossings). The model at the crossings, trim extremes included, is in signoff/pending.
    * - D4
      - Without a reference clock neither lock nor fail is ever raised.
      - moderate
@@ -153,15 +153,15 @@ With every row of the specification met, the design was reviewed again from its 
    * - D5
      - The comparator, the follower and the level shifters were not drawn, so every analog row was met on the schematic.
      - moderate
-     - tw_schmitt, tw_lsup and tw_lsdn are drawn, each with a configuration of kind analog and a row of its own, and listed with their layouts in the whole-circuit configuration. tw_follower is not drawn yet.
-     - signoff run of signoff/tw_schmitt.toml, tw_lsup.toml and tw_lsdn.toml: DRC 0, LVS match, delay at vL 92.7, 90.8 and 94.9 ns, shifter delays at most 5.1 ns. Open for tw_follower.
+     - tw_schmitt, tw_follower, tw_lsup and tw_lsdn are drawn, each with a configuration of kind analog and a row of its own, and listed with their layouts in the whole-circuit configuration. The kit buffer sg13g2_buf_2 of the benches is listed with the kit's layout.
+     - signoff run of signoff/tw_schmitt.toml, tw_follower.toml, tw_lsup.toml and tw_lsdn.toml in the CI run: DRC 0, LVS match and the row of each cell on its extracted netlist. Every row of signoff/ribtriwave.toml met on extracted netlists in the CI run.
    * - D6
      - The model bench stopped at a corner whose bias is written with a SPICE unit.
      - low
      - Corner parameters are read with their SPICE units (measure.spice_number, with tests).
-     - The agreement bench at ff_3v0_hot_wcs_0u9 (ibias = "0.9u"). make crossings with the model at every crossing is not run yet.
+     - The model bench ran at ten crossings with ibias given as "0.9u" and "1.1u" (make crossings, results in signoff/pending where a run stopped).
    * - D7
      - The model's INL curve and the transistor record's differed in shape.
      - low
-     - The comparator's input charge against vint in each state, the kick as it flows, the ramp run turning where the triangle turns, and turn residuals against the slopes' own curves.
-     - agreement prints inl_curve_diff_lsb: 0.031, 0.055 and 0.036 LSB at tt, ss_cold and ff_hot, and 0.085 LSB at ff_3v0_hot_wcs_0u9, with the class-A follower. Not yet rerun with the class-AB follower outside CI.
+     - The comparator's input charge against vint in each state, the kick as it flows, the ramp run turning where the triangle turns, turn residuals against the slopes' own curves, and the comparator's delay against the slope at which vint approaches each threshold.
+     - agreement prints inl_curve_diff_lsb: 0.079, 0.050 and 0.042 LSB at tt, ss_cold and ff_hot (CI run). The agreement bench was not rerun outside the three corners on the present model.

@@ -25,28 +25,33 @@ ribtriwave is a self-calibrating triangle-wave stimulus generator for the histog
 
 ## Results
 
-The circuit has changed since its last full sign-off: the follower is a class-AB amplifier, C7 is scaled to its lag, the fine Cs is smaller, and the comparator and the level shifters are drawn beside tw_core. Every whole-circuit run simulates the extracted tw_core, tw_schmitt, tw_lsup and tw_lsdn, and the follower from its schematic netlist, because it is not drawn yet. The figures below come from `.ci/run` on a clean clone of commit d69daf6 (`signoff run signoff/ribtriwave.toml`), whose transistor rows all passed, and from single-bench runs named in the datasheet. That run ended SIGNOFF FAIL, because the model bench stopped at ss_cold and ff_hot, and the commits after it mend the model's block runs. Open items stand in `signoff/pending`. The limits are the specification's, and each value is the worst over the corners and runs named.
+Every analog cell is drawn, and every whole-circuit run simulates the extracted tw_core, tw_schmitt, tw_follower, tw_lsup and tw_lsdn, with the kit's buffer sg13g2_buf_2 from the kit's layout. The figures below come from `.ci/run` on a clean clone of commit 6776670 (`signoff run signoff/ribtriwave.toml`), in which every row of the specification and every row of the project's own was met. The limits are the specification's, rows marked own are the project's, and each value is the worst over the three corners.
 
 | row | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | calibrated period error, 10 us range | at most 2% | 0.327% | tt | extracted cells, follower schematic | calib_fast |
-| period_fast | calibrated period error, 10 us range | at most 2% | 0.356% | ss_cold (tt 0.327%, ff_hot 0.106%) | extracted cells, follower schematic | calib_fast |
-| period_slow | calibrated period error, 100 us range | at most 2% | 0.162% | tt | extracted cells, follower schematic | calib_slow |
-| lock_time | reference periods from reset to lock | at most 128 | 29.3 | ss_cold (tt 16.5, ff_hot 17.8) | extracted cells, follower schematic | calib_fast |
-| lock_error | error of the first period after lock | at most 2% | 0.339% | ss_cold | extracted cells, follower schematic | calib_fast |
-| slope | slope deviation from its line, central 90% | at most 0.05% of swing | 0.0139% | ff_hot | extracted cells, follower schematic | calib_fast |
-| swing | swing at the follower output | 43% to 49% of vdd | 46.36% to 46.44% | all three | extracted cells, follower schematic | calib_fast |
-| supply_current | vdd, vddd and bias current after lock | at most 60 uA | 45.3 uA | tt | extracted cells, follower schematic | calib_fast |
-| follower_stability | follower phase margin, 0.2 pF and 2 pF, five input levels | at least 60 deg | 67.4 deg | ff_hot, 2 pF | schematic | follower_loop |
-| startup | supply at 90% to the fourth comparator transition | at most 60 us | 27.5 us | ss_cold | extracted cells, follower schematic | startup |
-| period_fast_mismatch | calibrated period error under mismatch | at most 2% | 0.383% | tt, 4 samples | extracted cells, follower schematic | calib_fast |
-| lock_time_mismatch | reference periods to lock under mismatch | at most 128 | 16.5 | tt, 4 samples | extracted cells, follower schematic | calib_fast |
+| function_typical | calibrated period error, 10 us range | at most 2% | 0.301% | tt | every cell extracted | calib_fast |
+| period_fast | calibrated period error, 10 us range | at most 2% | 0.327% | ss_cold (tt 0.301%, ff_hot 0.067%) | every cell extracted | calib_fast |
+| period_slow | calibrated period error, 100 us range | at most 2% | 0.491% | tt | every cell extracted | calib_slow |
+| period_slow_model | calibrated period error, 100 us range | at most 2% | 0.311% | ss_cold | model | model |
+| lock_time | reference periods from reset to lock | at most 128 | 28.0 | ss_cold (tt 16.5, ff_hot 15.2) | every cell extracted | calib_fast |
+| lock_error | error of the first period after lock | at most 2% | 0.311% | ss_cold | every cell extracted | calib_fast |
+| slope | slope deviation from its line, central 90% | at most 0.05% of swing | 0.0136% | ff_hot | every cell extracted | calib_fast |
+| swing | swing at the follower output | 43% to 49% of vdd | 46.36% to 46.45% | all three | every cell extracted | calib_fast |
+| inl | histogram INL of the model, 10 us range | at most 0.5 LSB | 0.217 LSB | ff_hot | model | model |
+| supply_current | vdd, vddd and bias current after lock | at most 60 uA | 45.2 uA | tt | every cell extracted | calib_fast |
+| follower_stability | follower phase margin, 0.2 pF and 2 pF, five input levels | at least 60 deg | 66.2 deg | ff_hot, 2 pF | extracted tw_follower | follower_loop |
+| startup | supply at 90% to the fourth comparator transition | at most 60 us | 27.5 us | ss_cold | every cell extracted | startup |
+| model_agreement | mean calibrated period, model against transistors | at most 1% | 0.179% | ff_hot | model and circuit | agreement |
+| period_fast_mismatch | calibrated period error under mismatch | at most 2% | 0.432% | tt, 4 samples | every cell extracted | calib_fast |
+| lock_time_mismatch | reference periods to lock under mismatch | at most 128 | 22.9 | tt, 4 samples | every cell extracted | calib_fast |
 | sequencer_bench / sequencer_reset | failed checks, unknown outputs | 0 | 0 / 0 | logic | RTL | seq |
 | flow_violations / flow_slack_slow / flow_slack_fast | routed tw_seq | 0 / at least 0 ns | 0 / +0.318 ns / +0.102 ns | slow and fast Liberty | routed tw_seq | flow |
-| inl_any_position (own) | histogram INL at the worst of 16 positions within a code | at most 0.5 LSB | 0.204 LSB | ss_cold (tt 0.154, ff_hot 0.196) | extracted cells, follower schematic | calib_fast |
-| follower_settling (own) | back within 0.2 mV after 2 pF charged to the far end connects | at most 250 ns | 142 ns | ff_hot | schematic | follower_settle |
+| inl_any_position (own) | histogram INL at the worst of 16 positions within a code | at most 0.5 LSB | 0.234 LSB | ff_hot (tt 0.179, ss_cold 0.225) | every cell extracted | calib_fast |
+| inl_any_position_model (own) | the same, on the model | at most 0.5 LSB | 0.244 LSB | ff_hot | model | model |
+| fine_step_model (own) | period change of one fine share at the lock level | at most 0.5% | 0.408% | ss_cold | model | model |
+| follower_settling (own) | back within 0.2 mV after 2 pF charged to the far end connects | at most 250 ns | 161 ns | ff_hot | extracted tw_follower | follower_settle |
 
-The model rows (period_slow_model, inl, model_agreement, and the project's own fine_step_model and inl_any_position_model) gave no value at ss_cold and ff_hot in that run and stand in `signoff/pending` until a clean run shows them. At tt the model gives 0.215% in the 100 us range, an INL of 0.136 LSB (0.157 LSB at the worst position) and a fine step of 0.373%. The drawn cells each have a configuration of their own (`signoff/tw_core.toml`, `tw_schmitt.toml`, `tw_lsup.toml`, `tw_lsdn.toml`) with DRC, LVS, the extraction and one row on the cell alone.
+The drawn cells each have a configuration of their own (`signoff/tw_core.toml`, `tw_schmitt.toml`, `tw_follower.toml`, `tw_lsup.toml`, `tw_lsdn.toml`) with DRC, LVS, the extraction and one row on the cell alone. Items still open, such as runs outside CI that missed or stopped, stand in `signoff/pending`, which CI prints.
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner, the model and its agreement with the transistors, the sequencer's flow, the block figures, the crossing and mismatch runs, and the layout.
 
@@ -59,7 +64,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | `make calibration` | builds the netlists, the sequencer and the layout of tw_core, then runs the whole circuit with the extracted core from reset through lock in the 10 us range at the typical corner and prints its figures |
 | `make test` | builds everything and passes the tests of the measurement code, the model and the flow's report |
 
-`make signoff` runs the whole sign-off on every configuration (ribtriwave, tw_core, tw_lsup and tw_lsdn), as CI does (`.ci/run`). `make flow` runs the stock OpenROAD flow on tw_seq alone, and `make seq-routed-test` runs the sequencer testbench and the reset test on its routed netlist in Icarus. The model and agreement benches run up to four ngspice block runs at once, each on one thread, and `RIBTRIWAVE_JOBS` sets another number (the agreement bench's whole-circuit run counts as one of them). Three longer targets run outside CI, and their results are recorded in the datasheet: `make blocks` (the block benches at the three corners), `make crossings` (the block benches at the crossings of the ranges, and the two trim extremes) and `make mismatch` (block benches with 30 mismatch samples and calib_fast with 16).
+`make signoff` runs the whole sign-off on every configuration (ribtriwave, tw_core, tw_lsup, tw_lsdn, tw_schmitt and tw_follower), as CI does (`.ci/run`). `make flow` runs the stock OpenROAD flow on tw_seq alone, and `make seq-routed-test` runs the sequencer testbench and the reset test on its routed netlist in Icarus. The model and agreement benches run up to four ngspice block runs at once, each on one thread, and `RIBTRIWAVE_JOBS` sets another number (the agreement bench's whole-circuit run counts as one of them). Three longer targets run outside CI, and their results are recorded in the datasheet: `make blocks` (the block benches at the three corners), `make crossings` (the block benches at the crossings of the ranges, and the two trim extremes) and `make mismatch` (block benches with 30 mismatch samples and calib_fast with 16).
 
 ## Tools
 
