@@ -83,13 +83,20 @@ proc mos_key {name} {
 }
 
 # terminals: term(NAME,PIN) = {x y}
+# a device's PCell at x y; returns the labels and outline of its generated cell
+proc generate_mos {name x y} {
+    lassign [mos_params $name] generator w l params
+    set cell [outline [mos_key $name] $generator scratch$name {*}$params]
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell $generator $name {*}$params
+    return $cell
+}
+
 proc place_mos {name x y} {
     global device term placed
     lassign [mos_params $name] generator w l params
-    set cell [outline [mos_key $name] $generator scratch$name {*}$params]
+    set cell [generate_mos $name $x $y]
     lassign [dict get $cell outline] fx0 fy0 fx1 fy1
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    magic::gencell $generator $name {*}$params
     foreach pin {D G S} {
         lassign [dict get $cell $pin] px py
         set term($name,$pin) [list [expr {$x - $fx0 + $px}] [expr {$y - $fy0 + $py}]]

@@ -92,10 +92,8 @@ set own_pins {XM29,D XM29,S XM30,D XM30,S}
 proc place_fingers {name x y} {
     global device term placed fingers leave strips mos_extra
     lassign [mos_params $name] generator w l params
-    set cell [outline [mos_key $name] $generator scratch$name {*}$params]
+    set cell [generate_mos $name $x $y]
     lassign [dict get $cell outline] fx0 fy0 fx1 fy1
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    magic::gencell $generator $name {*}$params
     set count [dict get $mos_extra($name) nf]
     set offset_x [expr {$x - $fx0}]
     set offset_y [expr {$y - $fy0}]
