@@ -77,7 +77,7 @@ clean:
 # Nominal devices only: mismatch is the subject of the mismatch targets.
 CROSSING_CONFIG := sweeps/crossings.toml
 CROSSING_DIR ?= build/crossings
-CROSSING_BENCHES := schmitt_delay integ_ramp isrc_trim bridge_step shifter_delay follower_settle follower_loop fixed_hold trim_level vertex model calib_fast
+CROSSING_BENCHES := schmitt_delay integ_ramp isrc_trim bridge_step hold_step shifter_delay follower_settle follower_loop fixed_hold trim_level vertex model calib_fast
 CROSSING_CORNERS := $(foreach side,ss_3v6_cold ff_3v0_hot,$(foreach passives,wcs bcs,$(foreach bias,0u9 1u1,$(side)_$(passives)_$(bias)))) trim_long trim_short
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_DIR)/$(bench)/$(corner).log))
 

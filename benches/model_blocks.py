@@ -25,8 +25,9 @@ EDGE_WINDOW = 250e-9
 # runs a few percent steeper than 0.9 vdd per period
 STEEP = 1.1
 
-# ngspice runs at once, each on one thread; the agreement bench's whole circuit takes one
-SLOTS = threading.BoundedSemaphore(int(os.environ.get("RIBTRIWAVE_JOBS", "4")))
+# ngspice runs at once, each on one thread, sized for a machine of two cores; the
+# agreement bench's whole circuit takes one
+SLOTS = threading.BoundedSemaphore(int(os.environ.get("RIBTRIWAVE_JOBS", "2")))
 
 # the kit's device models are Verilog-A, loaded before the deck is read
 SPICEINIT = """set num_threads=1
@@ -122,7 +123,7 @@ def comparator(corner, tref, fast):
     params = {"ibias": corner.ibias, "fast": fast, "slope": slope, "tref": tref, "t1": 0.1 * tref,
               "t2": 0.1 * tref + ramp, "t3": 0.1 * tref + 2 * ramp,
               "t4": 0.1 * tref + 2 * ramp + steep_ramp, "t5": 0.1 * tref + 2 * ramp + 2 * steep_ramp,
-              "tstep": tref / 20000}
+              "tstep": tref / 20000, "tmax": tref / 2000}
     folder, values = run_deck(corner, "comparator.sp", f"comparator_{'fast' if fast else 'slow'}",
                               params)
     time, wave = measure.read_table(os.path.join(folder, "comparator.dat"), ["cmpo", "vint", "input"])

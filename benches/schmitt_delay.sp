@@ -76,6 +76,11 @@ let kick_vl_fc = 1e15*kick_vl
 let kick_vh_fc = 1e15*kick_vh
 let forced_pct = 100*forced/supply
 
+* restart offset of the 10 us range: the window starts at the tap, the free-running
+* period turns one comparator delay after vL, both on the calibrated slope
+let slope_cal = 2*(vh_v - vl_v)/10u
+let restart_offset_pct = 100*abs((vl_v - vinit_fast_v)/slope_cal - (tlo - tl))/10u
+
 echo "vl_pct = $&vl_pct"
 echo "vh_pct = $&vh_pct"
 echo "delay_vl_ns = $&delay_vl_ns"
@@ -86,5 +91,6 @@ echo "idd_ua = $&idd_ua"
 echo "forced_pct = $&forced_pct"
 echo "kick_vl_fc = $&kick_vl_fc"
 echo "kick_vh_fc = $&kick_vh_fc"
+echo "restart_offset_pct = $&restart_offset_pct"
 .endc
 .end

@@ -518,10 +518,16 @@ def fit_input(time, vint, current, starts, trips, windows, step=1e-3):
 
     def state(start, stop, sign):
         keep = (time >= start) & (time <= stop)
-        if np.count_nonzero(keep) < 16 or not np.all(np.diff(vint[keep]) * sign > 0):
-            raise ModelError("vint is not monotonic on a ramp of the comparator record")
+        if np.count_nonzero(keep) < 16:
+            raise ModelError("too few points on a ramp of the comparator record")
         level = np.append(vint[keep], np.interp(stop, time, vint))[::sign]
         drawn = np.append(charge[keep], np.interp(stop, time, charge))[::sign]
+        if np.any(np.diff(level) < 0):
+            raise ModelError("vint turns back on a ramp of the comparator record")
+
+        # nine printed digits repeat a slowly moving vint: each level is read once
+        once = np.concatenate(([True], np.diff(level) > 0))
+        level, drawn = level[once], drawn[once]
         grid = np.append(np.arange(level[0], level[-1] - 0.5 * step, step), level[-1])
         drawn = np.interp(grid, level, drawn)
         return Input(grid, drawn - drawn[0])

@@ -18,6 +18,8 @@ FIGURES = {
     "bridge_step": ["step_fine_up_pct_1v13", "step_fine_dn_pct_1v13", "step_fine_up_pct_2v31",
                     "step_fine_dn_pct_2v31", "step_coarse_up_pct_1v13", "step_coarse_dn_pct_2v31",
                     "droop_mv"],
+    "hold_step": ["vh_lock_v", "trim_gain_pct_per_v", "step_down_mv", "step_up_mv",
+                  "fine_step_pct"],
     "shifter_delay": ["lsup_rise_ns", "lsup_fall_ns", "lsdn_rise_ns", "lsdn_fall_ns"],
     "follower_settle": ["dip_mv", "settle_ns"],
     "follower_loop": ["phase_margin_deg", "ugf_mhz", "dc_gain_db"],

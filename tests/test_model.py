@@ -123,6 +123,22 @@ def test_fit_input_recovers_capacitance_and_kicks():
     assert kick_high.total == pytest.approx(3e-15, rel=2e-2)
 
 
+def test_fit_input_reads_a_repeated_vint_once():
+    time, vint, current, trips = synthetic_comparator(20e-15, 15e-15, 3e-15)
+    vint = np.round(vint, 3)
+    falling, rising, _, _ = model.fit_input(
+        time, vint, current, (0.2e-6, 6.75e-6), trips, (400e-9, 800e-9))
+    assert falling.capacitance(1.0) == pytest.approx(20e-15, rel=2e-2)
+    assert rising.capacitance(1.0) == pytest.approx(15e-15, rel=2e-2)
+
+
+def test_fit_input_refuses_vint_that_turns_back():
+    time, vint, current, trips = synthetic_comparator(20e-15, 15e-15, 3e-15)
+    vint[1000] += 1e-3
+    with pytest.raises(model.ModelError, match="turns back"):
+        model.fit_input(time, vint, current, (0.2e-6, 6.75e-6), trips, (400e-9, 800e-9))
+
+
 def test_trim_scales_the_window():
     generator = ideal()
     assert model.window_time(generator, generator.fast, 2.5) == pytest.approx(

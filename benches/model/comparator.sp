@@ -3,7 +3,7 @@ model block: tw_schmitt thresholds, delays, input charge and output edges at the
 .include params.spice
 .include cells.spice
 
-* params.spice: ibias, slope (V/s) and the ramp's turning times t1 to t5
+* params.spice: ibias, slope (V/s), the ramp's turning times t1 to t5 and the time steps
 vsupply vdd 0 {vdd}
 ibias 0 nb {ibias}
 xdiode nb nb 0 0 sg13_hv_nmos w=2u l=4u
@@ -25,7 +25,7 @@ xdut vdd 0 nb vint_pin 0 high 0 high fast fastb cmpo cmpob vinit tw_schmitt
 xloado cmpo 0 cap_cmim w=5e-6 l=5e-6 m=1
 xloadb cmpob 0 cap_cmim w=5e-6 l=5e-6 m=1
 
-.tran {tstep} {t5}
+.tran {tstep} {t5} 0 {tmax}
 
 .control
 set num_threads=1

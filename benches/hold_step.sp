@@ -1,0 +1,140 @@
+hold_step: fine hold step of the drawn core against the period at the lock level, 10 us range
+.include $ROOT/spice/tw_core.spice
+.include $ROOT/spice/tw_analog.spice
+
+.param tref=10u tclk={tref/32}
+.param vhold={vdd/2}
+.param trel=2u
+.param ibias=1u
+
+* every node gets 1e14 ohm to ground (16 fA into the hold, 0.05 mV over the run), without
+* which the follower's operating point in the free-running macro is singular
+.option rshunt=1e14
+
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+ibias vdd ibias {ibias}
+rbias vdd ibias 1g
+
+* free-running macro as after lock: one restart with the string on, then every
+* control low but the range, and the hold frozen at vhold
+vrestart restarts 0 pwl(0 {vddd} {trel} {vddd} {trel+2n} 0)
+rrestart restarts restart 1k
+rcal restarts cal 1k
+vfast fasts 0 {vddd}
+rfast fasts fast 1k
+rprecharge 0 precharge 1k
+rshare 0 share 1k
+rcoarse 0 coarse 1k
+rhold 0 hold_reset 1k
+xrun vdd 0 vddd ibias out restart precharge share coarse hold_reset cal fast dec cmp tw_analog
+xcload out 0 cap_cmim w=36u l=36u
+.ic v(xrun.xcore.vh)={vhold}
+
+* a second core takes one fine share down and one up from vhold, with the
+* sequencer's timing: cmpo held for each capture, precharge, then share
+vhigh high 0 {vdd}
+vinit vinit 0 {0.15*vdd}
+vvint vint 0 {0.375*vdd}
+vcmpo cmposrc 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+2n} {vdd} {14.5*tclk} {vdd} {14.5*tclk+2n} 0)
+vpch pchsrc 0 pwl(0 {vdd} {0.3*tclk} {vdd} {0.3*tclk+2n} 0 {tclk} 0 {tclk+2n} {vdd} {5*tclk} {vdd}
++ {5*tclk+2n} 0 {16*tclk} 0 {16*tclk+2n} {vdd} {20*tclk} {vdd} {20*tclk+2n} 0)
+vpchb pchbsrc 0 pwl(0 0 {0.3*tclk} 0 {0.3*tclk+2n} {vdd} {tclk} {vdd} {tclk+2n} 0 {5*tclk} 0
++ {5*tclk+2n} {vdd} {16*tclk} {vdd} {16*tclk+2n} 0 {20*tclk} 0 {20*tclk+2n} {vdd})
+vshr shrsrc 0 pwl(0 0 {6*tclk} 0 {6*tclk+2n} {vdd} {14*tclk} {vdd} {14*tclk+2n} 0 {21*tclk} 0
++ {21*tclk+2n} {vdd} {29*tclk} {vdd} {29*tclk+2n} 0)
+vshrb shrbsrc 0 pwl(0 {vdd} {6*tclk} {vdd} {6*tclk+2n} 0 {14*tclk} 0 {14*tclk+2n} {vdd} {21*tclk} {vdd}
++ {21*tclk+2n} 0 {29*tclk} 0 {29*tclk+2n} {vdd})
+vcrs crssrc 0 pwl(0 {vdd} {0.3*tclk} {vdd} {0.3*tclk+2n} 0)
+vcrsb crsbsrc 0 pwl(0 0 {0.3*tclk} 0 {0.3*tclk+2n} {vdd})
+rcmpo cmposrc cmpo 1k
+rpch pchsrc pch 1k
+rpchb pchbsrc pchb 1k
+rshr shrsrc shr 1k
+rshrb shrbsrc shrb 1k
+rcrs crssrc crs 1k
+rcrsb crsbsrc crsb 1k
+ibias2 vdd ibias2 {ibias}
+rbias2 vdd ibias2 1g
+cnb nb 0 50f
+cdec dec2 0 10f
+xstep vdd 0 ibias2 vint vinit cmpo nb dec2 0 high high 0 pch pchb shr shrb crs crsb 0 high tw_core
+.ic v(xstep.vh)={vhold}
+
+.control
+set num_threads=1
+save vdd xrun.cmpo xstep.vh
+let tref = 10e-6
+let tclk = tref/32
+
+* the hold reset level first, then a guess from a trim gain of 80 %/V, then a
+* secant search for the hold voltage whose free-running period is tref. Each
+* run ends after its second falling edge of cmpo, 1.5 periods after the release.
+tran 2n 30u 0 20n
+let half = v(vdd)[0]/2
+meas tran first when v(xrun.cmpo)=$&half fall=1
+meas tran second when v(xrun.cmpo)=$&half fall=2
+meas tran held find v(xstep.vh) at=1n
+let period = second - first
+set level_2 = "$&held"
+set period_2 = "$&period"
+let next = held + (period/tref - 1)/0.8
+let next = min(max(next, 0.2*v(vdd)[0]), 0.8*v(vdd)[0])
+set runs = 1
+while $runs < 6
+  let stop = 2u + 1.7*$period_2
+  if $period_2 < tref
+    let stop = 2u + 1.7*tref
+  end
+  alterparam vhold = $&next
+  reset
+  tran 2n $&stop 0 20n
+  let half = v(vdd)[0]/2
+  meas tran first when v(xrun.cmpo)=$&half fall=1
+  meas tran second when v(xrun.cmpo)=$&half fall=2
+  meas tran held find v(xstep.vh) at=1n
+  let period = second - first
+  let runs = $runs + 1
+  set runs = "$&runs"
+  set level_1 = "$level_2"
+  set period_1 = "$period_2"
+  set level_2 = "$&held"
+  set period_2 = "$&period"
+  if abs(period - tref) < 0.003*tref
+    break
+  end
+  let next = $level_2 + (tref - $period_2)*($level_2 - $level_1)/($period_2 - $period_1)
+  let next = min(max(next, 0.2*v(vdd)[0]), 0.8*v(vdd)[0])
+end
+let miss = abs($period_2 - tref)
+if miss >= 0.003*tref
+  echo "hold_step: no hold voltage within 0.3% of tref after $runs runs"
+  quit 1
+end
+
+* fine steps at the lock level, and the period's slope against the hold from
+* the last two runs
+let before = 0.5*tclk
+let after_down = 15.5*tclk
+let after_up = 30.5*tclk
+meas tran start find v(xstep.vh) at=$&before
+meas tran down find v(xstep.vh) at=$&after_down
+meas tran up find v(xstep.vh) at=$&after_up
+let step_down_mv = 1000*(start - down)
+let step_up_mv = 1000*(up - down)
+let gain_pct_per_v = 100*abs(($period_2 - $period_1)/($level_2 - $level_1))/tref
+let larger = step_up_mv
+if step_down_mv > step_up_mv
+  let larger = step_down_mv
+end
+let fine_step_pct = larger*gain_pct_per_v/1000
+let lock_period_error_pct = 100*($period_2 - tref)/tref
+echo "vh_lock_v = $level_2"
+echo "lock_period_error_pct = $&lock_period_error_pct"
+echo "search_runs = $runs"
+echo "trim_gain_pct_per_v = $&gain_pct_per_v"
+echo "step_down_mv = $&step_down_mv"
+echo "step_up_mv = $&step_up_mv"
+echo "fine_step_pct = $&fine_step_pct"
+.endc
+.end
