@@ -3,12 +3,15 @@ hold_step: fine hold step of the drawn core against the period at the lock level
 .include $ROOT/spice/tw_analog.spice
 
 .param tref=10u tclk={tref/32}
-.param vhold={vdd/2}
+* the search starts near the lock level of the corners. With the hold exactly on
+* the hold reset's tap (half supply) the operating point fails, and its transient
+* fallback drops the hold's initial value, so a run that lost it stops the bench.
+.param vhold=1.75
 .param trel=2u
 .param ibias=1u
 
-* every node gets 1e14 ohm to ground (16 fA into the hold, 0.05 mV over the run), without
-* which the follower's operating point in the free-running macro is singular
+* every node gets 1e14 ohm to ground (16 fA into the hold, under 0.1 uV over a run),
+* without which the follower's operating point in the free-running macro is singular
 .option rshunt=1e14
 
 vvdd vdd 0 {vdd}
@@ -66,71 +69,99 @@ set num_threads=1
 save vdd xrun.cmpo xstep.vh
 let tref = 10e-6
 let tclk = tref/32
+let before = 0.5*tclk
+let after_down = 15.5*tclk
+let after_up = 30.5*tclk
 
-* the hold reset level first, then a guess from a trim gain of 80 %/V, then a
-* secant search for the hold voltage whose free-running period is tref. Each
-* run ends after its second falling edge of cmpo, 1.5 periods after the release.
+* the first run at vhold, the second at least 60 mV away towards tref on a trim
+* gain of 80 %/V, then secant steps until the hold voltage that gives tref lies
+* within 10 mV of the span of the last two runs. Values pass between runs in
+* shell variables, because each run opens a new plot. Each run ends after the
+* second falling edge of cmpo, 1.5 periods after the release.
 tran 2n 30u 0 20n
 let half = v(vdd)[0]/2
 meas tran first when v(xrun.cmpo)=$&half fall=1
 meas tran second when v(xrun.cmpo)=$&half fall=2
-meas tran held find v(xstep.vh) at=1n
+meas tran held find v(xstep.vh) at=$&before
+meas tran down find v(xstep.vh) at=$&after_down
+meas tran up find v(xstep.vh) at=$&after_up
+if abs(held - 1.75) > 5m
+  echo "hold_step: the operating point lost the hold preset of 1.75 V"
+  quit 1
+end
 let period = second - first
+let step_down = held - down
+let step_up = up - down
 set level_2 = "$&held"
 set period_2 = "$&period"
-let next = held + (period/tref - 1)/0.8
-let next = min(max(next, 0.2*v(vdd)[0]), 0.8*v(vdd)[0])
+set down_2 = "$&step_down"
+set up_2 = "$&step_up"
+let move = min(max((period/tref - 1)/0.8, -0.4), 0.4)
+if abs(move) < 0.06
+  let move = 0.06
+  if period < tref
+    let move = -0.06
+  end
+end
+let next = held + move
 set runs = 1
+set found = 0
 while $runs < 6
   let stop = 2u + 1.7*$period_2
   if $period_2 < tref
     let stop = 2u + 1.7*tref
   end
-  alterparam vhold = $&next
+  set asked = "$&next"
+  alterparam vhold = $asked
   reset
   tran 2n $&stop 0 20n
   let half = v(vdd)[0]/2
   meas tran first when v(xrun.cmpo)=$&half fall=1
   meas tran second when v(xrun.cmpo)=$&half fall=2
-  meas tran held find v(xstep.vh) at=1n
+  meas tran held find v(xstep.vh) at=$&before
+  meas tran down find v(xstep.vh) at=$&after_down
+  meas tran up find v(xstep.vh) at=$&after_up
+  if abs(held - $asked) > 5m
+    echo "hold_step: the operating point lost the hold preset of $asked V"
+    quit 1
+  end
   let period = second - first
+  let step_down = held - down
+  let step_up = up - down
   let runs = $runs + 1
   set runs = "$&runs"
   set level_1 = "$level_2"
   set period_1 = "$period_2"
+  set down_1 = "$down_2"
+  set up_1 = "$up_2"
   set level_2 = "$&held"
   set period_2 = "$&period"
-  if abs(period - tref) < 0.003*tref
+  set down_2 = "$&step_down"
+  set up_2 = "$&step_up"
+  let lock = $level_2 + (tref - $period_2)*($level_2 - $level_1)/($period_2 - $period_1)
+  if lock > min($level_1, $level_2) - 0.01 and lock < max($level_1, $level_2) + 0.01
+    set found = 1
     break
   end
-  let next = $level_2 + (tref - $period_2)*($level_2 - $level_1)/($period_2 - $period_1)
-  let next = min(max(next, 0.2*v(vdd)[0]), 0.8*v(vdd)[0])
+  let next = min(max(lock, 0.2*v(vdd)[0]), 0.8*v(vdd)[0])
 end
-let miss = abs($period_2 - tref)
-if miss >= 0.003*tref
-  echo "hold_step: no hold voltage within 0.3% of tref after $runs runs"
+if $found = 0
+  echo "hold_step: the hold voltage that gives tref is not found in $runs runs"
   quit 1
 end
 
-* fine steps at the lock level, and the period's slope against the hold from
-* the last two runs
-let before = 0.5*tclk
-let after_down = 15.5*tclk
-let after_up = 30.5*tclk
-meas tran start find v(xstep.vh) at=$&before
-meas tran down find v(xstep.vh) at=$&after_down
-meas tran up find v(xstep.vh) at=$&after_up
-let step_down_mv = 1000*(start - down)
-let step_up_mv = 1000*(up - down)
+* steps at the lock level, linear in the hold between the last two runs, and
+* the period's slope against the hold
+let share = (lock - $level_1)/($level_2 - $level_1)
+let step_down_mv = 1000*($down_1 + share*($down_2 - $down_1))
+let step_up_mv = 1000*($up_1 + share*($up_2 - $up_1))
 let gain_pct_per_v = 100*abs(($period_2 - $period_1)/($level_2 - $level_1))/tref
 let larger = step_up_mv
 if step_down_mv > step_up_mv
   let larger = step_down_mv
 end
 let fine_step_pct = larger*gain_pct_per_v/1000
-let lock_period_error_pct = 100*($period_2 - tref)/tref
-echo "vh_lock_v = $level_2"
-echo "lock_period_error_pct = $&lock_period_error_pct"
+echo "vh_lock_v = $&lock"
 echo "search_runs = $runs"
 echo "trim_gain_pct_per_v = $&gain_pct_per_v"
 echo "step_down_mv = $&step_down_mv"

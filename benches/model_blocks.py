@@ -40,6 +40,15 @@ osdi {osdi}/mosvar.osdi
 """
 
 
+# KLU factors the drawn cells' rppd bodies many times faster than the sparse solver
+# (core_ramp at a cold crossing: 26 s against 380 s). It breaks .noise and finds no
+# operating point for core_trim at ss_cold. core_ramp's zero-supply operating point
+# needs a shunt on C7's floating lead node, which moves nothing in its 36 us, while
+# core_hold measures droop and gets none
+SOLVER = {"comparator.sp": "klu", "core_ramp.sp": "klu rshunt=1e14", "core_trim.sp": "sparse",
+          "core_hold.sp": "klu", "core_noise.sp": "sparse", "follower.sp": "sparse"}
+
+
 class BlockError(RuntimeError):
     """A block run failed or printed something that cannot be read."""
 
@@ -80,10 +89,7 @@ def run_deck(corner, deck, step, params, drive=""):
     lines = [f".param {key}={value:.9g}" for key, value in params.items()]
     lines += [f".csparam {key}={value:.9g}" for key, value in params.items()]
     lines.append(".csparam vdd={vdd}")
-    # KLU finds no operating point for some blocks with floating nodes behind open switches
-    # and bistable latches (core_probe_fast and core_trim at ss_cold), and the fallback counts
-    # as a failed run, so the block runs keep the sparse solver
-    lines.append(".option sparse")
+    lines.append(f".option {SOLVER[deck]}")
     with open(os.path.join(folder, "params.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     with open(os.path.join(folder, "drive.spice"), "w") as handle:

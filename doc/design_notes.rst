@@ -241,4 +241,19 @@ Fine step at the cold crossings
    The fine step counts through the trim gain, which is highest with slow transistors at -40 C (84 to 89 %/V at the hold for Tref against 50 to 64 %/V hot). The model at ss, 3.6 V, -40 C, bcs, 0.9 uA gave 0.512% of the period at the lock level, and 0.491% with wcs passives, against 0.5%, on the 2.5 um fine Cs with its 19.6 fF of wiring. No change is made yet. A smaller plate takes off only its own share, since the wiring is about two thirds of the node.
 
 Model stop at a fast, hot crossing
-   At ff, 3.0 V, 125 C, wcs, 1.1 uA the model bench stopped with "vint is not monotonic on a ramp of the comparator record" on commit 4b45649. The cause is not found.
+   At ff, 3.0 V, 125 C, wcs, 1.1 uA the model bench stopped with "vint is not monotonic on a ramp of the comparator record" on commit 4b45649. The comparator record holds pairs of equal consecutive vint values, because wrdata prints nine significant digits and the steps were small, and no reversal inside a ramp, while the fit asked for a strictly increasing vint. The fit now reads each repeated level once and refuses only vint that turns back.
+
+Cost of the planted faults
+   Three of the planted faults (long_string_unit, string_unit_divider_length and fine_cs_without_wiring) were caught through the model bench, which a fault reruns at every corner, so each took about 1480 s and 58 CPU-minutes of CI. The string faults now fail restart_offset on schmitt_delay (17 s a corner on the extracted tw_schmitt), and the fine Cs fault fails fine_step on hold_step (about 100 s a corner on the drawn core). Both rows guard the parts that the faults break, and period_slow_model and fine_step_model keep their limits.
+
+Second core on the bias line of the first
+   The first cut of hold_step tied the core that takes the shares to the bias node of the free-running macro, so each drew half of ibias and the free-running period came out at 1.58 Tref with the hold at half supply. Each core now has its own 1 uA source.
+
+Hold preset lost at ff_hot
+   At ff_hot the operating point of the free-running macro with the hold at half supply failed (gmin and source stepping), and ngspice's transient fallback left the hold at 0.56 V in place of 1.8 V. The search took five runs to reach the lock level. It now starts at 1.75 V, near the lock level of all three corners, where the operating point converges, and every run reads the hold voltage it got rather than the one it asked for.
+
+Comparator block run on a fine fixed step
+   The comparator's block run for the model had no maximum step of its own, so ngspice held every step to its print step of tref/20000 and the run took 171 s (fast range) and 178 s (slow range) at tt, half of the model's block time. With a maximum step of tref/2000 the printed thresholds agree to the last digit, the delays within 0.03 ns and the edge times within 0.1 ns, and each run takes about 24 s. At tt the model's worst-position INL in the 10 us range went from 0.206 to 0.203 LSB and its period errors by at most 0.004%, while its INL at the one recorded position went from 0.126 to 0.160 LSB, a figure that turns on where the vertices fall within a code (model bench at tt on 84e18b3 and with the change).
+
+Digital reference clock in the whole-circuit benches
+   An attempt to cut the cost of the whole-circuit runs fed the sequencer's clock from an XSPICE digital oscillator straight into the d_cosim instance, so that the analog solver would no longer resolve 2 ns clock edges. calib_fast at tt then needed 17% fewer Newton iterations, but the Icarus shim stopped on time reversal (an event at 1.40625 us after the analog solver had stepped back from it), so the run gave no figures. The clock stays an analog square source through the bridge.

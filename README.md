@@ -64,7 +64,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | `make calibration` | builds the netlists, the sequencer and the layout of tw_core, then runs the whole circuit with the extracted core from reset through lock in the 10 us range at the typical corner and prints its figures |
 | `make test` | builds everything and passes the tests of the measurement code, the model and the flow's report |
 
-`make signoff` runs the whole sign-off on every configuration (ribtriwave, tw_core, tw_lsup, tw_lsdn, tw_schmitt and tw_follower), as CI does (`.ci/run`). `make flow` runs the stock OpenROAD flow on tw_seq alone, and `make seq-routed-test` runs the sequencer testbench and the reset test on its routed netlist in Icarus. The model and agreement benches run up to four ngspice block runs at once, each on one thread, and `RIBTRIWAVE_JOBS` sets another number (the agreement bench's whole-circuit run counts as one of them). Three longer targets run outside CI, and their results are recorded in the datasheet: `make blocks` (the block benches at the three corners), `make crossings` (the block benches at the crossings of the ranges, and the two trim extremes) and `make mismatch` (block benches with 30 mismatch samples and calib_fast with 16).
+`make signoff` runs the whole sign-off on every configuration (ribtriwave, tw_core, tw_lsup, tw_lsdn, tw_schmitt and tw_follower), as CI does (`.ci/run`). `make flow` runs the stock OpenROAD flow on tw_seq alone, and `make seq-routed-test` runs the sequencer testbench and the reset test on its routed netlist in Icarus. The model and agreement benches run up to two ngspice block runs at once, each on one thread, so that a machine of two cores is not oversubscribed, and `RIBTRIWAVE_JOBS` sets another number (the agreement bench's whole-circuit run counts as one of them). Three longer targets run outside CI, and their results are recorded in the datasheet: `make blocks` (the block benches at the three corners), `make crossings` (the block benches at the crossings of the ranges, and the two trim extremes) and `make mismatch` (block benches with 30 mismatch samples and calib_fast with 16).
 
 ## Tools
 
