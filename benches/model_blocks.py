@@ -139,9 +139,13 @@ def comparator(corner, tref, fast):
         edges[kind] = (time[window] - centre, wave["cmpo"][window] / corner.vdd)
 
     # each state's input from where its ramp has settled; the kick windows hold
-    # the slow tail of each trip, longer at vH
+    # the slow tail of each trip, longer at vH. A trip is where vint crosses the
+    # threshold, or where cmpo leaves its rail where an input offset makes the
+    # delay negative (the 100 us range, hot, at vH).
     delay_low, delay_high = scalar(values, "delay_l"), scalar(values, "delay_h")
-    trips = (scalar(values, "edge_rise") - delay_low, scalar(values, "edge_fall") - delay_high)
+    trips = tuple(min(centre - delay, centre + edge_span(edges, kind)[0])
+                  for kind, centre, delay in (("rise", scalar(values, "edge_rise"), delay_low),
+                                              ("fall", scalar(values, "edge_fall"), delay_high)))
     starts = (params["t1"] + 0.02 * tref, params["t2"] + 0.005 * tref)
     falling, rising, kick_low, kick_high = model.fit_input(
         time, wave["vint"], wave["input"], starts, trips, (0.04 * tref, 0.08 * tref))
@@ -153,14 +157,20 @@ def comparator(corner, tref, fast):
         steep_delay_high=scalar(values, "steep_delay_h")), edges
 
 
-def edge_pwl(edges, kind, centre, vdd):
-    """The recorded edge from 0.5% to 99.5% of its swing, on 24 points: times and levels."""
+def edge_span(edges, kind):
+    """Where the recorded edge leaves its rail and reaches the other, against its centre."""
     offset, share = edges[kind]
     still = np.nonzero((share <= 0.005) | (share >= 0.995))[0]
     before, after = still[offset[still] < 0], still[offset[still] > 0]
     if before.size == 0 or after.size == 0:
         raise BlockError(f"the comparator's {kind} edge runs beyond its recorded window")
-    grid = np.linspace(offset[before[-1]], offset[after[0]], 24)
+    return offset[before[-1]], offset[after[0]]
+
+
+def edge_pwl(edges, kind, centre, vdd):
+    """The recorded edge from 0.5% to 99.5% of its swing, on 24 points: times and levels."""
+    offset, share = edges[kind]
+    grid = np.linspace(*edge_span(edges, kind), 24)
     return centre + grid, vdd * np.interp(grid, offset, share)
 
 

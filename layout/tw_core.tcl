@@ -287,7 +287,7 @@ lappend rowlinks [list 12 down $downs]
 set downs {}
 set top [channel 13 [expr {$y + 27.2 + 1.2 + $margin}] {{vint} {shield} {ibias} {vss} {vh}}]
 set y [expr {$top + 4.0}]
-lappend right_caps [cap_row {bC1 cs 2.5 bC2 csc 8.96 gC7 lead 2.1 bC3f vh 27.2 bC3g vh 27.2 bC3h vh 27.2 bC3i vh 27.2 iC1 ibias 12} $x_rows $y]
+lappend right_caps [cap_row {bC1 cs 2.0 bC2 csc 8.96 gC7 lead 2.1 bC3f vh 27.2 bC3g vh 27.2 bC3h vh 27.2 bC3i vh 27.2 iC1 ibias 12} $x_rows $y]
 lappend rowlinks [list 13 down $downs]
 set downs {}
 set top [expr {$y + 27.2 + 1.2}]

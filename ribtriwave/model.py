@@ -79,13 +79,19 @@ class Comparator:
 
         The comparator decides sooner on a steeper ramp, because its overdrive
         grows faster. The delay follows the power law through the two ramps.
+        Where an input offset makes either delay negative (the 100 us range,
+        hot, at vH), it is an offset time that goes as 1/slope plus a fixed
+        time, through the same two ramps.
         """
         delay = self.delay_high if rising else self.delay_low
         if self.slope is None:
             return delay
         steep = self.steep_delay_high if rising else self.steep_delay_low
-        power = np.log(steep / delay) / np.log(self.steep_slope / self.slope)
-        return delay * (abs(slope) / self.slope) ** power
+        if delay > 0 and steep > 0:
+            power = np.log(steep / delay) / np.log(self.steep_slope / self.slope)
+            return delay * (abs(slope) / self.slope) ** power
+        offset = (delay - steep) / (1.0 / self.slope - 1.0 / self.steep_slope)
+        return delay + offset * (1.0 / abs(slope) - 1.0 / self.slope)
 
     def charge(self, level, rising):
         """Input charge at level on a slope, held beyond the trip that ends the slope."""

@@ -242,6 +242,16 @@ def test_comparator_delay_follows_the_power_law_of_its_two_ramps():
     assert ideal(delay=50e-9).fast.comparator.delay(True, 2 * SLOPE) == 50e-9
 
 
+def test_comparator_delay_below_zero_goes_as_an_offset_time():
+    comparator = model.Comparator(low=LOW, high=HIGH, delay_low=80e-9, delay_high=-2.5e-9,
+                                  kick_low=None, kick_high=None, slope=SLOPE,
+                                  steep_slope=1.1 * SLOPE, steep_delay_low=78e-9,
+                                  steep_delay_high=2.7e-9)
+    assert comparator.delay(True, SLOPE) == pytest.approx(-2.5e-9)
+    assert comparator.delay(True, 1.1 * SLOPE) == pytest.approx(2.7e-9)
+    assert np.isfinite(comparator.delay(True, 1.05 * SLOPE))
+
+
 def test_a_steeper_ramp_shortens_the_delay_and_the_period():
     slow = ideal(delay=80e-9)
     quick = ideal(delay=80e-9)

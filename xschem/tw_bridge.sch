@@ -124,7 +124,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 640 -110 2 1 {name=MN3 l=1u w=0.3u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -110 0 0 {name=MP3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -170 1 1 {name=MN4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -310 3 1 {name=MP4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 -150 0 0 {name=C1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -150 0 0 {name=C1 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 580 100 0 0 {name=C2 model=cap_cmim w=8.96e-6 l=8.96e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 -150 0 0 {name=C3 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1180 -140 0 0 {name=R1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -248,8 +248,8 @@ T {matched to MN2
 to cancel injection} 340 -370 0 0 0.2 0.2 {}
 T {long, slows the drift
 of a frozen Cs} 340 -140 0 0 0.2 0.2 {}
-T {fine Cs, 9 fF beside 20 fF of wiring:
-0.40% of period at ss_cold, drawn} 320 -60 0 0 0.2 0.2 {}
+T {fine Cs, the generator's least plate,
+6 fF beside 20 fF of wiring} 320 -60 0 0 0.2 0.2 {}
 T {matched to MN3
 to cancel injection} 440 -20 0 0 0.2 0.2 {}
 T {long, slows the drift
