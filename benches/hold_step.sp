@@ -3,9 +3,7 @@ hold_step: fine hold step of the drawn core against the period at the lock level
 .include $ROOT/spice/tw_analog.spice
 
 .param tref=10u tclk={tref/32}
-* the search starts near the lock level of the corners. With the hold exactly on
-* the hold reset's tap (half supply) the operating point fails, and its transient
-* fallback drops the hold's initial value, so a run that lost it stops the bench.
+* the search starts near the lock level of the corners
 .param vhold=1.75
 .param trel=2u
 .param ibias=1u
@@ -64,6 +62,11 @@ cdec dec2 0 10f
 xstep vdd 0 ibias2 vint vinit cmpo nb dec2 0 high high 0 pch pchb shr shrb crs crsb 0 high tw_core
 .ic v(xstep.vh)={vhold}
 
+* the decision latches of both cores start in a known state, without which the
+* operating point fails at some corners and crossings
+.nodeset v(xrun.xcore.xbridge_master)={vdd} v(xrun.xcore.xbridge_slave)=0
++ v(xstep.xbridge_master)={vdd} v(xstep.xbridge_slave)=0
+
 .control
 set num_threads=1
 save vdd xrun.cmpo xstep.vh
@@ -73,47 +76,45 @@ let before = 0.5*tclk
 let after_down = 15.5*tclk
 let after_up = 30.5*tclk
 
-* the first run at vhold, the second at least 60 mV away towards tref on a trim
+* the first run at 1.75 V, the second at least 60 mV away towards tref on a trim
 * gain of 80 %/V, then secant steps until the hold voltage that gives tref lies
 * within 10 mV of the span of the last two runs. Values pass between runs in
 * shell variables, because each run opens a new plot. Each run ends after the
 * second falling edge of cmpo, 1.5 periods after the release.
-tran 2n 30u 0 20n
-let half = v(vdd)[0]/2
-meas tran first when v(xrun.cmpo)=$&half fall=1
-meas tran second when v(xrun.cmpo)=$&half fall=2
-meas tran held find v(xstep.vh) at=$&before
-meas tran down find v(xstep.vh) at=$&after_down
-meas tran up find v(xstep.vh) at=$&after_up
-if abs(held - 1.75) > 5m
-  echo "hold_step: the operating point lost the hold preset of 1.75 V"
-  quit 1
-end
-let period = second - first
-let step_down = held - down
-let step_up = up - down
-set level_2 = "$&held"
-set period_2 = "$&period"
-set down_2 = "$&step_down"
-set up_2 = "$&step_up"
-let move = min(max((period/tref - 1)/0.8, -0.4), 0.4)
-if abs(move) < 0.06
-  let move = 0.06
-  if period < tref
-    let move = -0.06
-  end
-end
-let next = held + move
-set runs = 1
+set asked = 1.75
+set level_2 = 0
+set period_2 = 30e-6
+set down_2 = 0
+set up_2 = 0
+set runs = 0
 set found = 0
 while $runs < 6
+
+  * where the operating point fails, its transient fallback drops the hold
+  * preset, so a 10 ns probe finds a level within 14 mV that keeps it
+  set kept = 0
+  foreach offset 0 7m -7m 14m -14m
+    if $kept = 0
+      let level = $asked + $offset
+      set level = "$&level"
+      alterparam vhold = $level
+      reset
+      tran 1n 10n
+      meas tran held find v(xstep.vh) at=5n
+      if abs(held - $level) < 2m
+        set kept = 1
+      end
+    end
+  end
+  if $kept = 0
+    echo "hold_step: every operating point near $asked V lost the hold preset"
+    quit 1
+  end
+
   let stop = 2u + 1.7*$period_2
   if $period_2 < tref
     let stop = 2u + 1.7*tref
   end
-  set asked = "$&next"
-  alterparam vhold = $asked
-  reset
   tran 2n $&stop 0 20n
   let half = v(vdd)[0]/2
   meas tran first when v(xrun.cmpo)=$&half fall=1
@@ -121,10 +122,6 @@ while $runs < 6
   meas tran held find v(xstep.vh) at=$&before
   meas tran down find v(xstep.vh) at=$&after_down
   meas tran up find v(xstep.vh) at=$&after_up
-  if abs(held - $asked) > 5m
-    echo "hold_step: the operating point lost the hold preset of $asked V"
-    quit 1
-  end
   let period = second - first
   let step_down = held - down
   let step_up = up - down
@@ -138,12 +135,26 @@ while $runs < 6
   set period_2 = "$&period"
   set down_2 = "$&step_down"
   set up_2 = "$&step_up"
-  let lock = $level_2 + (tref - $period_2)*($level_2 - $level_1)/($period_2 - $period_1)
-  if lock > min($level_1, $level_2) - 0.01 and lock < max($level_1, $level_2) + 0.01
-    set found = 1
-    break
+
+  if $runs = 1
+    let move = min(max((period/tref - 1)/0.8, -0.4), 0.4)
+    if abs(move) < 0.06
+      let move = 0.06
+      if period < tref
+        let move = -0.06
+      end
+    end
+    let next = held + move
+  else
+    let lock = $level_2 + (tref - $period_2)*($level_2 - $level_1)/($period_2 - $period_1)
+    if lock > min($level_1, $level_2) - 0.01 and lock < max($level_1, $level_2) + 0.01
+      set found = 1
+      set lock = "$&lock"
+      break
+    end
+    let next = min(max(lock, 0.2*v(vdd)[0]), 0.8*v(vdd)[0])
   end
-  let next = min(max(lock, 0.2*v(vdd)[0]), 0.8*v(vdd)[0])
+  set asked = "$&next"
 end
 if $found = 0
   echo "hold_step: the hold voltage that gives tref is not found in $runs runs"
@@ -152,7 +163,7 @@ end
 
 * steps at the lock level, linear in the hold between the last two runs, and
 * the period's slope against the hold
-let share = (lock - $level_1)/($level_2 - $level_1)
+let share = ($lock - $level_1)/($level_2 - $level_1)
 let step_down_mv = 1000*($down_1 + share*($down_2 - $down_1))
 let step_up_mv = 1000*($up_1 + share*($up_2 - $up_1))
 let gain_pct_per_v = 100*abs(($period_2 - $period_1)/($level_2 - $level_1))/tref
@@ -161,7 +172,7 @@ if step_down_mv > step_up_mv
   let larger = step_down_mv
 end
 let fine_step_pct = larger*gain_pct_per_v/1000
-echo "vh_lock_v = $&lock"
+echo "vh_lock_v = $lock"
 echo "search_runs = $runs"
 echo "trim_gain_pct_per_v = $&gain_pct_per_v"
 echo "step_down_mv = $&step_down_mv"

@@ -372,7 +372,7 @@ Model
 
 The model (``ribtriwave/model.py``) builds the triangle edge by edge. Each slope follows its own time curve t(v), measured on the ramp, plus the time that the charge drawn by the comparator's input takes from the net current, both scaled by the trim current at the hold voltage, until one comparator delay after its threshold. At each turn vint then takes the integrator's step and residual (the steering transition and the step that C7 couples in), and the comparator's kickback charge over the vint capacitance as it flows after the trip. The follower acts on the sampled vint through its dc transfer and its closed-loop response. The calibration loop runs window by window with the sequencer's rules: the hold starts at its reset level, each share moves it by the measured step of its size and direction, the coarse step is used until dec first changes sign, lock follows four changes on the fine step, and two comparator edges in one window are a false lock. After lock the hold droops at its measured rate, and each slope's duration carries a seeded random share of the current-source noise estimate. The 13 periods after lock are resampled into 65,536 samples and measured by the same histogram code (``ribtriwave.measure``) as the transistor record. The bench model prints both ranges at every corner, and the bench agreement runs the model's 10 us range beside the whole circuit.
 
-Every parameter comes from a block run of the bench itself, at the bench's corner, through signoff's header and netlist (``benches/model/``, one ngspice thread each):
+Every parameter comes from a block run of the bench itself, at the bench's corner, through signoff's header and netlist (``benches/model/``, one ngspice thread each, two at a time). The comparator, ramp and hold runs use KLU, which factors the drawn cells' resistor bodies many times faster than the sparse solver, and the trim, noise and follower runs keep the sparse solver:
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +381,7 @@ Every parameter comes from a block run of the bench itself, at the bench's corne
      - netlist and drive
      - parameters
    * - comparator
-     - tw_schmitt (schematic), vint ramped at the calibrated slope of each range through 1 kohm
+     - tw_schmitt (extracted), vint ramped at the calibrated slope of each range and 10% steeper, through 1 kohm
      - vL and vH, the delay at each, the charge that the input draws against vint with each threshold active, the kick of each trip against time (the charge beyond what the input draws in its new state), the output edges
    * - core_ramp
      - tw_core (extracted), cmpo driven with the comparator's recorded edges one delay after each threshold, the restart tap of a tw_schmitt, the follower and 2 pF on vint, no comparator input on vint, the hold at its reset level
@@ -393,7 +393,7 @@ Every parameter comes from a block run of the bench itself, at the bench's corne
      - tw_core (extracted), four shares with the sequencer's timing at three hold levels, then 60 us frozen
      - fine and coarse steps up and down as lines in vh, droop
    * - follower
-     - tw_follower (schematic) with the 2 pF cmim load
+     - tw_follower (extracted) with the 2 pF cmim load
      - dc transfer, closed-loop response from 1 kHz to 1 GHz
    * - core_noise
      - tw_core (extracted), .noise of the net current into vint in each slope state
@@ -504,7 +504,7 @@ The bench agreement runs calib_fast's whole circuit (every analog cell extracted
 
 The model locks within 5 mV of the whole circuit's hold voltage at every corner. At ff_hot the model locks 1.4 periods earlier, on a hold 5 mV higher, and its mean period lies 0.18% below the circuit's, about half a fine step.
 
-The two INL curves differ by less than 0.1 LSB at every code that both records keep. The model takes the comparator's delay against the slope at which vint approaches each threshold, from two ramps of its block run, because the calibrated triangle runs about 3% steeper than the block run's ramp and the delay at vL falls with the slope. Without that term the curves differed by 0.115 LSB at code 145 at tt (design notes, Comparator delay on the calibrated ramp). The agreement bench was not run outside the three corners on the present model.
+The two INL curves differ by less than 0.1 LSB at every code that both records keep. The model takes the comparator's delay against the slope at which vint approaches each threshold, from two ramps of its block run, because the calibrated triangle runs about 3% steeper than the block run's ramp and the delay at vL falls with the slope. The delay follows a power law of the slope through the two ramps, or, where an input offset makes it negative (the 100 us range at vH, hot, with 1.1 uA of bias), an offset time in 1/slope plus a fixed time. Without that term the curves differed by 0.115 LSB at code 145 at tt (design notes, Comparator delay on the calibrated ramp). The agreement bench was not run outside the three corners on the present model.
 
 Blocks
 ------
