@@ -8,9 +8,10 @@ hold_step: fine hold step of the drawn core against the period at the lock level
 .param trel=2u
 .param ibias=1u
 
-* every node gets 1e14 ohm to ground (16 fA into the hold, under 0.1 uV over a run),
-* without which the follower's operating point in the free-running macro is singular
-.option rshunt=1e14
+* every node gets 1e12 ohm to ground (under 2 pA into the hold, 4 uV over a run),
+* without which the free-running macro has no operating point at tt (the follower)
+* and at the trim extremes
+.option rshunt=1e12
 
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}

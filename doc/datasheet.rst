@@ -139,7 +139,7 @@ A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycle
 
 Both lock and fail are raised by tw_seq on its clock, so without the reference clock neither is ever raised, and restart can be left high. The host must bound its wait on a time base of its own: lock comes within 128 reference periods of the release of rst_n, and fail after 255 periods at the latest. A host that has seen neither lock nor fail 256 reference periods after the release (2.56 ms in the 10 us range, 25.6 ms in the 100 us range) must treat the self-test as failed. tw_seq has no watchdog of its own yet.
 
-The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.265 V at the shortest untrimmed period, 2.365 V at the longest, calib_fast of make crossings). Each fine share moves the period by at most 0.5% wherever the hold locks at the three corners: with its 2.5 um plate and the 19.6 fF of wiring on its node, the fine Cs gives 0.375%, 0.408% and 0.354% at tt, ss_cold and ff_hot at the lock level (model bench in the CI run, from the hold steps of the extracted core). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
+The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (CROSSING_LOCK_RANGE, calib_fast of make crossings). Each fine share moves the period by at most 0.5% wherever the hold locks. The fine Cs is a 2.0 um plate (7.5 fF), the least that the kit's Magic generator draws, beside 19.8 fF of wiring on its node. At the hold voltage whose free-running period is Tref it moves the period by FINE_STEP_CI at tt, ss_cold and ff_hot (hold_step on the drawn core in the CI run), and by at most FINE_STEP_CROSS at the crossings (hold_step of make crossings). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
 
 Follower
 --------

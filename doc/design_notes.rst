@@ -238,7 +238,7 @@ Comparator delay on the calibrated ramp
    With the class-AB follower the model's INL curve and the whole circuit's differed by 0.115 LSB at code 145, the first code above the valley, at tt (bench agreement, extracted core). The model's valleys lay at 144.82 LSB and the transistors' at 144.99 LSB, so the turn's rounding fell mostly in the dropped code 144 in the model and in code 145 in the circuit, which got 140 and 156 samples against a mean of 138. The offset was already in vint, where the slopes' fitted lines met 0.59 mV lower in the model than in a calib_fast record with vint saved, while the follower's offset was 0.38 mV in both. The comparator run ramps vint at 0.9 vdd per period (0.297 V/us at tt), but the calibrated triangle runs at 0.305 V/us, and the comparator decides sooner on the steeper ramp, because its overdrive grows faster. The comparator run now adds a second fall and rise 10% steeper, and the model takes each delay from the power law through the two runs at the slope with which vint approaches the threshold. At tt the delay at vL is 93.0 ns at 0.297 V/us and 89.7 ns at 0.327 V/us, and at vH 60.8 and 60.3 ns. The largest difference is then 0.079 LSB at code 145 at tt and 0.050 LSB at code 148 at ss_cold, where it was 0.050 LSB before. The model's valley still lies 0.27 mV below the transistors', and its peak 0.3 mV above. In the whole circuit cmpo crosses half supply 91.5 ns after vint crosses vL and 60.1 ns after it crosses vH, where the model now gives 92.1 and 60.7 ns. The comparator's bias differs as well: the core's mirrors set nb 4.1 mV above the diode at ibias that the comparator run uses (about 3.5% more current at tt), and with nb taken from an extracted core in the comparator run the delays at 0.297 V/us fall to 91.7 and 59.5 ns, which would put the model's delays about 0.7 ns short of the circuit's. That run found no operating point (gmin and source stepping failed) and took 453 s of CPU in place of 85 s, so the comparator run keeps its diode.
 
 Fine step at the cold crossings
-   The fine step counts through the trim gain, which is highest with slow transistors at -40 C (84 to 89 %/V at the hold for Tref against 50 to 64 %/V hot). The model at ss, 3.6 V, -40 C, bcs, 0.9 uA gave 0.512% of the period at the lock level, and 0.491% with wcs passives, against 0.5%, on the 2.5 um fine Cs with its 19.6 fF of wiring. No change is made yet. A smaller plate takes off only its own share, since the wiring is about two thirds of the node.
+   The fine step counts through the trim gain, which is highest with slow transistors at -40 C (80 to 95 %/V at the hold for Tref against 57 to 64 %/V hot). On the 2.5 um fine Cs with its 19.6 fF of wiring the model gave 0.515% of the period at ss, 3.6 V, -40 C, bcs, 0.9 uA, and hold_step gave 0.545% at the same crossing with wcs passives, against 0.5% (make crossings on d6c7d64). The wiring is about two thirds of the node, so a smaller plate takes off only its own share. The fine Cs is now a 2.0 um plate, the least that the kit's Magic generator draws, and hold_step gives 0.481% and 0.455% at those two crossings and 0.333% at tt.
 
 Model stop at a fast, hot crossing
    At ff, 3.0 V, 125 C, wcs, 1.1 uA the model bench stopped with "vint is not monotonic on a ramp of the comparator record" on commit 4b45649. The comparator record holds pairs of equal consecutive vint values, because wrdata prints nine significant digits and the steps were small, and no reversal inside a ramp, while the fit asked for a strictly increasing vint. The fit now reads each repeated level once and refuses only vint that turns back.
@@ -249,8 +249,14 @@ Cost of the planted faults
 Second core on the bias line of the first
    The first cut of hold_step tied the core that takes the shares to the bias node of the free-running macro, so each drew half of ibias and the free-running period came out at 1.58 Tref with the hold at half supply. Each core now has its own 1 uA source.
 
-Hold preset lost at ff_hot
-   At ff_hot the operating point of the free-running macro with the hold at half supply failed (gmin and source stepping), and ngspice's transient fallback left the hold at 0.56 V in place of 1.8 V. The search took five runs to reach the lock level. It now starts at 1.75 V, near the lock level of all three corners, where the operating point converges, and every run reads the hold voltage it got rather than the one it asked for.
+Hold preset lost in the operating point
+   At ff_hot the operating point of the free-running macro with the hold at half supply failed (gmin and source stepping), and ngspice's transient fallback left the hold at 0.56 V in place of 1.8 V, so the search took five runs. At the trim extremes it failed at 1.75 V as well. The decision latches of both cores now get nodesets (master high, slave low, as in bridge_step), and before each run a 10 ns probe looks for a level within 14 mV of the one asked for whose operating point keeps the preset. Starting without an operating point (uic) was tried and did not keep the preset, because the cmim model's series resistor leaves an inner node of every hold plate at 0 V.
+
+Comparator delay below zero
+   With the coarser comparator step the model bench ran at every crossing but two hot ones with 1.1 uA of bias. In the 100 us range at ff, 3.0 V, 125 C, 1.1 uA the comparator's output crosses half supply 2.5 ns before vint crosses vH (an input offset of about 0.1 mV on a 0.03 V/us ramp), and 2.7 ns after it on the 10% steeper ramp. The power law of the delay against the slope then took the logarithm of a negative ratio (bcs passives), and the window of the input charge fit reached into the trip's kick, where vint turns back by a few microvolts (wcs passives). Where a delay is not positive the model now takes it as an offset time in 1/slope plus a fixed time through the same two ramps, and the fit's window ends where cmpo leaves its rail if that comes before vint crosses the threshold. The model at the three corners is unchanged, since every delay there is positive.
+
+Sparse solver on the drawn cells
+   The model's block runs kept ngspice's sparse solver, because KLU found no operating point for core_trim at ss_cold. On the drawn cells, whose rppd bodies are nodes of their own, the sparse solver spent most of each run factoring: core_ramp took 380 s at a cold crossing and 94 s at tt. With KLU it takes 26 s and 5 s, and the ramp record is the same within 2 uV. core_ramp's operating point at zero supply then finds C7's lead node floating, so it gets a shunt of 1e14 ohm on every node. The comparator and hold runs converge under KLU as they are, and the hold run keeps no shunt because it measures droop (the shunt alone gives 19 mV/s there). The trim, noise and follower runs keep the sparse solver. The model's block time at tt went from 702 s to 153 s of CPU and at ss_cold from 1835 s (in the busy CI run) to 169 s, with its figures in the 10 us range unchanged to four digits and its worst-position INL in the 100 us range at tt moved from 0.066 to 0.091 LSB.
 
 Comparator block run on a fine fixed step
    The comparator's block run for the model had no maximum step of its own, so ngspice held every step to its print step of tref/20000 and the run took 171 s (fast range) and 178 s (slow range) at tt, half of the model's block time. With a maximum step of tref/2000 the printed thresholds agree to the last digit, the delays within 0.03 ns and the edge times within 0.1 ns, and each run takes about 24 s. At tt the model's worst-position INL in the 10 us range went from 0.206 to 0.203 LSB and its period errors by at most 0.004%, while its INL at the one recorded position went from 0.126 to 0.160 LSB, a figure that turns on where the vertices fall within a code (model bench at tt on 84e18b3 and with the change).

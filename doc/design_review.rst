@@ -143,8 +143,8 @@ With every row of the specification met, the design was reviewed again from its 
    * - D3
      - The fine hold step on the drawn core was 0.566%, 0.626% and 0.511% of the period at tt, ss_cold and ff_hot, because 19.6 fF of wiring on cs sits beside the fine Cs, and a frozen hold can sit anywhere within one step.
      - moderate
-     - Fine Cs plate 2.5 um (was 4.1 um). The datasheet states that a frozen hold sits anywhere within one fine step.
-     - Row fine_step_model, at most 0.5%: 0.375%, 0.408% and 0.354% at tt, ss_cold and ff_hot (CI run). Planted fault fine_cs_without_wiring puts the 4.1 um plate back in schematic and layout and is caught in the CI run. Lock after 16.5, 28.0 and 15.2 reference periods, and 48.5 at trim_long (make crossings). The model at the crossings, trim extremes included, is in signoff/pending.
+     - Fine Cs plate 2.0 um, the least that the kit's Magic generator draws (4.1 um before, 2.5 um in between, which still gave 0.515% and 0.545% at two cold crossings). The datasheet states that a frozen hold sits anywhere within one fine step.
+     - Rows fine_step (hold_step: the drawn core at the hold voltage whose free-running period is Tref) and fine_step_model, each at most 0.5% at every corner (CI run). hold_step and the model at every crossing of make crossings, trim extremes included. Planted fault fine_cs_without_wiring puts the 4.1 um plate back in schematic and layout and fails fine_step in the CI run.
    * - D4
      - Without a reference clock neither lock nor fail is ever raised.
      - moderate
@@ -159,9 +159,50 @@ With every row of the specification met, the design was reviewed again from its 
      - The model bench stopped at a corner whose bias is written with a SPICE unit.
      - low
      - Corner parameters are read with their SPICE units (measure.spice_number, with tests).
-     - The model bench ran at ten crossings with ibias given as "0.9u" and "1.1u" (make crossings, results in signoff/pending where a run stopped).
+     - The model bench at every crossing of make crossings, with ibias given as "0.9u" and "1.1u".
    * - D7
      - The model's INL curve and the transistor record's differed in shape.
      - low
      - The comparator's input charge against vint in each state, the kick as it flows, the ramp run turning where the triangle turns, turn residuals against the slopes' own curves, and the comparator's delay against the slope at which vint approaches each threshold.
-     - agreement prints inl_curve_diff_lsb: 0.079, 0.050 and 0.042 LSB at tt, ss_cold and ff_hot (CI run). The agreement bench was not rerun outside the three corners on the present model.
+     - agreement prints inl_curve_diff_lsb at every corner (CI run), and outside the three corners at ff, 3.0 V, 125 C, wcs, 0.9 uA (0.056 LSB) and ss, 3.6 V, -40 C, bcs, 0.9 uA (0.070 LSB), with period differences of 0.139% and 0.102% (signoff sim of agreement at those crossings on 4d617e9).
+
+
+Review of the drawn cells
+-------------------------
+
+With every analog cell drawn, the design was reviewed from its netlists, layout scripts, benches and a clean-clone CI run, by rerunning the histogram measurement on its records and by whole-circuit and block runs at five corners outside CI. D1, D2, D3 and D5 were found fixed. The runs named below are the CI run of ``.ci/run`` on a clean clone of commit CI_COMMIT and ``make crossings`` on commit 4d617e9, whose netlists and layouts are those of the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - CI took 47 to 59 minutes and 333 to 355 CPU-minutes. Three planted faults reran the model bench at three corners each (about 1480 s apiece), and the spec check waited on the model bench (22 min at ss_cold with every core busy), so on a machine of two cores CI could not finish within its 120 minutes.
+     - serious
+     - The string faults fail restart_offset on schmitt_delay (the fast restart tap against vL on the extracted tw_schmitt), and the fine Cs fault fails fine_step on hold_step (the drawn core at the hold voltage whose free-running period is Tref). The model's block runs use KLU where it converges and a maximum step of tref/2000 in the comparator run, and run two at a time.
+     - E1_RUN
+   * - E2
+     - The model bench stopped at hot corners with 1.1 uA on a comparator record that only repeats printed vint values.
+     - moderate
+     - Repeated levels are read once and only vint that turns back is refused (two tests). A comparator delay that an input offset makes negative (100 us range at vH, hot, 1.1 uA) is taken as an offset time in 1/slope plus a fixed time, and the input fit ends where cmpo leaves its rail.
+     - The model bench at all ten crossings of make crossings, figures in the datasheet.
+   * - E3
+     - follower_settle connects the charged 2 pF at 20% and 50% of vdd, not within the last 2% of the swing before each vertex, where the step is largest.
+     - low
+     - Open.
+     - None yet.
+   * - E4
+     - The frozen hold droops about 1.6 mV/ms at ss_cold, so the period drifts 0.137 %/ms after lock, and core_hold's static cmpo shows none of it.
+     - serious
+     - Open.
+     - None yet.
+   * - E5
+     - The comparator's input pair is drawn side by side between dummies, not common-centroid.
+     - low
+     - Open.
+     - None yet.

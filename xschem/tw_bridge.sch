@@ -249,7 +249,7 @@ to cancel injection} 340 -370 0 0 0.2 0.2 {}
 T {long, slows the drift
 of a frozen Cs} 340 -140 0 0 0.2 0.2 {}
 T {fine Cs, the generator's least plate,
-6 fF beside 20 fF of wiring} 320 -60 0 0 0.2 0.2 {}
+7.5 fF beside 20 fF of wiring} 320 -60 0 0 0.2 0.2 {}
 T {matched to MN3
 to cancel injection} 440 -20 0 0 0.2 0.2 {}
 T {long, slows the drift
