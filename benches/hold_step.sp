@@ -6,6 +6,8 @@ hold_step: fine hold step of the drawn core against the period at the lock level
 * the search starts near the lock level of the corners
 .param vhold=1.75
 .param trel=2u
+* the shares start here, beyond the searching runs' end until the last run
+.param tshare=1
 .param ibias=1u
 
 * every node gets 1e12 ohm to ground (under 2 pA into the hold, 4 uV over a run),
@@ -38,17 +40,17 @@ xcload out 0 cap_cmim w=36u l=36u
 vhigh high 0 {vdd}
 vinit vinit 0 {0.15*vdd}
 vvint vint 0 {0.375*vdd}
-vcmpo cmposrc 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+2n} {vdd} {14.5*tclk} {vdd} {14.5*tclk+2n} 0)
-vpch pchsrc 0 pwl(0 {vdd} {0.3*tclk} {vdd} {0.3*tclk+2n} 0 {tclk} 0 {tclk+2n} {vdd} {5*tclk} {vdd}
-+ {5*tclk+2n} 0 {16*tclk} 0 {16*tclk+2n} {vdd} {20*tclk} {vdd} {20*tclk+2n} 0)
-vpchb pchbsrc 0 pwl(0 0 {0.3*tclk} 0 {0.3*tclk+2n} {vdd} {tclk} {vdd} {tclk+2n} 0 {5*tclk} 0
-+ {5*tclk+2n} {vdd} {16*tclk} {vdd} {16*tclk+2n} 0 {20*tclk} 0 {20*tclk+2n} {vdd})
-vshr shrsrc 0 pwl(0 0 {6*tclk} 0 {6*tclk+2n} {vdd} {14*tclk} {vdd} {14*tclk+2n} 0 {21*tclk} 0
-+ {21*tclk+2n} {vdd} {29*tclk} {vdd} {29*tclk+2n} 0)
-vshrb shrbsrc 0 pwl(0 {vdd} {6*tclk} {vdd} {6*tclk+2n} 0 {14*tclk} 0 {14*tclk+2n} {vdd} {21*tclk} {vdd}
-+ {21*tclk+2n} 0 {29*tclk} 0 {29*tclk+2n} {vdd})
-vcrs crssrc 0 pwl(0 {vdd} {0.3*tclk} {vdd} {0.3*tclk+2n} 0)
-vcrsb crsbsrc 0 pwl(0 0 {0.3*tclk} 0 {0.3*tclk+2n} {vdd})
+vcmpo cmposrc 0 pwl(0 0 {tshare+0.5*tclk} 0 {tshare+0.5*tclk+2n} {vdd} {tshare+14.5*tclk} {vdd} {tshare+14.5*tclk+2n} 0)
+vpch pchsrc 0 pwl(0 {vdd} {tshare+0.3*tclk} {vdd} {tshare+0.3*tclk+2n} 0 {tshare+tclk} 0 {tshare+tclk+2n} {vdd} {tshare+5*tclk} {vdd}
++ {tshare+5*tclk+2n} 0 {tshare+16*tclk} 0 {tshare+16*tclk+2n} {vdd} {tshare+20*tclk} {vdd} {tshare+20*tclk+2n} 0)
+vpchb pchbsrc 0 pwl(0 0 {tshare+0.3*tclk} 0 {tshare+0.3*tclk+2n} {vdd} {tshare+tclk} {vdd} {tshare+tclk+2n} 0 {tshare+5*tclk} 0
++ {tshare+5*tclk+2n} {vdd} {tshare+16*tclk} {vdd} {tshare+16*tclk+2n} 0 {tshare+20*tclk} 0 {tshare+20*tclk+2n} {vdd})
+vshr shrsrc 0 pwl(0 0 {tshare+6*tclk} 0 {tshare+6*tclk+2n} {vdd} {tshare+14*tclk} {vdd} {tshare+14*tclk+2n} 0 {tshare+21*tclk} 0
++ {tshare+21*tclk+2n} {vdd} {tshare+29*tclk} {vdd} {tshare+29*tclk+2n} 0)
+vshrb shrbsrc 0 pwl(0 {vdd} {tshare+6*tclk} {vdd} {tshare+6*tclk+2n} 0 {tshare+14*tclk} 0 {tshare+14*tclk+2n} {vdd} {tshare+21*tclk} {vdd}
++ {tshare+21*tclk+2n} 0 {tshare+29*tclk} 0 {tshare+29*tclk+2n} {vdd})
+vcrs crssrc 0 pwl(0 {vdd} {tshare+0.3*tclk} {vdd} {tshare+0.3*tclk+2n} 0)
+vcrsb crsbsrc 0 pwl(0 0 {tshare+0.3*tclk} 0 {tshare+0.3*tclk+2n} {vdd})
 rcmpo cmposrc cmpo 1k
 rpch pchsrc pch 1k
 rpchb pchbsrc pchb 1k
@@ -73,45 +75,24 @@ set num_threads=1
 save vdd xrun.cmpo xstep.vh
 let tref = 10e-6
 let tclk = tref/32
-let before = 0.5*tclk
-let after_down = 15.5*tclk
-let after_up = 30.5*tclk
 
 * the first run at 1.75 V, the second at least 60 mV away towards tref on a trim
 * gain of 80 %/V, then secant steps until the hold voltage that gives tref lies
-* within 10 mV of the span of the last two runs. Values pass between runs in
-* shell variables, because each run opens a new plot. Each run ends after the
-* second falling edge of cmpo, 1.5 periods after the release.
+* within 10 mV of the span of the last two runs, and a last run at that voltage
+* for the shares. Values pass between runs in shell variables, because each run
+* opens a new plot. Each searching run ends after the second falling edge of
+* cmpo, 1.5 periods after the release. A run whose operating point lost the hold
+* preset (ngspice's transient fallback drops it) stops the bench.
 set asked = 1.75
 set level_2 = 0
-set period_2 = 30e-6
-set down_2 = 0
-set up_2 = 0
+set period_2 = 16e-6
 set runs = 0
 set found = 0
 while $runs < 6
-
-  * where the operating point fails, its transient fallback drops the hold
-  * preset, so a 10 ns probe finds a level within 14 mV that keeps it
-  set kept = 0
-  foreach offset 0 7m -7m 14m -14m
-    if $kept = 0
-      let level = $asked + $offset
-      set level = "$&level"
-      alterparam vhold = $level
-      reset
-      tran 1n 10n
-      meas tran held find v(xstep.vh) at=5n
-      if abs(held - $level) < 2m
-        set kept = 1
-      end
-    end
+  if $runs > 0
+    alterparam vhold = $asked
+    reset
   end
-  if $kept = 0
-    echo "hold_step: every operating point near $asked V lost the hold preset"
-    quit 1
-  end
-
   let stop = 2u + 1.7*$period_2
   if $period_2 < tref
     let stop = 2u + 1.7*tref
@@ -120,22 +101,18 @@ while $runs < 6
   let half = v(vdd)[0]/2
   meas tran first when v(xrun.cmpo)=$&half fall=1
   meas tran second when v(xrun.cmpo)=$&half fall=2
-  meas tran held find v(xstep.vh) at=$&before
-  meas tran down find v(xstep.vh) at=$&after_down
-  meas tran up find v(xstep.vh) at=$&after_up
+  meas tran held find v(xstep.vh) at=1u
+  if abs(held - $asked) > 2m
+    echo "hold_step: the operating point lost the hold preset of $asked V"
+    quit 1
+  end
   let period = second - first
-  let step_down = held - down
-  let step_up = up - down
   let runs = $runs + 1
   set runs = "$&runs"
   set level_1 = "$level_2"
   set period_1 = "$period_2"
-  set down_1 = "$down_2"
-  set up_1 = "$up_2"
   set level_2 = "$&held"
   set period_2 = "$&period"
-  set down_2 = "$&step_down"
-  set up_2 = "$&step_up"
 
   if $runs = 1
     let move = min(max((period/tref - 1)/0.8, -0.4), 0.4)
@@ -162,11 +139,24 @@ if $found = 0
   quit 1
 end
 
-* steps at the lock level, linear in the hold between the last two runs, and
-* the period's slope against the hold
-let share = ($lock - $level_1)/($level_2 - $level_1)
-let step_down_mv = 1000*($down_1 + share*($down_2 - $down_1))
-let step_up_mv = 1000*($up_1 + share*($up_2 - $up_1))
+* one fine share down and one up at the lock level, and the period's slope
+* against the hold from the last two searching runs
+alterparam vhold = $lock
+alterparam tshare = 2u
+reset
+tran 2n 12u 0 20n
+let before = 2u + 0.5*tclk
+let after_down = 2u + 15.5*tclk
+let after_up = 2u + 30.5*tclk
+meas tran start find v(xstep.vh) at=$&before
+meas tran down find v(xstep.vh) at=$&after_down
+meas tran up find v(xstep.vh) at=$&after_up
+if abs(start - $lock) > 2m
+  echo "hold_step: the operating point lost the hold preset of $lock V"
+  quit 1
+end
+let step_down_mv = 1000*(start - down)
+let step_up_mv = 1000*(up - down)
 let gain_pct_per_v = 100*abs(($period_2 - $period_1)/($level_2 - $level_1))/tref
 let larger = step_up_mv
 if step_down_mv > step_up_mv

@@ -586,7 +586,7 @@ The block figures below are from ``make blocks`` on commit e496bb5, which runs e
 Crossings
 ---------
 
-``make crossings`` runs every block bench, the vertex bench, the model and calib_fast once at the crossings of the ranges: slow transistors at 3.6 V and -40 C, fast ones at 3.0 V and 125 C, each with the passives (res, cap, hbt) at both of their corners and the bias current at 0.9 and 1.1 uA, and at the two crossings that set the trim extremes. The longest untrimmed period comes with slow transistors at 3.6 V, wcs passives and 0.9 uA at 125 C (trim_long), the shortest with fast transistors at 3.0 V, bcs passives and 1.1 uA at -40 C (trim_short). The runs are on nominal devices, with every analog cell and the kit's buffer extracted (commit 4b45649 for the circuit benches, whose netlists, layouts and decks are unchanged since). All 110 runs of the circuit benches exited 0, and no block misses a budget of the architecture at any crossing: the comparator delay at vL stays within 40 to 120 ns, the untrimmed period within 0.75 to 1.5 Tref and the follower's phase margin above 60 deg. The untrimmed period and the hold level for Tref come from fixed_hold, a free-running loop at a fixed hold voltage, and the follower figures are the worst of five input levels (phase margin) and of both ends of the range (settling).
+``make crossings`` runs every block bench, the vertex bench, the model and calib_fast once at the crossings of the ranges: slow transistors at 3.6 V and -40 C, fast ones at 3.0 V and 125 C, each with the passives (res, cap, hbt) at both of their corners and the bias current at 0.9 and 1.1 uA, and at the two crossings that set the trim extremes. The longest untrimmed period comes with slow transistors at 3.6 V, wcs passives and 0.9 uA at 125 C (trim_long), the shortest with fast transistors at 3.0 V, bcs passives and 1.1 uA at -40 C (trim_short). The runs are on nominal devices, with every analog cell and the kit's buffer extracted, on commit 4d617e9 (hold_step on 6918852, whose netlists and layouts are the same). All 130 runs exited 0, and no block misses a budget of the architecture at any crossing: the comparator delay at vL stays within 40 to 120 ns, the untrimmed period within 0.75 to 1.5 Tref and the follower's phase margin above 60 deg. The untrimmed period and the hold level for Tref come from fixed_hold, a free-running loop at a fixed hold voltage, and the follower figures are the worst of five input levels (phase margin) and of both ends of the range (settling).
 
 .. list-table::
    :header-rows: 1
@@ -682,86 +682,180 @@ calib_fast at every crossing, from the hold reset through lock and 13 frozen per
      - worst of 16 positions (LSB)
      - vertex bench, worst of 16 positions (LSB)
    * - ss, 3.6 V, -40 C, wcs, 0.9 uA
-     - 24.2
-     - 0.360% to 0.382%
-     - 2.022 V
-     - 0.126
-     - 0.204
-     - 0.115
+     - 25.4
+     - 0.425% to 0.446%
+     - 2.021 V
+     - 0.117
+     - 0.142
+     - 0.112
    * - ss, 3.6 V, -40 C, wcs, 1.1 uA
-     - 17.8
-     - 0.252% to 0.269%
-     - 1.900 V
-     - 0.161
-     - 0.162
-     - 0.130
+     - 19.1
+     - 0.157% to 0.175%
+     - 1.901 V
+     - 0.122
+     - 0.135
+     - 0.122
    * - ss, 3.6 V, -40 C, bcs, 0.9 uA
      - 10.1
-     - 0.155% to 0.179%
-     - 1.808 V
-     - 0.149
-     - 0.164
-     - 0.129
+     - 0.182% to 0.204%
+     - 1.807 V
+     - 0.138
+     - 0.166
+     - 0.144
    * - ss, 3.6 V, -40 C, bcs, 1.1 uA
-     - 17.8
-     - 0.195% to 0.212%
-     - 1.658 V
-     - 0.146
-     - 0.146
-     - 0.136
+     - 21.6
+     - 0.119% to 0.136%
+     - 1.657 V
+     - 0.143
+     - 0.172
+     - 0.139
    * - ff, 3.0 V, 125 C, wcs, 0.9 uA
-     - 39.5
-     - 0.501% to 0.502%
-     - 1.873 V
-     - 0.260
-     - 0.260
-     - 0.212
+     - 42.1
+     - 0.376% to 0.378%
+     - 1.875 V
+     - 0.245
+     - 0.262
+     - 0.213
    * - ff, 3.0 V, 125 C, wcs, 1.1 uA
-     - 24.2
-     - 0.347% to 0.348%
-     - 1.671 V
-     - 0.203
-     - 0.249
-     - 0.221
+     - 22.9
+     - 0.102% to 0.104%
+     - 1.675 V
+     - 0.202
+     - 0.241
+     - 0.216
    * - ff, 3.0 V, 125 C, bcs, 0.9 uA
-     - 17.8
-     - 0.488% to 0.490%
+     - 12.6
+     - 0.461% to 0.463%
      - 1.570 V
-     - 0.226
-     - 0.255
-     - 0.235
+     - 0.228
+     - 0.260
+     - 0.249
    * - ff, 3.0 V, 125 C, bcs, 1.1 uA
-     - 30.6
-     - 0.052% to 0.054%
+     - 24.2
+     - 0.019% to 0.020%
      - 1.303 V
-     - 0.227
-     - 0.247
-     - 0.252
+     - 0.218
+     - 0.256
+     - 0.267
    * - trim_long: ss, 3.6 V, 125 C, wcs, 0.9 uA
-     - 48.5
-     - 0.488% to 0.490%
+     - 52.4
+     - 0.469% to 0.470%
      - 2.365 V
-     - 0.130
-     - 0.246
-     - 0.188
+     - 0.133
+     - 0.241
+     - 0.187
    * - trim_short: ff, 3.0 V, -40 C, bcs, 1.1 uA
-     - 29.3
-     - 0.179% to 0.180%
+     - 30.6
+     - 0.183% to 0.185%
      - 1.265 V
-     - 0.152
-     - 0.158
-     - 0.165
+     - 0.173
+     - 0.178
+     - 0.167
 
-The worst-position INL stays within 0.26 LSB at every crossing (0.5 LSB allowed), and the acquisition time of 250 ns covers the slowest settling (203 ns at ff, 3.0 V, 125 C, wcs, 0.9 uA). The shifters' delays are at most 4.15 ns (tw_lsup falling) at every crossing.
+The worst-position INL stays within 0.27 LSB at every crossing (0.5 LSB allowed), and lock comes within 52.4 reference periods (trim_long). The acquisition time of 250 ns covers the slowest settling (203 ns at ff, 3.0 V, 125 C, wcs, 0.9 uA). The shifters' delays are at most 4.15 ns (tw_lsup falling) at every crossing.
 
-The model at the crossings is not shown on the present model. On commit 4b45649, before the model took the comparator delay against the ramp's slope, it gave a fine step at the lock level of 0.512% at ss, 3.6 V, -40 C, bcs, 0.9 uA, over the 0.5% of the project's row, and 0.491% at the same crossing with wcs passives, because the trim gain is highest cold (84 to 89 %/V at the hold for Tref). It stopped at ff, 3.0 V, 125 C, wcs, 1.1 uA on a comparator record whose vint is not monotonic on a ramp. Its rerun on the present model, with the block runs one at a time, passed the bench's 30 min time-out at the cold crossings. These runs are listed as open.
+The model at every crossing, both ranges, and hold_step's fine step on the drawn core at the hold voltage whose free-running period is Tref, with the trim gain there (make crossings, model on 4d617e9 and hold_step on 6918852). The model's worst-position INL is the worse of the two ranges.
 
-bridge_step gives the hold steps of the schematic tw_bridge, without the wiring of the drawn core, at 1.13 and 2.31 V, the ends of the lock range. The fine steps are 0.04% to 0.22% of the period and the coarse steps 0.96% to 2.63%. The drawn core's wiring on cs roughly triples the fine step, so the fine step that counts is the model's, taken from the extracted core at the lock level. The droop of a frozen hold over 1.3 ms is at most 0.77 mV (fast, hot crossings).
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - model period error, 10 us
+     - model period error, 100 us
+     - model INL, 10 us / 100 us (LSB)
+     - model worst of 16 positions (LSB)
+     - model fine step, 10 us / 100 us
+     - hold_step fine step
+     - trim gain (%/V)
+   * - ss, 3.6 V, -40 C, wcs, 0.9 uA
+     - 0.318% to 0.397%
+     - 0.436% to 0.503%
+     - 0.146 / 0.063
+     - 0.169
+     - 0.435% / 0.430%
+     - 0.482%
+     - 95.2
+   * - ss, 3.6 V, -40 C, wcs, 1.1 uA
+     - 0.188% to 0.263%
+     - 0.177% to 0.242%
+     - 0.122 / 0.054
+     - 0.184
+     - 0.374% / 0.374%
+     - 0.386%
+     - 81.6
+   * - ss, 3.6 V, -40 C, bcs, 0.9 uA
+     - 0.240% to 0.319%
+     - 0.094% to 0.162%
+     - 0.177 / 0.064
+     - 0.177
+     - 0.462% / 0.458%
+     - 0.456%
+     - 87.4
+   * - ss, 3.6 V, -40 C, bcs, 1.1 uA
+     - 0.290% to 0.365%
+     - 0.262% to 0.327%
+     - 0.144 / 0.056
+     - 0.173
+     - 0.393% / 0.387%
+     - 0.400%
+     - 72.1
+   * - ff, 3.0 V, 125 C, wcs, 0.9 uA
+     - 0.446% to 0.546%
+     - 0.398% to 0.484%
+     - 0.260 / 0.296
+     - 0.325
+     - 0.298% / 0.296%
+     - 0.297%
+     - 63.0
+   * - ff, 3.0 V, 125 C, wcs, 1.1 uA
+     - 0.285% to 0.379%
+     - 0.341% to 0.423%
+     - 0.188 / 0.383
+     - 0.402
+     - 0.225% / 0.220%
+     - 0.227%
+     - 53.9
+   * - ff, 3.0 V, 125 C, bcs, 0.9 uA
+     - 0.193% to 0.293%
+     - 0.272% to 0.360%
+     - 0.258 / 0.362
+     - 0.397
+     - 0.277% / 0.270%
+     - 0.273%
+     - 59.3
+   * - ff, 3.0 V, 125 C, bcs, 1.1 uA
+     - 0.043% to 0.137%
+     - 0.069% to 0.153%
+     - 0.231 / 0.411
+     - 0.481
+     - 0.218% / 0.223%
+     - 0.223%
+     - 45.6
+   * - trim_long: ss, 3.6 V, 125 C, wcs, 0.9 uA
+     - 0.431% to 0.525%
+     - 0.344% to 0.426%
+     - 0.173 / 0.078
+     - 0.273
+     - 0.333% / 0.333%
+     - 0.337%
+     - 56.5
+   * - trim_short: ff, 3.0 V, -40 C, bcs, 1.1 uA
+     - 0.199% to 0.280%
+     - 0.018% to 0.087%
+     - 0.195 / 0.059
+     - 0.202
+     - 0.313% / 0.313%
+     - 0.315%
+     - 63.4
+
+The fine step is largest cold, where the trim gain is highest: 0.482% on hold_step and 0.462% on the model, both under the 0.5% of the project's rows. The model's largest worst-position INL is 0.481 LSB, in the 100 us range at ff, 3.0 V, 125 C, bcs, 1.1 uA, where the comparator's delay at vH is below zero (design notes, Comparator delay below zero). The 100 us range on transistors runs only at tt in CI and was not run at the crossings.
+
+bridge_step gives the hold steps of the schematic tw_bridge, without the wiring of the drawn core, at 1.13 and 2.31 V, the ends of the lock range. The fine steps are 0.03% to 0.15% of the period and the coarse steps 0.94% to 2.56%. The drawn core's wiring on cs makes the fine step three to four times larger, so the fine steps that count are hold_step's and the model's, both from the drawn core at the lock level. The droop of a frozen hold over 1.3 ms is at most 0.97 mV (fast, hot crossings).
 
 Mismatch
 --------
 
-``make mismatch`` runs schmitt_delay, integ_ramp and bridge_step with 30 mismatch samples at tt and calib_fast with 16, each sample with its own fixed seed. The figures are from the runs on commit 4b45649 (the blocks and calib_fast) and dec327d (bridge_step again, on its committed deck), whose netlists and layouts are those of the CI run. schmitt_delay simulates the extracted tw_schmitt, integ_ramp and bridge_step the schematics of tw_integ and tw_bridge, and calib_fast the whole circuit with every analog cell extracted. bridge_step stops in 4 of its 30 samples (samples 9, 20, 23 and 27), three in the operating points of its trim gain on a singular matrix inside an rppd unit of tw_bridge, and sample 9 with a time step too small at cmpo. These are listed misses, and the bridge_step rows come from the 26 samples that ran.
+``make mismatch`` runs schmitt_delay, integ_ramp and bridge_step with 30 mismatch samples at tt and calib_fast with 16, each sample with its own fixed seed. The figures are from the runs on commit 4d617e9. schmitt_delay simulates the extracted tw_schmitt, integ_ramp and bridge_step the schematics of tw_integ and tw_bridge, and calib_fast the whole circuit with every analog cell extracted. bridge_step stops in 1 of its 30 samples (sample 2) with a time step too small in the operating point of its transient. This is a listed miss, and the bridge_step rows come from the 29 samples that ran.
 
 .. list-table::
    :header-rows: 1
@@ -786,6 +880,11 @@ Mismatch
      - 0.018%
      - 14.248%
      - 14.315%
+   * - schmitt_delay: restart offset, share of Tref (row restart_offset)
+     - 0.129%
+     - 0.071%
+     - 0.004%
+     - 0.258%
    * - schmitt_delay: charge into vint at the vL and vH trips
      - -4.23, +5.70 fC
      - 0.03, 0.03 fC
@@ -806,63 +905,63 @@ Mismatch
      - 0.06 mV
      - 2.12 mV
      - 2.35 mV
-   * - bridge_step: fine step up at 1.13 V, 26 of 30 samples
-     - 0.108%
+   * - bridge_step: fine step up at 1.13 V, 29 of 30 samples
+     - 0.075%
      - 0.002%
-     - 0.104%
-     - 0.112%
+     - 0.068%
+     - 0.080%
    * - bridge_step: fine step down at 2.31 V
-     - 0.184%
-     - 0.003%
-     - 0.178%
-     - 0.189%
+     - 0.126%
+     - 0.002%
+     - 0.121%
+     - 0.130%
    * - bridge_step: coarse step up at 1.13 V, down at 2.31 V
-     - 1.27%, 2.19%
-     - 0.03%, 0.03%
-     - 1.22%, 2.13%
-     - 1.31%, 2.26%
+     - 1.23%, 2.13%
+     - 0.04%, 0.03%
+     - 1.14%, 2.05%
+     - 1.33%, 2.20%
    * - bridge_step: trim gain at 1.13 and 2.31 V
-     - 43.6, 70.6 %/V
-     - 0.9, 1.0 %/V
-     - 41.8, 68.7 %/V
-     - 45.2, 72.7 %/V
+     - 43.5, 70.5 %/V
+     - 1.3, 1.1 %/V
+     - 40.4, 67.8 %/V
+     - 46.7, 72.7 %/V
    * - calib_fast: calibrated period error, 16 samples
-     - 0.299%
-     - 0.093%
-     - 0.134%
-     - 0.478%
+     - 0.228%
+     - 0.086%
+     - 0.098%
+     - 0.415%
    * - calib_fast: reference periods to lock
-     - 16.0
-     - 3.4
-     - 11.4
-     - 22.9
+     - 17.4
+     - 3.2
+     - 10.1
+     - 21.6
    * - calib_fast: slope deviation, share of the swing
-     - 0.0072%
-     - 0.0050%
-     - 0.0014%
+     - 0.0074%
+     - 0.0048%
+     - 0.0022%
      - 0.0133%
    * - calib_fast: hold at lock
-     - 1.739 V
-     - 0.033 V
-     - 1.689 V
-     - 1.800 V
+     - 1.747 V
+     - 0.032 V
+     - 1.682 V
+     - 1.797 V
    * - calib_fast: supply current
-     - 45.4 uA
-     - 2.0 uA
-     - 40.8 uA
+     - 45.3 uA
+     - 1.8 uA
+     - 40.5 uA
      - 48.5 uA
    * - calib_fast: hist_inl_lsb
-     - 0.173
-     - 0.024
-     - 0.140
-     - 0.219
+     - 0.180
+     - 0.023
+     - 0.142
+     - 0.238
    * - calib_fast: worst of 16 positions
-     - 0.191 LSB
-     - 0.025 LSB
-     - 0.159 LSB
-     - 0.257 LSB
+     - 0.194 LSB
+     - 0.026 LSB
+     - 0.156 LSB
+     - 0.266 LSB
 
-Over the 16 calib_fast samples the worst-position INL stays within 0.26 LSB and the calibrated period error within 0.48%.
+Over the 16 calib_fast samples the worst-position INL stays within 0.27 LSB and the calibrated period error within 0.42%.
 
 Sequencer
 ---------

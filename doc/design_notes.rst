@@ -250,7 +250,7 @@ Second core on the bias line of the first
    The first cut of hold_step tied the core that takes the shares to the bias node of the free-running macro, so each drew half of ibias and the free-running period came out at 1.58 Tref with the hold at half supply. Each core now has its own 1 uA source.
 
 Hold preset lost in the operating point
-   At ff_hot the operating point of the free-running macro with the hold at half supply failed (gmin and source stepping), and ngspice's transient fallback left the hold at 0.56 V in place of 1.8 V, so the search took five runs. At the trim extremes it failed at 1.75 V as well. The decision latches of both cores now get nodesets (master high, slave low, as in bridge_step), and the shunt on every node went from 1e14 to 1e12 ohm (under 2 pA into the hold, 4 uV over a run), with which the operating point converges at the three corners and at both trim extremes, where it failed even with the nodesets (ibias 0.9 uA at trim_long). Before each run a 10 ns probe still looks for a level within 14 mV of the one asked for whose operating point keeps the preset. Starting without an operating point (uic) was tried and did not keep the preset, because the cmim model's series resistor leaves an inner node of every hold plate at 0 V.
+   At ff_hot the operating point of the free-running macro with the hold at half supply failed (gmin and source stepping), and ngspice's transient fallback left the hold at 0.56 V in place of 1.8 V, so the search took five runs. At the trim extremes it failed at 1.75 V as well. The decision latches of both cores now get nodesets (master high, slave low, as in bridge_step), and the shunt on every node went from 1e14 to 1e12 ohm (under 2 pA into the hold, 4 uV over a run), with which the operating point converges at the three corners and at both trim extremes, where it failed even with the nodesets (ibias 0.9 uA at trim_long). A run whose operating point still loses the preset stops the bench. The shares run once, at the lock level, after the search, so that the searching runs carry no share edges, which cut hold_step's time at tt, alone on this machine, from 118 s to 97 s. Starting without an operating point (uic) was tried and did not keep the preset, because the cmim model's series resistor leaves an inner node of every hold plate at 0 V.
 
 Comparator delay below zero
    With the coarser comparator step the model bench ran at every crossing but two hot ones with 1.1 uA of bias. In the 100 us range at ff, 3.0 V, 125 C, 1.1 uA the comparator's output crosses half supply 2.5 ns before vint crosses vH (an input offset of about 0.1 mV on a 0.03 V/us ramp), and 2.7 ns after it on the 10% steeper ramp. The power law of the delay against the slope then took the logarithm of a negative ratio (bcs passives), and the window of the input charge fit reached into the trip's kick, where vint turns back by a few microvolts (wcs passives). Where a delay is not positive the model now takes it as an offset time in 1/slope plus a fixed time through the same two ramps, and the fit's window ends where cmpo leaves its rail if that comes before vint crosses the threshold. The model at the three corners is unchanged, since every delay there is positive.
