@@ -139,7 +139,7 @@ A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycle
 
 Both lock and fail are raised by tw_seq on its clock, so without the reference clock neither is ever raised, and restart can be left high. The host must bound its wait on a time base of its own: lock comes within 128 reference periods of the release of rst_n, and fail after 255 periods at the latest. A host that has seen neither lock nor fail 256 reference periods after the release (2.56 ms in the 10 us range, 25.6 ms in the 100 us range) must treat the self-test as failed. tw_seq has no watchdog of its own yet.
 
-The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (CROSSING_LOCK_RANGE, calib_fast of make crossings). Each fine share moves the period by at most 0.5% wherever the hold locks. The fine Cs is a 2.0 um plate (7.5 fF), the least that the kit's Magic generator draws, beside 19.8 fF of wiring on its node. At the hold voltage whose free-running period is Tref it moves the period by FINE_STEP_CI at tt, ss_cold and ff_hot (hold_step on the drawn core in the CI run), and by at most FINE_STEP_CROSS at the crossings (hold_step of make crossings). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
+The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.265 V at the shortest untrimmed period, 2.365 V at the longest, calib_fast of make crossings). Each fine share moves the period by at most 0.5% wherever the hold locks. The fine Cs is a 2.0 um plate (7.5 fF), the least that the kit's Magic generator draws, beside 19.8 fF of wiring on its node. At the hold voltage whose free-running period is Tref it moves the period by 0.334%, 0.350% and 0.304% at tt, ss_cold and ff_hot (hold_step on the drawn core in the CI run), and by at most 0.482% at the crossings (ss, 3.6 V, -40 C, wcs, 0.9 uA) (hold_step of make crossings). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
 
 Follower
 --------
@@ -151,7 +151,7 @@ The converter's sampling capacitor must be given at least 250 ns of acquisition 
 Characteristics
 ---------------
 
-The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The figures are from the CI run of ``.ci/run`` on a clean clone of commit 6776670 (``signoff run signoff/ribtriwave.toml``), called the CI run below, with every analog cell and the kit's buffer sg13g2_buf_2 simulated from their extracted layouts. The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock. Rows marked as own are the project's, beside the specification's.
+The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The figures are from the CI run of ``.ci/run`` on a clean clone of commit 7aadc2c (``signoff run signoff/ribtriwave.toml``), called the CI run below, with every analog cell and the kit's buffer sg13g2_buf_2 simulated from their extracted layouts. The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock. Rows marked as own are the project's, beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -164,65 +164,65 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
      - source
      - run
    * - function_typical, period_fast: calibrated period error, 10 us range
-     - 0.299% to 0.301%
-     - 0.311% to 0.327%
-     - 0.066% to 0.067%
+     - 0.164% to 0.166%
+     - 0.323% to 0.339%
+     - 0.190% to 0.192%
      - 2%
      - every cell extracted
      - calib_fast
    * - period_fast_mismatch: the same, 4 mismatch samples
-     - 0.134% to 0.432%
+     - 0.168% to 0.304%
      -
      -
      - 2%
      - every cell extracted
      - calib_fast
    * - period_slow: calibrated period error, 100 us range
-     - 0.490% to 0.491%
+     - 0.220% to 0.221%
      -
      -
      - 2%
      - every cell extracted
      - calib_slow
    * - period_slow_model: calibrated period error, 100 us range
-     - 0.114% to 0.187%
-     - 0.234% to 0.311%
-     - 0.170% to 0.251%
+     - 0.202% to 0.274%
+     - 0.392% to 0.468%
+     - 0.025% to 0.106%
      - 2%
      - model
      - model
    * - calibrated period error, 10 us range, of the model
-     - 0.309% to 0.396%
-     - 0.281% to 0.373%
-     - 0.220% to 0.305%
+     - 0.182% to 0.269%
+     - 0.401% to 0.492%
+     - 0.066% to 0.151%
      -
      - model
      - model
    * - lock_time: reference periods from reset release to lock, 10 us range
-     - 16.5
-     - 28.0
+     - 17.8
+     - 29.3
      - 15.2
      - 128
      - every cell extracted
      - calib_fast
    * - lock_time_mismatch: the same, 4 mismatch samples
-     - 12.6 to 22.9
+     - 10.1 to 19.0
      -
      -
      - 128
      - every cell extracted
      - calib_fast
    * - lock_error: error of the first period after lock, 10 us range
-     - 0.299%
-     - 0.311%
-     - 0.066%
+     - 0.165%
+     - 0.323%
+     - 0.190%
      - 2%
      - every cell extracted
      - calib_fast
    * - slope: deviation from the best-fit line, central 90%, share of the swing
-     - 0.0128%
-     - 0.0131%
-     - 0.0136%
+     - 0.0127%
+     - 0.0130%
+     - 0.0134%
      - 0.05%
      - every cell extracted
      - calib_fast
@@ -234,37 +234,44 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
      - every cell extracted
      - calib_fast
    * - inl: histogram INL of the model, worse range (10 us)
-     - 0.126 LSB
-     - 0.159 LSB
-     - 0.217 LSB
+     - 0.186 LSB
+     - 0.197 LSB
+     - 0.228 LSB
      - 0.5 LSB
      - model
      - model
    * - inl_any_position_model: the same at the worst of 16 positions within a code
-     - 0.206 LSB
-     - 0.190 LSB
-     - 0.244 LSB
+     - 0.224 LSB
+     - 0.218 LSB
+     - 0.261 LSB
      - 0.5 LSB (own row)
      - model
      - model
-   * - fine_step_model: period change of one fine share at the lock level
-     - 0.375%
-     - 0.408%
-     - 0.354%
+   * - fine_step_model: period change of one fine share at the lock level, 10 us / 100 us
+     - 0.334% / 0.331%
+     - 0.360% / 0.352%
+     - 0.310% / 0.318%
      - 0.5% (own row)
      - model
      - model
+   * - fine_step: the same on the drawn core at the hold voltage that gives Tref, 10 us range
+     - 0.334%
+     - 0.350%
+     - 0.304%
+     - 0.5% (own row)
+     - every cell extracted
+     - hold_step
    * - histogram INL of the model, 100 us range
-     - 0.061 LSB
-     - 0.054 LSB
-     - 0.073 LSB
+     - 0.059 LSB
+     - 0.052 LSB
+     - 0.096 LSB
      -
      - model
      - model
    * - supply_current: vdd, vddd and bias after lock, 10 us range
      - 45.2 uA
      - 37.2 uA
-     - 56.0 uA
+     - 56.1 uA
      - 60 uA (at tt)
      - every cell extracted
      - calib_fast
@@ -289,6 +296,13 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
      -
      - extracted tw_follower
      - follower_loop
+   * - restart_offset: calibrated window against the free-running period from the fast tap and the delay at vL, share of Tref
+     - 0.143%
+     - 0.129%
+     - 0.160%
+     - 0.5% (own row)
+     - extracted tw_schmitt
+     - schmitt_delay
    * - startup: supply at 90% to the fourth comparator transition
      - 23.9 us
      - 27.5 us
@@ -297,9 +311,9 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
      - every cell extracted
      - startup
    * - model_agreement: model against transistors, mean calibrated period, 10 us range
-     - 0.071%
-     - 0.027%
-     - 0.179%
+     - 0.078%
+     - 0.134%
+     - 0.099%
      - 1%
      - model and every cell extracted
      - agreement
@@ -325,28 +339,28 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
      - routed tw_seq
      - flow
    * - hold voltage at lock, 10 us range
-     - 1.740 V
+     - 1.742 V
      - 1.755 V
-     - 1.755 V
+     - 1.757 V
      -
      - every cell extracted
      - calib_fast
    * - histogram INL and DNL of the transistor record, 10 us range (hist_inl_lsb, hist_dnl_lsb)
-     - 0.132 / 0.131 LSB
-     - 0.169 / 0.088 LSB
-     - 0.192 / 0.071 LSB
+     - 0.140 / 0.117 LSB
+     - 0.144 / 0.073 LSB
+     - 0.199 / 0.063 LSB
      -
      - every cell extracted
      - calib_fast
    * - inl_any_position: histogram INL of the transistor record at the worst of 16 positions
-     - 0.179 LSB
-     - 0.225 LSB
-     - 0.234 LSB
+     - 0.189 LSB
+     - 0.202 LSB
+     - 0.256 LSB
      - 0.5 LSB (own row)
      - every cell extracted
      - calib_fast
    * - histogram INL of the transistor record, 100 us range
-     - 0.048 LSB
+     - 0.050 LSB
      -
      -
      -
@@ -360,9 +374,9 @@ The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, pa
      - every cell extracted
      - startup
    * - net_current: change of the net integrator current over vint 0.42 to 1.83 V (tw_core alone)
-     -
-     -
-     - 0.071% (worst)
+     - 0.042%
+     - 0.035%
+     - 0.071%
      - 0.3%
      - extracted tw_core
      - core_slope (``signoff/tw_core.toml``)
@@ -411,51 +425,51 @@ The model's figures, from the bench model in the CI run:
      - ss_cold
      - ff_hot
    * - calibrated period error, 100 us range, 13 periods
-     - 0.114% to 0.187%
-     - 0.234% to 0.311%
-     - 0.170% to 0.251%
+     - 0.202% to 0.274%
+     - 0.392% to 0.468%
+     - 0.025% to 0.106%
    * - calibrated period error, 10 us range, 13 periods
-     - 0.309% to 0.396%
-     - 0.281% to 0.373%
-     - 0.220% to 0.305%
+     - 0.182% to 0.269%
+     - 0.401% to 0.492%
+     - 0.066% to 0.151%
    * - histogram INL, 10 us range, with the noise estimate / without
-     - 0.126 / 0.103 LSB
-     - 0.159 / 0.159 LSB
-     - 0.217 / 0.205 LSB
+     - 0.186 / 0.156 LSB
+     - 0.197 / 0.173 LSB
+     - 0.228 / 0.225 LSB
    * - histogram INL, 100 us range, with the noise estimate / without
-     - 0.061 / 0.047 LSB
-     - 0.054 / 0.039 LSB
-     - 0.073 / 0.080 LSB
+     - 0.059 / 0.051 LSB
+     - 0.052 / 0.041 LSB
+     - 0.096 / 0.085 LSB
    * - worst INL over 16 positions within a code, 10 us / 100 us
-     - 0.206 / 0.068 LSB
-     - 0.190 / 0.067 LSB
-     - 0.244 / 0.116 LSB
+     - 0.224 / 0.091 LSB
+     - 0.218 / 0.061 LSB
+     - 0.261 / 0.121 LSB
    * - reference periods to lock, 10 us / 100 us
-     - 16.4 / 12.6
-     - 27.9 / 27.9
-     - 13.8 / 15.1
+     - 17.7 / 12.6
+     - 29.2 / 29.2
+     - 15.1 / 16.4
    * - hold at lock, 10 us / 100 us
-     - 1.739 / 1.706 V
-     - 1.756 / 1.726 V
-     - 1.760 / 1.712 V
+     - 1.741 / 1.705 V
+     - 1.754 / 1.724 V
+     - 1.757 / 1.710 V
    * - fine step at the lock level, share of the period, 10 us / 100 us
-     - 0.375% / 0.372%
-     - 0.408% / 0.399%
-     - 0.345% / 0.354%
+     - 0.334% / 0.331%
+     - 0.360% / 0.352%
+     - 0.310% / 0.318%
    * - period sigma from current-source noise, 10 us / 100 us (estimate)
      - 564 / 463 ppm
      - 593 / 488 ppm
      - 547 / 439 ppm
    * - hold droop over the 13 frozen periods, 10 us / 100 us
-     - 0 / -0.008 mV
-     - 0 / 0 mV
-     - 0.021 / 0.220 mV
+     - -0.002 / -0.016 mV
+     - -0.001 / -0.012 mV
+     - 0.022 / 0.225 mV
    * - CPU time of the block runs, every core busy
-     - 853 s
-     - 1835 s
-     - 804 s
+     - 154 s
+     - 190 s
+     - 145 s
 
-The droop reads 0 at tt and ss_cold, below what the 60 us frozen run resolves. The period errors of both ranges sit within half a fine step of Tref, and where the hold lands in its dither decides the sign and size.
+The droop at tt and ss_cold reads a few microvolts over the 13 periods of the 10 us range (it read exactly 0 before the hold run moved from the sparse solver to KLU), below what the 60 us frozen run resolves. The period errors of both ranges sit within half a fine step of Tref, and where the hold lands in its dither decides the sign and size.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -470,46 +484,46 @@ The bench agreement runs calib_fast's whole circuit (every analog cell extracted
      - ss_cold
      - ff_hot
    * - mean calibrated period error, model / circuit
-     - +0.371% / +0.300%
-     - +0.346% / +0.319%
-     - -0.245% / -0.066%
+     - +0.243% / +0.165%
+     - +0.465% / +0.331%
+     - -0.092% / -0.190%
    * - period_diff_pct (limit 1%)
-     - 0.071%
-     - 0.027%
-     - 0.179%
+     - 0.078%
+     - 0.134%
+     - 0.099%
    * - reference periods to lock, model / circuit
-     - 16.4 / 16.5
-     - 27.9 / 28.0
-     - 13.8 / 15.2
+     - 17.7 / 17.8
+     - 29.2 / 29.3
+     - 15.1 / 15.2
    * - hold at lock, model / circuit
-     - 1.7389 / 1.7400 V
-     - 1.7557 / 1.7552 V
-     - 1.7599 / 1.7549 V
+     - 1.7405 / 1.7417 V
+     - 1.7541 / 1.7548 V
+     - 1.7571 / 1.7569 V
    * - histogram INL, model / circuit (hist_inl_lsb of calib_fast)
-     - 0.103 / 0.132 LSB
-     - 0.159 / 0.169 LSB
-     - 0.205 / 0.192 LSB
+     - 0.156 / 0.140 LSB
+     - 0.173 / 0.144 LSB
+     - 0.225 / 0.199 LSB
    * - histogram DNL, model / circuit
-     - 0.081 / 0.131 LSB
-     - 0.052 / 0.088 LSB
-     - 0.070 / 0.071 LSB
+     - 0.057 / 0.117 LSB
+     - 0.051 / 0.073 LSB
+     - 0.063 / 0.063 LSB
    * - worst INL over 16 positions within a code, model / circuit
-     - 0.188 / 0.179 LSB
-     - 0.175 / 0.225 LSB
-     - 0.235 / 0.234 LSB
+     - 0.210 / 0.189 LSB
+     - 0.197 / 0.202 LSB
+     - 0.254 / 0.256 LSB
    * - largest code-by-code difference of the INL curves (inl_curve_diff_lsb), at code
      - 0.079 LSB, 145
-     - 0.050 LSB, 148
-     - 0.042 LSB, 187
+     - 0.074 LSB, 521
+     - 0.050 LSB, 573
 
-The model locks within 5 mV of the whole circuit's hold voltage at every corner. At ff_hot the model locks 1.4 periods earlier, on a hold 5 mV higher, and its mean period lies 0.18% below the circuit's, about half a fine step.
+The model locks within 1.2 mV of the whole circuit's hold voltage and within 0.1 reference period of its lock time at every corner, and its mean period lies within 0.14% of the circuit's, less than half a fine step.
 
-The two INL curves differ by less than 0.1 LSB at every code that both records keep. The model takes the comparator's delay against the slope at which vint approaches each threshold, from two ramps of its block run, because the calibrated triangle runs about 3% steeper than the block run's ramp and the delay at vL falls with the slope. The delay follows a power law of the slope through the two ramps, or, where an input offset makes it negative (the 100 us range at vH, hot, with 1.1 uA of bias), an offset time in 1/slope plus a fixed time. Without that term the curves differed by 0.115 LSB at code 145 at tt (design notes, Comparator delay on the calibrated ramp). The agreement bench was not run outside the three corners on the present model.
+The two INL curves differ by less than 0.1 LSB at every code that both records keep. The model takes the comparator's delay against the slope at which vint approaches each threshold, from two ramps of its block run, because the calibrated triangle runs about 3% steeper than the block run's ramp and the delay at vL falls with the slope. The delay follows a power law of the slope through the two ramps, or, where an input offset makes it negative (the 100 us range at vH, hot, with 1.1 uA of bias), an offset time in 1/slope plus a fixed time. Without that term the curves differed by 0.115 LSB at code 145 at tt (design notes, Comparator delay on the calibrated ramp). Outside the three corners the agreement bench ran at two crossings (signoff sim on 4d617e9): at ff, 3.0 V, 125 C, wcs, 0.9 uA the periods differ by 0.139% and the INL curves by 0.056 LSB at most (worst position 0.267 LSB model, 0.262 LSB circuit), and at ss, 3.6 V, -40 C, bcs, 0.9 uA by 0.102% and 0.070 LSB (0.172 and 0.166 LSB).
 
 Blocks
 ------
 
-The block figures below are from ``make blocks`` on commit e496bb5, which runs each block bench at the three corners on the schematic netlists of its cells. The hold steps are taken at 1.13 and 2.31 V, the ends of the lock range on the schematic, and the down step at 2.31 V exceeds 0.5% only at ss_cold, where the hold locks near 1.75 V. shifter_delay's rise delay of tw_lsdn (lsdn_rise_ns) reads between -0.2 and +0.5 ns, so that figure does not measure the shifter and is left out.
+The block figures below are from ``make blocks`` on commit e496bb5, which runs each block bench at the three corners on the schematic netlists of its cells, and ``make blocks`` was not run again since. The fine Cs has since gone from 4.1 um to 2.0 um, so the hold steps below belong to the earlier plate: they are taken at 1.13 and 2.31 V, the ends of the lock range on the schematic, and the down step at 2.31 V exceeds 0.5% only at ss_cold, where the hold locks near 1.75 V. bridge_step on the present plate is in the crossing and mismatch runs, and the fine step that counts, on the drawn core at the lock level, is hold_step's. shifter_delay's rise delay of tw_lsdn (lsdn_rise_ns) reads between -0.2 and +0.5 ns, so that figure does not measure the shifter and is left out.
 
 .. list-table::
    :header-rows: 1
@@ -998,7 +1012,7 @@ Every leaf cell is an xschem schematic with wires for every local connection, si
 Planted faults
 --------------
 
-Each fault is a patch that signoff applies to a copy of the project, after which the named row must fail. The circuit faults are planted in the schematic and in the layout alike, because every whole-circuit bench simulates the extracted cells. The results are from the CI run, in which all five were caught, and floating_unit_well from the CI run of ``signoff/tw_core.toml``.
+Each fault is a patch that signoff applies to a copy of the project, after which the named row must fail. The circuit faults are planted in the schematic and in the layout alike, because every whole-circuit bench simulates the extracted cells. The string faults and the fine Cs fault are aimed at short benches on the part that they break, so that each reruns seconds to minutes of simulation at each corner rather than the model. The results are from the CI run, in which all five were caught, and floating_unit_well from the CI run of ``signoff/tw_core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -1017,16 +1031,16 @@ Each fault is a patch that signoff applies to a copy of the project, after which
      - caught: 29 of 30 levels and loads under 60 deg, down to 0 deg at tt, 0.2 pF
    * - long_string_unit
      - the bottom unit of tw_schmitt's restart string at 60 um in place of 30 um
-     - period_slow_model
-     - caught at every corner: 2.23% to 2.73%, every period outside
+     - restart_offset (schmitt_delay)
+     - caught at every corner: 2.52% to 2.55%
    * - string_unit_divider_length
      - the same unit at the threshold divider's 150 um
-     - period_slow_model
-     - caught at every corner: 9.13% to 10.00%
+     - restart_offset (schmitt_delay)
+     - caught at every corner: 9.01% to 9.05%
    * - fine_cs_without_wiring
      - the fine Cs sized for 0.5% from its own plate alone (4.1 um), without the wiring on cs
-     - fine_step_model
-     - caught at every corner: 0.511% to 0.632%
+     - fine_step (hold_step)
+     - caught at every corner: 0.501% to 0.614%, narrowly at ff_hot
    * - floating_unit_well (``signoff/tw_core.toml``)
      - the PMOS unit row's tie strap left off vdd
      - lvs
@@ -1271,21 +1285,23 @@ The layout of tw_follower, generated by ``doc/layout_plot.py`` from the GDS that
 CPU time
 --------
 
-One calib_fast run at tt on the extracted core simulates about 285 us (reset to lock and 14.5 periods after) in 34,354 accepted time points and 140,178 Newton iterations. Alone on this machine it took 220 s of CPU at tt, and 620 s at ss_cold (50,281 points, 209,296 iterations). Each Newton iteration costs about twice as long at ss_cold as at tt (2.9 against 1.6 ms). In the CI run on 6776670, on 8 cores with every core busy and up to two further runs of make crossings beside it, the slowest runs were the model at ss_cold (22.0 min wall, 1835 s of CPU in its block runs, four at a time), the agreement bench at ss_cold (17.4 min), calib_fast at ss_cold (16.8 min) and calib_slow at tt (12.2 min). Each bench's time-out in the whole-circuit configuration is at least twice its run here. The spec check took 1795 s and the fault check 1643 s, and the whole ``.ci/run`` took 58.9 min (355 CPU-minutes), over the 30 minutes that CI aims at. The fault check reruns the model at three corners for each of its three model faults and follower_loop for miller_tenth, and it is the first place to cut.
+One calib_fast run at tt on the extracted core simulates about 285 us (reset to lock and 14.5 periods after) in 34,354 accepted time points and 140,178 Newton iterations. Alone on this machine it took 220 s of CPU at tt, and 620 s at ss_cold (50,281 points, 209,296 iterations). Each Newton iteration costs about twice as long at ss_cold as at tt (2.9 against 1.6 ms). The whole-circuit runs are the bulk of CI: calib_fast at three corners and four mismatch samples, calib_slow at tt and the agreement bench at three corners.
+
+The CI run took 22.0 min on 8 cores and 116.6 CPU-minutes (``/usr/bin/time`` around ``.ci/run``): the spec check 931 s and the fault check 303 s, the rest the tests, the builds and the five drawn cells' configurations. Its slowest runs were calib_fast at ss_cold (9.8 min), the agreement bench at ss_cold (8.7 min) and calib_slow at tt (6.7 min). An earlier clean-clone run of ced5e78, whose figures are the same but for hold_step's fifth digit, took 30.0 min and 146.4 CPU-minutes, with calib_fast at ss_cold 11.3 min, the agreement bench 12.3 min, calib_slow 8.6 min, the model at ss_cold 2.2 min and hold_step at ss_cold 2.9 min with every core busy, and each bench's time-out in the whole-circuit configuration is at least twice its slowest run there. The model bench runs two block runs at a time, so a machine of two cores is not oversubscribed, and its block runs take 154, 190 and 145 s of CPU at tt, ss_cold and ff_hot. The fault check reruns only short benches: schmitt_delay for the two string faults (seconds a corner), hold_step for the fine Cs fault (about 2 min a corner, the corners one after another), follower_loop for miller_tenth and the sequencer testbench for no_guard_cycle.
 
 Plots
 -----
 
 .. image:: calib_fast_tt.png
 
-The hold voltage from reset release to lock, and the output over the first whole period after lock, from calib_fast at tt in the CI run on 6776670, with every analog cell extracted.
+The hold voltage from reset release to lock, and the output over the first whole period after lock, from calib_fast at tt in the CI run on 7aadc2c, with every analog cell extracted.
 
 .. image:: period_error.png
 
-The calibrated period error of each of the 13 periods after lock: calib_fast at each corner and at the two trim extremes (make crossings on 4b45649, on netlists identical to the CI run's), calib_slow at tt, both with every analog cell extracted, and the model's 100 us range at each corner.
+The calibrated period error of each of the 13 periods after lock: calib_fast at each corner and at the two trim extremes (make crossings on 4d617e9, on netlists identical to the CI run's), calib_slow at tt, both with every analog cell extracted, and the model's 100 us range at each corner.
 
 .. image:: histogram.png
 
 DNL and INL of the output record in the 10 us range at each corner, the extracted core (calib_fast's circuit in the agreement bench) beside the model without its noise estimate, from the agreement bench.
 
-The plots are generated by ``doc/plots.py`` from the CI run's folder and the two crossing runs, and were drawn again from the CI run on 6776670.
+The plots are generated by ``doc/plots.py`` from the CI run's folder and the two crossing runs, and were drawn again from the CI run on 7aadc2c and the crossing runs on 4d617e9.

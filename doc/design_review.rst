@@ -119,7 +119,7 @@ The first whole circuit was reviewed from its netlists, benches and records. Eac
 Review of the finished specification
 ------------------------------------
 
-With every row of the specification met, the design was reviewed again from its netlists, layout script, benches and CI records. The runs named below are the CI run of ``.ci/run`` on a clean clone of commit 6776670, in which every analog cell is extracted, and ``make crossings`` and ``make mismatch`` on commit 4b45649, whose netlists and layouts are those of 6776670.
+With every row of the specification met, the design was reviewed again from its netlists, layout script, benches and CI records. The runs named below are the CI run of ``.ci/run`` on a clean clone of commit 7aadc2c, in which every analog cell is extracted, and ``make crossings`` and ``make mismatch`` on commit 4d617e9, whose netlists and layouts are those of 7aadc2c.
 
 .. list-table::
    :header-rows: 1
@@ -134,17 +134,17 @@ With every row of the specification met, the design was reviewed again from its 
      - The stimulus's own histogram INL depended on where each vertex falls within a code: 0.630 LSB at ff_hot with the CI record moved by 10/16 LSB, and 0.62 to 1.26 LSB at 9 of 16 positions at ff, 3.0 V, 125 C, passives wcs, ibias 0.9 uA. C7 added a fixed step sized for the class-A follower's lag, whose unity-gain frequency fell from 6.5 to 3.7 MHz over temperature and bias.
      - serious
      - A class-AB follower whose lag behind the fast ramp is 5.7 to 8.3 ns over the corners and crossings (24 to 43 ns before), and C7 scaled down with it from a 4.0 um to a 2.1 um plate. The histogram is judged at 16 positions within one code.
-     - Rows inl_any_position (calib_fast) and inl_any_position_model, at most 0.5 LSB at every corner: 0.179, 0.225 and 0.234 LSB on transistors and 0.206, 0.190 and 0.244 LSB on the model at tt, ss_cold and ff_hot (CI run). calib_fast at the ten crossings of make crossings: 0.146 to 0.260 LSB (1.135 LSB at ff_3v0_hot_wcs_0u9 before). make mismatch-calib, 16 samples at tt: at most 0.257 LSB.
+     - Rows inl_any_position (calib_fast) and inl_any_position_model, at most 0.5 LSB at every corner: 0.189, 0.202 and 0.256 LSB on transistors and 0.224, 0.218 and 0.261 LSB on the model at tt, ss_cold and ff_hot (CI run on 7aadc2c). calib_fast at the ten crossings of make crossings: 0.135 to 0.262 LSB (1.135 LSB at ff_3v0_hot_wcs_0u9 before), and the model at most 0.481 LSB (100 us range, ff_3v0_hot_bcs_1u1). make mismatch-calib, 16 samples at tt: at most 0.266 LSB.
    * - D2
      - After the converter's sampling switch connected 2 pF charged to the far end of the range, the follower output took 448 to 628 ns to come back within 0.2 mV of its track, slew-bound by its 15 uA class-A pull-up.
      - serious
      - Class-AB output stage with a floating class-AB control, a folded-cascode PMOS input pair and a PTAT bias from nb, 29.5 uA at most at tt. The datasheet gives the least acquisition time of 250 ns.
-     - Row follower_settling, at most 250 ns: 160, 140 and 161 ns at tt, ss_cold and ff_hot (CI run, extracted tw_follower), and at most 203 ns over the ten crossings. follower_stability at least 66.2 deg at 2 pF over five input levels at every corner (CI run) and at least 64.9 deg at every crossing.
+     - Row follower_settling, at most 250 ns: 160, 140 and 161 ns at tt, ss_cold and ff_hot (CI run on 7aadc2c, extracted tw_follower), and at most 203 ns over the ten crossings. follower_stability at least 66.2 deg at 2 pF over five input levels at every corner (CI run) and at least 64.9 deg at every crossing.
    * - D3
      - The fine hold step on the drawn core was 0.566%, 0.626% and 0.511% of the period at tt, ss_cold and ff_hot, because 19.6 fF of wiring on cs sits beside the fine Cs, and a frozen hold can sit anywhere within one step.
      - moderate
      - Fine Cs plate 2.0 um, the least that the kit's Magic generator draws (4.1 um before, 2.5 um in between, which still gave 0.515% and 0.545% at two cold crossings). The datasheet states that a frozen hold sits anywhere within one fine step.
-     - Rows fine_step (hold_step: the drawn core at the hold voltage whose free-running period is Tref) and fine_step_model, each at most 0.5% at every corner (CI run). hold_step and the model at every crossing of make crossings, trim extremes included. Planted fault fine_cs_without_wiring puts the 4.1 um plate back in schematic and layout and fails fine_step in the CI run.
+     - Rows fine_step (hold_step: the drawn core at the hold voltage whose free-running period is Tref) and fine_step_model, each at most 0.5% at every corner: 0.334%, 0.350% and 0.304%, and 0.334%, 0.360% and 0.318% at tt, ss_cold and ff_hot (CI run on 7aadc2c). hold_step at most 0.482% and the model at most 0.462% over every crossing of make crossings, trim extremes included, with lock after at most 52.4 reference periods (trim_long). Planted fault fine_cs_without_wiring puts the 4.1 um plate back in schematic and layout and fails fine_step at every corner (0.501% to 0.614%) in the CI run.
    * - D4
      - Without a reference clock neither lock nor fail is ever raised.
      - moderate
@@ -164,13 +164,13 @@ With every row of the specification met, the design was reviewed again from its 
      - The model's INL curve and the transistor record's differed in shape.
      - low
      - The comparator's input charge against vint in each state, the kick as it flows, the ramp run turning where the triangle turns, turn residuals against the slopes' own curves, and the comparator's delay against the slope at which vint approaches each threshold.
-     - agreement prints inl_curve_diff_lsb at every corner (CI run), and outside the three corners at ff, 3.0 V, 125 C, wcs, 0.9 uA (0.056 LSB) and ss, 3.6 V, -40 C, bcs, 0.9 uA (0.070 LSB), with period differences of 0.139% and 0.102% (signoff sim of agreement at those crossings on 4d617e9).
+     - agreement prints inl_curve_diff_lsb at every corner: 0.079, 0.074 and 0.050 LSB at tt, ss_cold and ff_hot (CI run on 7aadc2c), and outside the three corners at ff, 3.0 V, 125 C, wcs, 0.9 uA (0.056 LSB) and ss, 3.6 V, -40 C, bcs, 0.9 uA (0.070 LSB), with period differences of 0.139% and 0.102% (signoff sim of agreement at those crossings on 4d617e9).
 
 
 Review of the drawn cells
 -------------------------
 
-With every analog cell drawn, the design was reviewed from its netlists, layout scripts, benches and a clean-clone CI run, by rerunning the histogram measurement on its records and by whole-circuit and block runs at five corners outside CI. D1, D2, D3 and D5 were found fixed. The runs named below are the CI run of ``.ci/run`` on a clean clone of commit CI_COMMIT and ``make crossings`` on commit 4d617e9, whose netlists and layouts are those of the CI run.
+With every analog cell drawn, the design was reviewed from its netlists, layout scripts, benches and a clean-clone CI run, by rerunning the histogram measurement on its records and by whole-circuit and block runs at five corners outside CI. D1, D2, D3 and D5 were found fixed. The runs named below are the CI run of ``.ci/run`` on a clean clone of commit 7aadc2c and ``make crossings`` on commit 4d617e9, whose netlists and layouts are those of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ With every analog cell drawn, the design was reviewed from its netlists, layout 
      - CI took 47 to 59 minutes and 333 to 355 CPU-minutes. Three planted faults reran the model bench at three corners each (about 1480 s apiece), and the spec check waited on the model bench (22 min at ss_cold with every core busy), so on a machine of two cores CI could not finish within its 120 minutes.
      - serious
      - The string faults fail restart_offset on schmitt_delay (the fast restart tap against vL on the extracted tw_schmitt), and the fine Cs fault fails fine_step on hold_step (the drawn core at the hold voltage whose free-running period is Tref). The model's block runs use KLU where it converges and a maximum step of tref/2000 in the comparator run, and run two at a time.
-     - E1_RUN
+     - ``.ci/run`` on a clean clone of 7aadc2c: 22.0 min on 8 cores and 116.6 CPU-minutes (spec check 931 s, fault check 303 s), every fault caught (datasheet, Planted faults). The model bench's slowest run with every core busy took 2.2 min (ss_cold), with two block runs at a time.
    * - E2
      - The model bench stopped at hot corners with 1.1 uA on a comparator record that only repeats printed vint values.
      - moderate
