@@ -43,8 +43,8 @@ osdi {osdi}/mosvar.osdi
 # KLU factors the drawn cells' rppd bodies many times faster than the sparse solver
 # (core_ramp at a cold crossing: 26 s against 380 s). It breaks .noise and finds no
 # operating point for core_trim at ss_cold. core_ramp's zero-supply operating point
-# needs a shunt on C7's floating lead node, which moves nothing in its 36 us, while
-# core_hold measures droop and gets none
+# needs a shunt on C7's floating lead node (16 fA at most, nothing against the ramp
+# currents), while core_hold measures droop and gets none
 SOLVER = {"comparator.sp": "klu", "core_ramp.sp": "klu rshunt=1e14", "core_trim.sp": "sparse",
           "core_hold.sp": "klu", "core_noise.sp": "sparse", "follower.sp": "sparse"}
 
