@@ -9,6 +9,7 @@ hold_step: fine hold step of the drawn core against the period at the lock level
 * the shares start here, beyond the searching runs' end until the last run
 .param tshare=1
 .param ibias=1u
+.csparam tref={tref} trel={trel} vstart={vhold}
 
 * every node gets 1e12 ohm to ground (under 2 pA into the hold, 4 uV over a run),
 * without which the free-running macro has no operating point at tt (the follower)
@@ -73,17 +74,16 @@ xstep vdd 0 ibias2 vint vinit cmpo nb dec2 0 high high 0 pch pchb shr shrb crs c
 .control
 set num_threads=1
 save vdd xrun.cmpo xstep.vh
-let tref = 10e-6
 let tclk = tref/32
 
-* the first run at 1.75 V, the second at least 60 mV away towards tref on a trim
+* the first run at vhold, the second at least 60 mV away towards tref on a trim
 * gain of 80 %/V, then secant steps until the hold voltage that gives tref lies
 * within 10 mV of the span of the last two runs, and a last run at that voltage
 * for the shares. Values pass between runs in shell variables, because each run
 * opens a new plot. Each searching run ends after the second falling edge of
 * cmpo, 1.5 periods after the release. A run whose operating point lost the hold
 * preset (ngspice's transient fallback drops it) stops the bench.
-set asked = 1.75
+set asked = "$&vstart"
 set level_2 = 0
 set period_2 = 16e-6
 set runs = 0
@@ -93,9 +93,9 @@ while $runs < 6
     alterparam vhold = $asked
     reset
   end
-  let stop = 2u + 1.7*$period_2
+  let stop = trel + 1.7*$period_2
   if $period_2 < tref
-    let stop = 2u + 1.7*tref
+    let stop = trel + 1.7*tref
   end
   tran 2n $&stop 0 20n
   let half = v(vdd)[0]/2
@@ -142,12 +142,13 @@ end
 * one fine share down and one up at the lock level, and the period's slope
 * against the hold from the last two searching runs
 alterparam vhold = $lock
-alterparam tshare = 2u
+alterparam tshare = $&trel
 reset
-tran 2n 12u 0 20n
-let before = 2u + 0.5*tclk
-let after_down = 2u + 15.5*tclk
-let after_up = 2u + 30.5*tclk
+let stop = trel + 32*tclk
+tran 2n $&stop 0 20n
+let before = trel + 0.5*tclk
+let after_down = trel + 15.5*tclk
+let after_up = trel + 30.5*tclk
 meas tran start find v(xstep.vh) at=$&before
 meas tran down find v(xstep.vh) at=$&after_down
 meas tran up find v(xstep.vh) at=$&after_up
