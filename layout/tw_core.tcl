@@ -32,23 +32,23 @@ array set device {
     iMN301 {n 1 10 nx1 ng vss}
     iMN401 {n 3 3 sinkc vnc nx1}
     iMN302 {n 1 10 nx2 ngf vss}
-    iMN402 {n 3 3 sinkc vnc nx2}
+    iMN402 {n 3 3 sinkc vncf nx2}
     iMN303 {n 1 10 nx3 ngf vss}
-    iMN403 {n 3 3 sinkc vnc nx3}
+    iMN403 {n 3 3 sinkc vncf nx3}
     iMN304 {n 1 10 nx4 ngf vss}
-    iMN404 {n 3 3 sinkc vnc nx4}
+    iMN404 {n 3 3 sinkc vncf nx4}
     iMN305 {n 1 10 nx5 ngf vss}
-    iMN405 {n 3 3 sinkc vnc nx5}
+    iMN405 {n 3 3 sinkc vncf nx5}
     iMN306 {n 1 10 nx6 ngf vss}
-    iMN406 {n 3 3 sinkc vnc nx6}
+    iMN406 {n 3 3 sinkc vncf nx6}
     iMN307 {n 1 10 nx7 ngf vss}
-    iMN407 {n 3 3 sinkc vnc nx7}
+    iMN407 {n 3 3 sinkc vncf nx7}
     iMN308 {n 1 10 nx8 ngf vss}
-    iMN408 {n 3 3 sinkc vnc nx8}
+    iMN408 {n 3 3 sinkc vncf nx8}
     iMN309 {n 1 10 nx9 ngf vss}
-    iMN409 {n 3 3 sinkc vnc nx9}
+    iMN409 {n 3 3 sinkc vncf nx9}
     iMN310 {n 1 10 nx10 ngf vss}
-    iMN410 {n 3 3 sinkc vnc nx10}
+    iMN410 {n 3 3 sinkc vncf nx10}
     iMP401 {p 2 8 px1 pg vdd}
     iMP501 {p 4 2 src vpc px1}
     iMP402 {p 2 8 px2 pgf vdd}
@@ -75,6 +75,9 @@ array set device {
     iMP9   {p 1 0.45 pgf fastb pg}
     iMN10  {n 1 0.45 pgf fast pg}
     iMP10  {p 1 0.45 pgf fast vdd}
+    iMN17  {n 1 0.45 vncf fast vnc}
+    iMP7   {p 1 0.45 vncf fastb vnc}
+    iMN18  {n 1 0.45 vncf fastb vss}
     iMN13  {n 1 0.45 vint rstb sinkc}
     iMN14  {n 1 0.45 dumpn rst sinkc}
     iMN15  {n 4 1 vdd vdump dumpn}
@@ -191,14 +194,14 @@ set y_column [expr {$top + 1.5}]
 set column_top [expr {$y_column + 192.0 + 2.0}]
 
 # row 1: bias mirrors and range switches
-set row1 {iMN7 iMN16 iMN4 iMN3 iMN1 iMN2 iMN5 iMN6 iMN15 iMN14 iMN9 iMN8 iMN10}
+set row1 {iMN7 iMN16 iMN4 iMN3 iMN1 iMN2 iMN5 iMN6 iMN15 iMN14 iMN9 iMN8 iMN10 iMN17 iMN18}
 set y [expr {$top + 3.0}]
 set right1 [row $row1 $x_rows $y $gap]
 up $row1
 lappend links [finish_row $row1 vss]
 take 1
 set top [channel 1 [expr {[row_top $row1] + $margin}] {
-    {vh} {shield} {vss} {vdd} {ibias} {pbias} {nb} {vnc} {vpc} {vdump} {dumpn} {pg} {ng} {ngf} {pgf} {fast} {fastb} {sinkc} {rst}
+    {vh} {shield} {vss} {vdd} {ibias} {pbias} {nb} {vnc} {vncf} {vpc} {vdump} {dumpn} {pg} {ng} {ngf} {pgf} {fast} {fastb} {sinkc} {rst}
 }]
 
 # row 2: nmos sink units, common centroid with the reference pair in the middle
@@ -218,7 +221,7 @@ up $row3 $skip
 down [lrange $row3 1 end-1] S
 lappend links [finish_row $row3 vss]
 take 3
-set top [channel 3 [expr {[row_top $row3] + $margin}] {{ng} {vnc} {vss} {sinkc}}]
+set top [channel 3 [expr {[row_top $row3] + $margin}] {{ng} {vnc} {vncf} {vss} {sinkc}}]
 
 # rows 4 and 5: pmos cascodes under the pmos source units
 set row5 {dMP3 iMP402 iMP403 iMP404 iMP405 iMP401 iMP11 iMP12 iMP31 iMP13 iMP406 iMP407 iMP408 iMP409 iMP410 dMP4}
@@ -241,13 +244,13 @@ take 5
 set top [channel 5 [expr {[row_top $row5] + $margin + 0.6}] {{vdd} {pg} {pgf}}]
 
 # row 6: pmos bias mirrors and range switches
-set row6 {iMP2 iMP3 iMP4 iMP6 iMP5 iMP8 iMP9 iMP10}
+set row6 {iMP2 iMP3 iMP4 iMP6 iMP5 iMP8 iMP9 iMP10 iMP7}
 row $row6 $x_rows [expr {$top + $margin + 1.2}] $gap
 up $row6
 lappend links [finish_row $row6 vdd]
 take 6
 set top [channel 6 [expr {[row_top $row6] + $margin + 0.6}] {
-    {vdd} {pbias} {nb} {vnc} {vdump} {vpc} {ngf} {ng} {pgf} {pg} {fastb} {fast}
+    {vdd} {pbias} {nb} {vnc} {vncf} {vdump} {vpc} {ngf} {ng} {pgf} {pg} {fastb} {fast}
 }]
 
 # the Cs plates of the bridge face up: their own spines rise straight to the switches in rows 7 and 8,
@@ -324,7 +327,7 @@ set top [channel 8 [expr {[row_top $row8] + $margin + 0.6}] {
 }]
 
 # spines: analog on the left, vint and vh outermost beside vss, and the logic that spans the whole height on the right
-set left_spines {vint vss vh shield vdd src shield ibias pbias nb vnc vpc vdump pg ng ngf pgf shield sinkc tap top von vinit}
+set left_spines {vint vss vh shield vdd src shield ibias pbias nb vnc vncf vpc vdump pg ng ngf pgf shield sinkc tap top von vinit}
 set right_spines {rst fast fastb}
 set local_spines {dump rstb cmpo pch cmpob clock clockb master masterb masterf slave slaveb slavef dec gint gdump dumpon inton}
 set x [expr {$x_rows - 2.0 - 0.8 * [llength $left_spines]}]

@@ -207,6 +207,12 @@ N 3800 390 3800 440 {}
 N 3640 290 3640 330 {}
 N 3800 330 3800 300 {}
 N 3800 300 4000 300 {}
+N 2570 110 2570 210 {}
+N 2630 110 2630 210 {}
+N 2570 160 2500 160 {}
+N 2630 160 2760 160 {}
+N 2760 160 2860 160 {}
+N 2760 160 2760 270 {}
 C {iopin.sym} -200 -700 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 700 0 1 {name=p2 lab=vss}
 C {ipin.sym} -200 0 0 0 {name=p3 lab=ibias}
@@ -287,6 +293,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2240 300 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -250 3 1 {name=MP9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -110 1 1 {name=MN10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -300 0 0 {name=MP10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 230 1 1 {name=MN17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 90 3 1 {name=MP7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 300 0 0 {name=MN18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3780 360 0 0 {name=MN13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3620 360 0 0 {name=MN14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3620 260 0 0 {name=MN15 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -411,47 +420,47 @@ C {lab_pin.sym} 2020 620 0 0 {name=l115 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 2060 520 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 620 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2220 570 1 0 {name=l118 sig_type=std_logic lab=nx2}
-C {lab_pin.sym} 2180 520 0 0 {name=l119 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2180 520 0 0 {name=l119 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 2180 620 0 0 {name=l120 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 2220 520 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 620 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2380 570 1 0 {name=l123 sig_type=std_logic lab=nx3}
-C {lab_pin.sym} 2340 520 0 0 {name=l124 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2340 520 0 0 {name=l124 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 2340 620 0 0 {name=l125 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 2380 520 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 620 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2540 570 1 0 {name=l128 sig_type=std_logic lab=nx4}
-C {lab_pin.sym} 2500 520 0 0 {name=l129 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2500 520 0 0 {name=l129 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 2500 620 0 0 {name=l130 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 2540 520 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2540 620 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2700 570 1 0 {name=l133 sig_type=std_logic lab=nx5}
-C {lab_pin.sym} 2660 520 0 0 {name=l134 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2660 520 0 0 {name=l134 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 2660 620 0 0 {name=l135 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 2700 520 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2700 620 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 2860 570 1 0 {name=l138 sig_type=std_logic lab=nx6}
-C {lab_pin.sym} 2820 520 0 0 {name=l139 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2820 520 0 0 {name=l139 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 2820 620 0 0 {name=l140 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 2860 520 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2860 620 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 3020 570 1 0 {name=l143 sig_type=std_logic lab=nx7}
-C {lab_pin.sym} 2980 520 0 0 {name=l144 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2980 520 0 0 {name=l144 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 2980 620 0 0 {name=l145 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 3020 520 0 1 {name=l146 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 620 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 3180 570 1 0 {name=l148 sig_type=std_logic lab=nx8}
-C {lab_pin.sym} 3140 520 0 0 {name=l149 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 3140 520 0 0 {name=l149 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 3140 620 0 0 {name=l150 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 3180 520 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3180 620 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 3340 570 1 0 {name=l153 sig_type=std_logic lab=nx9}
-C {lab_pin.sym} 3300 520 0 0 {name=l154 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 3300 520 0 0 {name=l154 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 3300 620 0 0 {name=l155 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 3340 520 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3340 620 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 3500 570 1 0 {name=l158 sig_type=std_logic lab=nx10}
-C {lab_pin.sym} 3460 520 0 0 {name=l159 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 3460 520 0 0 {name=l159 sig_type=std_logic lab=vncf}
 C {lab_pin.sym} 3460 620 0 0 {name=l160 sig_type=std_logic lab=ngf}
 C {lab_pin.sym} 3500 520 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3500 620 0 1 {name=l162 sig_type=std_logic lab=vss}
@@ -482,6 +491,15 @@ C {lab_pin.sym} 3760 360 0 0 {name=l186 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 3800 360 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3640 360 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3640 260 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2600 110 3 0 {name=l190 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2600 210 1 0 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2600 70 1 0 {name=l192 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 2600 250 3 0 {name=l193 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 2760 330 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 300 0 0 {name=l195 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 2760 300 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2500 160 0 0 {name=l197 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 2860 160 0 1 {name=l198 sig_type=std_logic lab=vncf}
 T {bias} -60 -420 0 0 0.3 0.3 {}
 T {input diode,
 1 uA near vt} -120 250 0 0 0.2 0.2 {}
@@ -543,3 +561,6 @@ T {follower holds the
 dump near vinit} 3560 160 0 0 0.2 0.2 {}
 T {small, to limit
 charge at release} 3740 470 0 0 0.2 0.2 {}
+T {cascode gate switch, no dc} 2490 -10 0 0 0.2 0.2 {}
+T {cascodes of legs 2 to 10
+off with their mirrors} 2800 200 0 0 0.2 0.2 {}
