@@ -68,6 +68,7 @@ signoff: deps all
 	$(SIGNOFF) run signoff/tw_lsdn.toml
 	$(SIGNOFF) run signoff/tw_schmitt.toml
 	$(SIGNOFF) run signoff/tw_follower.toml
+	$(SIGNOFF) run signoff/ribtriwave_slow_hot.toml
 
 clean:
 	rm -rf build

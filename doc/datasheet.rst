@@ -141,6 +141,8 @@ Both lock and fail are raised by tw_seq on its clock, so without the reference c
 
 The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.265 V at the shortest untrimmed period, 2.365 V at the longest, calib_fast of make crossings). Each fine share moves the period by at most 0.5% wherever the hold locks. The fine Cs is a 2.0 um plate (7.5 fF), the least that the kit's Magic generator draws, beside 19.8 fF of wiring on its node. At the hold voltage whose free-running period is Tref it moves the period by 0.334%, 0.350% and 0.304% at tt, ss_cold and ff_hot (hold_step on the drawn core in the CI run), and by at most 0.482% at the crossings (ss, 3.6 V, -40 C, wcs, 0.9 uA) (hold_step of make crossings). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
 
+The calibrated period holds at the supply and temperature at which lock was raised. The thresholds follow vdd while the currents come from ibias and the frozen hold, so the free-running period moves almost in proportion to vdd, and it moves with temperature too. A record must be taken at the supply and temperature of its calibration, or the calibration repeated after vdd or the temperature has moved.
+
 Follower
 --------
 
@@ -1049,7 +1051,7 @@ Each fault is a patch that signoff applies to a copy of the project, after which
 Layout
 ------
 
-tw_core is drawn by ``layout/tw_core.tcl`` in Magic with the kit's device generators and measures 252 x 269 um (67,619 um2 by the LVS extraction). The I and 2I unit devices form two common-centroid rows with a dummy at each end: the NMOS sink units (reference pair and output units centred on the same slot) and the PMOS source units (output units and the reference with its range leg centred on the same slot, the reference's own three units alone 0.17 slot off, which three units cannot avoid). Each cascode sits over its own unit. The integrator (6 pF), the hold (10 pF) and the fine and coarse Cs are MIM plates of at most 28.2 um, because the kit's generator and its DRC deck stop at 30 um and 5625 um2. vint and vh run on the lowest track of their channels with a grounded track beside them, and meet the logic lines only at their switches. The extraction gives 2800 fF of wiring in all, 87 fF on vint, 203 fF on vh, 20 fF on cs and 11 fF on csc.
+tw_core is drawn by ``layout/tw_core.tcl`` in Magic with the kit's device generators and measures 253 x 271 um (68,364 um2 by the LVS extraction). The I and 2I unit devices form two common-centroid rows with a dummy at each end: the NMOS sink units (reference pair and output units centred on the same slot) and the PMOS source units (output units and the reference with its range leg centred on the same slot, the reference's own three units alone 0.17 slot off, which three units cannot avoid). Each cascode sits over its own unit. The integrator (6 pF), the hold (10 pF) and the fine and coarse Cs are MIM plates of at most 28.2 um, because the kit's generator and its DRC deck stop at 30 um and 5625 um2. vint and vh run on the lowest track of their channels with a grounded track beside them, and meet the logic lines only at their switches. The extraction gives 2885 fF of wiring in all, 95 fF on vint, 206 fF on vh, 20 fF on cs and 12 fF on csc.
 
 .. image:: tw_core_layout.png
 

@@ -53,7 +53,7 @@ Every analog cell is drawn, and every whole-circuit run simulates the extracted 
 | restart_offset (own) | calibrated window against the free-running period, fast restart tap and delay at vL | at most 0.5% of Tref | 0.160% | ff_hot | extracted tw_schmitt | schmitt_delay |
 | follower_settling (own) | back within 0.2 mV after 2 pF charged to the far end connects | at most 250 ns | 161 ns | ff_hot | extracted tw_follower | follower_settle |
 
-The drawn cells each have a configuration of their own (`signoff/tw_core.toml`, `tw_schmitt.toml`, `tw_follower.toml`, `tw_lsup.toml`, `tw_lsdn.toml`) with DRC, LVS, the extraction and one row on the cell alone. Items still open, such as runs outside CI that missed or stopped, stand in `signoff/pending`, which CI prints.
+The drawn cells each have a configuration of their own (`signoff/tw_core.toml`, `tw_schmitt.toml`, `tw_follower.toml`, `tw_lsup.toml`, `tw_lsdn.toml`) with DRC, LVS, the extraction and one row on the cell alone. `signoff/ribtriwave_slow_hot.toml` runs calib_slow at tt, 3.0 V and 125 C, where vL is lowest, and holds its slopes to the specification's slope limit. Items still open, such as runs outside CI that missed or stopped, stand in `signoff/pending`, which CI prints.
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner, the model and its agreement with the transistors, the sequencer's flow, the block figures, the crossing and mismatch runs, and the layout.
 
@@ -66,7 +66,7 @@ Two commands set up and run everything on a fresh machine with the tools below:
 | `make calibration` | builds the netlists, the sequencer and the layout of tw_core, then runs the whole circuit with the extracted core from reset through lock in the 10 us range at the typical corner and prints its figures |
 | `make test` | builds everything and passes the tests of the measurement code, the model and the flow's report |
 
-`make signoff` runs the whole sign-off on every configuration (ribtriwave, tw_core, tw_lsup, tw_lsdn, tw_schmitt and tw_follower), as CI does (`.ci/run`). `make flow` runs the stock OpenROAD flow on tw_seq alone, and `make seq-routed-test` runs the sequencer testbench and the reset test on its routed netlist in Icarus. The model and agreement benches run up to two ngspice block runs at once, each on one thread, so that a machine of two cores is not oversubscribed, and `RIBTRIWAVE_JOBS` sets another number (the agreement bench's whole-circuit run counts as one of them). Three longer targets run outside CI, and their results are recorded in the datasheet: `make blocks` (the block benches at the three corners), `make crossings` (the block benches at the crossings of the ranges, and the two trim extremes) and `make mismatch` (block benches with 30 mismatch samples and calib_fast with 16).
+`make signoff` runs the whole sign-off on every configuration (ribtriwave, tw_core, tw_lsup, tw_lsdn, tw_schmitt, tw_follower and ribtriwave_slow_hot), as CI does (`.ci/run`). `make flow` runs the stock OpenROAD flow on tw_seq alone, and `make seq-routed-test` runs the sequencer testbench and the reset test on its routed netlist in Icarus. The model and agreement benches run up to two ngspice block runs at once, each on one thread, so that a machine of two cores is not oversubscribed, and `RIBTRIWAVE_JOBS` sets another number (the agreement bench's whole-circuit run counts as one of them). Three longer targets run outside CI, and their results are recorded in the datasheet: `make blocks` (the block benches at the three corners), `make crossings` (the block benches at the crossings of the ranges, and the two trim extremes) and `make mismatch` (block benches with 30 mismatch samples and calib_fast with 16).
 
 ## Tools
 
