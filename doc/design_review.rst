@@ -206,3 +206,13 @@ With every analog cell drawn, the design was reviewed from its netlists, layout 
      - low
      - Open.
      - None yet.
+   * - E6
+     - 100 us range at tt, 3.0 V, 125 C: the idle sink legs' cascodes traded charge with vint, bending slopes by 0.074%.
+     - serious
+     - Their cascodes switch off with the mirrors.
+     - slope_slow_hot (calib_slow at that corner): 0.012%.
+   * - E7
+     - The datasheet did not say that the frozen period follows vdd and temperature.
+     - low
+     - The Calibration section says so.
+     - A document change, no run.
