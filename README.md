@@ -25,7 +25,7 @@ ribtriwave is a self-calibrating triangle-wave stimulus generator for the histog
 
 ## Results
 
-Every analog cell is drawn, and every whole-circuit run simulates the extracted tw_core, tw_schmitt, tw_follower, tw_lsup and tw_lsdn, with the kit's buffer sg13g2_buf_2 from the kit's layout. The figures below come from `.ci/run` on a clean clone of commit 7aadc2c (`signoff run signoff/ribtriwave.toml`), in which every row of the specification and every row of the project's own was met. The limits are the specification's, rows marked own are the project's, and each value is the worst over the three corners.
+Every analog cell is drawn, and every whole-circuit run simulates the extracted tw_core, tw_schmitt, tw_follower, tw_lsup and tw_lsdn, with the kit's buffer sg13g2_buf_2 from the kit's layout. The figures below come from `.ci/run` on a clean clone of commit 7aadc2c (`signoff run signoff/ribtriwave.toml`), in which every row of the specification and every row of the project's own then defined was met. That run predates the gate line that switches the range legs' sink cascodes off in the 100 us range, and its figures were not taken again after that change. slope_slow_hot comes from calib_slow on commit 12da326. The limits are the specification's, rows marked own are the project's, and each value is the worst over the three corners.
 
 | row | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
@@ -52,6 +52,7 @@ Every analog cell is drawn, and every whole-circuit run simulates the extracted 
 | fine_step (own) | the same on the drawn core, at the hold voltage whose period is Tref | at most 0.5% | 0.350% | ss_cold | every cell extracted | hold_step |
 | restart_offset (own) | calibrated window against the free-running period, fast restart tap and delay at vL | at most 0.5% of Tref | 0.160% | ff_hot | extracted tw_schmitt | schmitt_delay |
 | follower_settling (own) | back within 0.2 mV after 2 pF charged to the far end connects | at most 250 ns | 161 ns | ff_hot | extracted tw_follower | follower_settle |
+| slope_slow_hot (own) | slope deviation from its line, central 90%, 100 us range | at most 0.05% of swing | 0.0116% | tt, 3.0 V, 125 C | every cell extracted | calib_slow (`signoff/ribtriwave_slow_hot.toml`) |
 
 The drawn cells each have a configuration of their own (`signoff/tw_core.toml`, `tw_schmitt.toml`, `tw_follower.toml`, `tw_lsup.toml`, `tw_lsdn.toml`) with DRC, LVS, the extraction and one row on the cell alone. `signoff/ribtriwave_slow_hot.toml` runs calib_slow at tt, 3.0 V and 125 C, where vL is lowest, and holds its slopes to the specification's slope limit. Items still open, such as runs outside CI that missed or stopped, stand in `signoff/pending`, which CI prints.
 
