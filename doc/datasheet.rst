@@ -155,7 +155,7 @@ Characteristics
 
 The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The figures are from the CI run of ``.ci/run`` on a clean clone of commit 7aadc2c (``signoff run signoff/ribtriwave.toml``), called the CI run below, with every analog cell and the kit's buffer sg13g2_buf_2 simulated from their extracted layouts. The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock. Rows marked as own are the project's, beside the specification's.
 
-The CI run predates the gate line that switches the range legs' sink cascodes off in the 100 us range. That change leaves the 10 us range's bias and legs as they were, but the figures above were not taken again after it, except slope_slow_hot. slope_slow_hot comes from ``signoff sim signoff/ribtriwave_slow_hot.toml calib_slow --corner tt_3v0_hot`` on commit 12da326 (before the change 0.074%, 13 of 26 slopes over the limit). On the same commit the largest 100 us slope error is 0.0100% at tt (calib_slow in ``.ci/run`` on a clean clone), 0.0130% at ff_hot, 0.0130% at ff, 3.0 V, 125 C, bcs, 0.9 uA and 0.0121% at ff, 3.0 V, 125 C, wcs, 1.1 uA (``signoff sim`` of calib_slow, the last two with the corners of ``sweeps/crossings.toml``). The 100 us slopes at ss_cold and at the crossings ff, 3.0 V, 125 C with wcs and 0.9 uA and with bcs and 1.1 uA were not measured after the change, because their runs had not finished.
+The CI run predates the gate line that switches the range legs' sink cascodes off in the 100 us range. That change leaves the 10 us range's bias and legs as they were, but the figures above were not taken again after it, except slope_slow_hot. slope_slow_hot comes from ``signoff sim signoff/ribtriwave_slow_hot.toml calib_slow --corner tt_3v0_hot`` on commit 12da326 (before the change 0.074%, 13 of 26 slopes over the limit). On the same commit the largest 100 us slope error is 0.0100% at tt (calib_slow in ``.ci/run`` on a clean clone), 0.0104% at ss_cold and 0.0130% at ff_hot, and at ff, 3.0 V, 125 C 0.0127% (wcs, 0.9 uA), 0.0121% (wcs, 1.1 uA), 0.0130% (bcs, 0.9 uA) and 0.0134% (bcs, 1.1 uA) (``signoff sim`` of calib_slow, the crossings with the corners of ``sweeps/crossings.toml``).
 
 .. list-table::
    :header-rows: 1
