@@ -139,7 +139,7 @@ A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycle
 
 Both lock and fail are raised by tw_seq on its clock, so without the reference clock neither is ever raised, and restart can be left high. The host must bound its wait on a time base of its own: lock comes within 128 reference periods of the release of rst_n, and fail after 255 periods at the latest. A host that has seen neither lock nor fail 256 reference periods after the release (2.56 ms in the 10 us range, 25.6 ms in the 100 us range) must treat the self-test as failed. tw_seq has no watchdog of its own yet.
 
-The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.265 V at the shortest untrimmed period, 2.365 V at the longest, calib_fast of make crossings). Each fine share moves the period by at most 0.5% wherever the hold locks. The fine Cs is a 2.0 um plate (7.5 fF), the least that the kit's Magic generator draws, beside 19.8 fF of wiring on its node. At the hold voltage whose free-running period is Tref it moves the period by 0.334%, 0.350% and 0.304% at tt, ss_cold and ff_hot (hold_step on the drawn core in the CI run), and by at most 0.482% at the crossings (ss, 3.6 V, -40 C, wcs, 0.9 uA) (hold_step of make crossings). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
+The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.265 V at the shortest untrimmed period, 2.365 V at the longest, calib_fast of make crossings). Each fine share moves the period by at most 0.5% wherever the hold locks. The fine Cs is a 2.0 um plate (7.5 fF), the least that the kit's Magic generator draws, beside 19.8 fF of wiring on its node. At the hold voltage whose free-running period is Tref it moves the period by 0.334%, 0.350% and 0.303% at tt, ss_cold and ff_hot (hold_step on the drawn core in the CI run on 12da326), and by at most 0.482% at the crossings (ss, 3.6 V, -40 C, wcs, 0.9 uA) (hold_step of make crossings). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
 
 The calibrated period holds at the supply and temperature at which lock was raised. The thresholds follow vdd while the currents come from ibias and the frozen hold, so the free-running period moves almost in proportion to vdd, and it moves with temperature too. A record must be taken at the supply and temperature of its calibration, or the calibration repeated after vdd or the temperature has moved.
 
@@ -153,9 +153,9 @@ The converter's sampling capacitor must be given at least 250 ns of acquisition 
 Characteristics
 ---------------
 
-The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The figures are from the CI run of ``.ci/run`` on a clean clone of commit 7aadc2c (``signoff run signoff/ribtriwave.toml``), called the CI run below, with every analog cell and the kit's buffer sg13g2_buf_2 simulated from their extracted layouts. The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock. Rows marked as own are the project's, beside the specification's.
+The rows of the specification at tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs), with four mismatch samples at tt. The figures are from ``.ci/run`` on a clean clone of commit 12da326 (``signoff run signoff/ribtriwave.toml`` among the configurations), called the CI run below, with every analog cell and the kit's buffer sg13g2_buf_2 simulated from their extracted layouts. Every row of the specification and of the project's own was met in that run, which ended SIGNOFF PASS for ribtriwave (spec 26 of 26, faults 5 of 5) and for ribtriwave_slow_hot, tw_core, tw_follower, tw_lsdn, tw_lsup and tw_schmitt. The model rows and model_agreement come from the benches model and agreement in the same run. A period error is given over the 13 periods after lock. Rows marked as own are the project's, beside the specification's.
 
-The CI run predates the gate line that switches the range legs' sink cascodes off in the 100 us range. That change leaves the 10 us range's bias and legs as they were, but the figures above were not taken again after it, except slope_slow_hot. slope_slow_hot comes from ``signoff sim signoff/ribtriwave_slow_hot.toml calib_slow --corner tt_3v0_hot`` on commit 12da326 (before the change 0.074%, 13 of 26 slopes over the limit). On the same commit the largest 100 us slope error is 0.0100% at tt (calib_slow in ``.ci/run`` on a clean clone), 0.0104% at ss_cold and 0.0130% at ff_hot, and at ff, 3.0 V, 125 C 0.0127% (wcs, 0.9 uA), 0.0121% (wcs, 1.1 uA), 0.0130% (bcs, 0.9 uA) and 0.0134% (bcs, 1.1 uA) (``signoff sim`` of calib_slow, the crossings with the corners of ``sweeps/crossings.toml``).
+slope_slow_hot comes from ``signoff sim signoff/ribtriwave_slow_hot.toml calib_slow --corner tt_3v0_hot`` on commit 12da326, and the CI run's ribtriwave_slow_hot gives the same 0.0116%. Before the gate line vncf switched the idle sink legs' cascodes off in the 100 us range, the same simulation gave 0.074%, with 13 of 26 slopes over the limit. The largest 100 us slope error is 0.0100% at tt (calib_slow in the CI run). On the same commit it is 0.0104% at ss_cold and 0.0130% at ff_hot, and at ff, 3.0 V, 125 C 0.0127% (wcs, 0.9 uA), 0.0121% (wcs, 1.1 uA), 0.0130% (bcs, 0.9 uA) and 0.0134% (bcs, 1.1 uA) (``signoff sim`` of calib_slow, the crossings with the corners of ``sweeps/crossings.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -168,37 +168,37 @@ The CI run predates the gate line that switches the range legs' sink cascodes of
      - source
      - run
    * - function_typical, period_fast: calibrated period error, 10 us range
-     - 0.164% to 0.166%
-     - 0.323% to 0.339%
-     - 0.190% to 0.192%
+     - 0.185% to 0.187%
+     - 0.345% to 0.361%
+     - 0.158% to 0.160%
      - 2%
      - every cell extracted
      - calib_fast
    * - period_fast_mismatch: the same, 4 mismatch samples
-     - 0.168% to 0.304%
+     - 0.236% to 0.420%
      -
      -
      - 2%
      - every cell extracted
      - calib_fast
    * - period_slow: calibrated period error, 100 us range
-     - 0.220% to 0.221%
+     - 0.237% to 0.238%
      -
      -
      - 2%
      - every cell extracted
      - calib_slow
    * - period_slow_model: calibrated period error, 100 us range
-     - 0.202% to 0.274%
-     - 0.392% to 0.468%
-     - 0.025% to 0.106%
+     - 0.222% to 0.294%
+     - 0.412% to 0.488%
+     - 0.007% to 0.088%
      - 2%
      - model
      - model
    * - calibrated period error, 10 us range, of the model
-     - 0.182% to 0.269%
-     - 0.401% to 0.492%
-     - 0.066% to 0.151%
+     - 0.213% to 0.299%
+     - 0.430% to 0.521%
+     - 0.036% to 0.121%
      -
      - model
      - model
@@ -210,23 +210,23 @@ The CI run predates the gate line that switches the range legs' sink cascodes of
      - every cell extracted
      - calib_fast
    * - lock_time_mismatch: the same, 4 mismatch samples
-     - 10.1 to 19.0
+     - 15.2 to 21.6
      -
      -
      - 128
      - every cell extracted
      - calib_fast
    * - lock_error: error of the first period after lock, 10 us range
-     - 0.165%
-     - 0.323%
-     - 0.190%
+     - 0.186%
+     - 0.345%
+     - 0.159%
      - 2%
      - every cell extracted
      - calib_fast
    * - slope: deviation from the best-fit line, central 90%, share of the swing
-     - 0.0127%
-     - 0.0130%
-     - 0.0134%
+     - 0.0128%
+     - 0.0129%
+     - 0.0139%
      - 0.05%
      - every cell extracted
      - calib_fast
@@ -244,10 +244,10 @@ The CI run predates the gate line that switches the range legs' sink cascodes of
      - 43% to 49%
      - every cell extracted
      - calib_fast
-   * - inl: histogram INL of the model, worse range (10 us)
-     - 0.186 LSB
+   * - inl: histogram INL of the model with its noise estimate, worse range (10 us)
+     - 0.183 LSB
      - 0.197 LSB
-     - 0.228 LSB
+     - 0.221 LSB
      - 0.5 LSB
      - model
      - model
@@ -268,14 +268,14 @@ The CI run predates the gate line that switches the range legs' sink cascodes of
    * - fine_step: the same on the drawn core at the hold voltage that gives Tref, 10 us range
      - 0.334%
      - 0.350%
-     - 0.304%
+     - 0.303%
      - 0.5% (own row)
      - every cell extracted
      - hold_step
    * - histogram INL of the model, 100 us range
-     - 0.059 LSB
-     - 0.052 LSB
-     - 0.096 LSB
+     - 0.055 LSB
+     - 0.049 LSB
+     - 0.078 LSB
      -
      - model
      - model
@@ -295,7 +295,7 @@ The CI run predates the gate line that switches the range legs' sink cascodes of
      - follower_loop
    * - follower_settling: back within 0.2 mV after 2 pF at the far end connects, near vL / near vH
      - 159.8 / 156.5 ns
-     - 140.1 / 136.6 ns
+     - 140.1 / 136.5 ns
      - 160.7 / 152.7 ns
      - 250 ns (own row)
      - extracted tw_follower
@@ -322,9 +322,9 @@ The CI run predates the gate line that switches the range legs' sink cascodes of
      - every cell extracted
      - startup
    * - model_agreement: model against transistors, mean calibrated period, 10 us range
-     - 0.078%
-     - 0.134%
-     - 0.099%
+     - 0.088%
+     - 0.141%
+     - 0.098%
      - 1%
      - model and every cell extracted
      - agreement
@@ -357,21 +357,21 @@ The CI run predates the gate line that switches the range legs' sink cascodes of
      - every cell extracted
      - calib_fast
    * - histogram INL and DNL of the transistor record, 10 us range (hist_inl_lsb, hist_dnl_lsb)
-     - 0.140 / 0.117 LSB
-     - 0.144 / 0.073 LSB
-     - 0.199 / 0.063 LSB
+     - 0.144 / 0.117 LSB
+     - 0.151 / 0.073 LSB
+     - 0.207 / 0.063 LSB
      -
      - every cell extracted
      - calib_fast
    * - inl_any_position: histogram INL of the transistor record at the worst of 16 positions
-     - 0.189 LSB
-     - 0.202 LSB
-     - 0.256 LSB
+     - 0.185 LSB
+     - 0.197 LSB
+     - 0.245 LSB
      - 0.5 LSB (own row)
      - every cell extracted
      - calib_fast
    * - histogram INL of the transistor record, 100 us range
-     - 0.050 LSB
+     - 0.046 LSB
      -
      -
      -
@@ -380,7 +380,7 @@ The CI run predates the gate line that switches the range legs' sink cascodes of
    * - untrimmed period, hold at half the supply
      - 1.066 Tref
      - 1.216 Tref
-     - 0.971 Tref
+     - 0.972 Tref
      - 0.75 to 1.5 Tref
      - every cell extracted
      - startup
@@ -426,7 +426,7 @@ Every parameter comes from a block run of the bench itself, at the bench's corne
 
 The noise figures are estimates from .noise. The frozen hold has no operating point, so the noise run closes the hold reset, whose tap resistors then add noise that the frozen hold lacks, and the estimate is high. ngspice's devices are silent in transient, so the transistor records carry no noise at all.
 
-The model's figures, from the bench model in the CI run:
+The model's figures, from the bench model in the CI run on 12da326:
 
 .. list-table::
    :header-rows: 1
@@ -436,31 +436,31 @@ The model's figures, from the bench model in the CI run:
      - ss_cold
      - ff_hot
    * - calibrated period error, 100 us range, 13 periods
-     - 0.202% to 0.274%
-     - 0.392% to 0.468%
-     - 0.025% to 0.106%
+     - 0.222% to 0.294%
+     - 0.412% to 0.488%
+     - 0.007% to 0.088%
    * - calibrated period error, 10 us range, 13 periods
-     - 0.182% to 0.269%
-     - 0.401% to 0.492%
-     - 0.066% to 0.151%
+     - 0.213% to 0.299%
+     - 0.430% to 0.521%
+     - 0.036% to 0.121%
    * - histogram INL, 10 us range, with the noise estimate / without
-     - 0.186 / 0.156 LSB
-     - 0.197 / 0.173 LSB
-     - 0.228 / 0.225 LSB
+     - 0.183 / 0.157 LSB
+     - 0.197 / 0.174 LSB
+     - 0.221 / 0.218 LSB
    * - histogram INL, 100 us range, with the noise estimate / without
-     - 0.059 / 0.051 LSB
-     - 0.052 / 0.041 LSB
-     - 0.096 / 0.085 LSB
+     - 0.055 / 0.049 LSB
+     - 0.049 / 0.041 LSB
+     - 0.078 / 0.076 LSB
    * - worst INL over 16 positions within a code, 10 us / 100 us
-     - 0.224 / 0.091 LSB
-     - 0.218 / 0.061 LSB
-     - 0.261 / 0.121 LSB
+     - 0.224 / 0.084 LSB
+     - 0.218 / 0.063 LSB
+     - 0.261 / 0.149 LSB
    * - reference periods to lock, 10 us / 100 us
      - 17.7 / 12.6
      - 29.2 / 29.2
      - 15.1 / 16.4
    * - hold at lock, 10 us / 100 us
-     - 1.741 / 1.705 V
+     - 1.740 / 1.705 V
      - 1.754 / 1.724 V
      - 1.757 / 1.710 V
    * - fine step at the lock level, share of the period, 10 us / 100 us
@@ -474,18 +474,18 @@ The model's figures, from the bench model in the CI run:
    * - hold droop over the 13 frozen periods, 10 us / 100 us
      - -0.002 / -0.016 mV
      - -0.001 / -0.012 mV
-     - 0.022 / 0.225 mV
+     - 0.021 / 0.220 mV
    * - CPU time of the block runs, every core busy
-     - 154 s
-     - 190 s
-     - 145 s
+     - 305 s
+     - 391 s
+     - 281 s
 
-The droop at tt and ss_cold reads a few microvolts over the 13 periods of the 10 us range (it read exactly 0 before the hold run moved from the sparse solver to KLU), below what the 60 us frozen run resolves. The period errors of both ranges sit within half a fine step of Tref, and where the hold lands in its dither decides the sign and size.
+The droop at tt and ss_cold reads a few microvolts over the 13 periods of the 10 us range (it read exactly 0 before the hold run moved from the sparse solver to KLU), below what the 60 us frozen run resolves. The period errors of both ranges stay within one and a half fine steps of Tref (0.521% in the 10 us range at ss_cold, where the fine step is 0.360%), and where the hold lands in its dither decides the sign and size.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench agreement runs calib_fast's whole circuit (every analog cell extracted, from the hold reset through lock and 13 frozen periods) beside the model's 10 us range at the same corner, and prints the difference of their mean calibrated periods (period_diff_pct). The histograms compare the model without its noise estimate, because the transistor record is noiseless. The figures are from the CI run.
+The bench agreement runs calib_fast's whole circuit (every analog cell extracted, from the hold reset through lock and 13 frozen periods) beside the model's 10 us range at the same corner, and prints the difference of their mean calibrated periods (period_diff_pct). The histograms compare the model without its noise estimate, because the transistor record is noiseless. The figures are from the CI run on 12da326.
 
 .. list-table::
    :header-rows: 1
@@ -495,39 +495,39 @@ The bench agreement runs calib_fast's whole circuit (every analog cell extracted
      - ss_cold
      - ff_hot
    * - mean calibrated period error, model / circuit
-     - +0.243% / +0.165%
-     - +0.465% / +0.331%
-     - -0.092% / -0.190%
+     - +0.274% / +0.186%
+     - +0.494% / +0.353%
+     - -0.062% / -0.159%
    * - period_diff_pct (limit 1%)
-     - 0.078%
-     - 0.134%
-     - 0.099%
+     - 0.088%
+     - 0.141%
+     - 0.098%
    * - reference periods to lock, model / circuit
      - 17.7 / 17.8
      - 29.2 / 29.3
      - 15.1 / 15.2
    * - hold at lock, model / circuit
-     - 1.7405 / 1.7417 V
-     - 1.7541 / 1.7548 V
+     - 1.7404 / 1.7418 V
+     - 1.7540 / 1.7548 V
      - 1.7571 / 1.7569 V
    * - histogram INL, model / circuit (hist_inl_lsb of calib_fast)
-     - 0.156 / 0.140 LSB
-     - 0.173 / 0.144 LSB
-     - 0.225 / 0.199 LSB
+     - 0.157 / 0.144 LSB
+     - 0.174 / 0.151 LSB
+     - 0.218 / 0.207 LSB
    * - histogram DNL, model / circuit
      - 0.057 / 0.117 LSB
      - 0.051 / 0.073 LSB
-     - 0.063 / 0.063 LSB
+     - 0.070 / 0.063 LSB
    * - worst INL over 16 positions within a code, model / circuit
-     - 0.210 / 0.189 LSB
-     - 0.197 / 0.202 LSB
-     - 0.254 / 0.256 LSB
+     - 0.204 / 0.185 LSB
+     - 0.218 / 0.197 LSB
+     - 0.254 / 0.245 LSB
    * - largest code-by-code difference of the INL curves (inl_curve_diff_lsb), at code
      - 0.079 LSB, 145
-     - 0.074 LSB, 521
-     - 0.050 LSB, 573
+     - 0.069 LSB, 521
+     - 0.043 LSB, 145
 
-The model locks within 1.2 mV of the whole circuit's hold voltage and within 0.1 reference period of its lock time at every corner, and its mean period lies within 0.14% of the circuit's, less than half a fine step.
+At every corner the model locks after nearly the same number of reference periods and at nearly the same hold voltage as the whole circuit (table above), and its mean period lies within 0.141% of the circuit's (period_diff_pct at ss_cold), less than half a fine step.
 
 The two INL curves differ by less than 0.1 LSB at every code that both records keep. The model takes the comparator's delay against the slope at which vint approaches each threshold, from two ramps of its block run, because the calibrated triangle runs about 3% steeper than the block run's ramp and the delay at vL falls with the slope. The delay follows a power law of the slope through the two ramps, or, where an input offset makes it negative (the 100 us range at vH, hot, with 1.1 uA of bias), an offset time in 1/slope plus a fixed time. Without that term the curves differed by 0.115 LSB at code 145 at tt (design notes, Comparator delay on the calibrated ramp). Outside the three corners the agreement bench ran at two crossings (signoff sim on 4d617e9): at ff, 3.0 V, 125 C, wcs, 0.9 uA the periods differ by 0.139% and the INL curves by 0.056 LSB at most (worst position 0.267 LSB model, 0.262 LSB circuit), and at ss, 3.6 V, -40 C, bcs, 0.9 uA by 0.102% and 0.070 LSB (0.172 and 0.166 LSB).
 
@@ -991,7 +991,7 @@ Over the 16 calib_fast samples the worst-position INL stays within 0.27 LSB and 
 Sequencer
 ---------
 
-tw_seq is synthesised, placed and routed by the kit's stock OpenROAD flow (``make flow``, driven by ``flow/config.mk``, with its output in build/flow). The flow repairs the slow and the fast Liberty corner of the kit's standard cells together (CORNERS = slow fast, with a hold margin of 0.1 ns). ``flow/corner_timing.tcl`` then times the routed database with its extracted parasitics at one corner at a time, with the 5% derate of ``flow/constraint.sdc``, and writes the delays that the routed testbench uses. The clock is constrained at 3.2 MHz, the faster of the two ranges. The inputs dec, cmp and range enter two-flop synchronisers and rst_n drives the asynchronous resets, so each is held to a 5 ns wire to its first flop, and hold is not timed on them. The figures are from the bench flow in the CI run.
+tw_seq is synthesised, placed and routed by the kit's stock OpenROAD flow (``make flow``, driven by ``flow/config.mk``, with its output in build/flow). The flow repairs the slow and the fast Liberty corner of the kit's standard cells together (CORNERS = slow fast, with a hold margin of 0.1 ns). ``flow/corner_timing.tcl`` then times the routed database with its extracted parasitics at one corner at a time, with the 5% derate of ``flow/constraint.sdc``, and writes the delays that the routed testbench uses. The clock is constrained at 3.2 MHz, the faster of the two ranges. The inputs dec, cmp and range enter two-flop synchronisers and rst_n drives the asynchronous resets, so each is held to a 5 ns wire to its first flop, and hold is not timed on them. The routing violations, the hold slacks and the two tests of the routed netlist are from the bench flow in the CI run. The setup slacks, the cells and the die are from the CI run on 7aadc2c, whose RTL and flow configuration of tw_seq are those of 12da326.
 
 .. list-table::
    :header-rows: 1
@@ -1298,7 +1298,7 @@ CPU time
 
 One calib_fast run at tt on the extracted core simulates about 285 us (reset to lock and 14.5 periods after) in 34,354 accepted time points and 140,178 Newton iterations. Alone on this machine it took 220 s of CPU at tt, and 620 s at ss_cold (50,281 points, 209,296 iterations). Each Newton iteration costs about twice as long at ss_cold as at tt (2.9 against 1.6 ms). The whole-circuit runs are the bulk of CI: calib_fast at three corners and four mismatch samples, calib_slow at tt and the agreement bench at three corners.
 
-The CI run took 22.0 min on 8 cores and 116.6 CPU-minutes (``/usr/bin/time`` around ``.ci/run``): the spec check 931 s and the fault check 303 s, the rest the tests, the builds and the five drawn cells' configurations. Its slowest runs were calib_fast at ss_cold (9.8 min), the agreement bench at ss_cold (8.7 min) and calib_slow at tt (6.7 min). An earlier clean-clone run of ced5e78, whose figures are the same but for hold_step's fifth digit, took 30.0 min and 146.4 CPU-minutes, with calib_fast at ss_cold 11.3 min, the agreement bench 12.3 min, calib_slow 8.6 min, the model at ss_cold 2.2 min and hold_step at ss_cold 2.9 min with every core busy, and each bench's time-out in the whole-circuit configuration is at least twice its slowest run there. The model bench runs two block runs at a time, so a machine of two cores is not oversubscribed, and its block runs take 154, 190 and 145 s of CPU at tt, ss_cold and ff_hot. The fault check reruns only short benches: schmitt_delay for the two string faults (seconds a corner), hold_step for the fine Cs fault (about 2 min a corner, the corners one after another), follower_loop for miller_tenth and the sequencer testbench for no_guard_cycle.
+The CI run on 7aadc2c took 22.0 min on 8 cores and 116.6 CPU-minutes (``/usr/bin/time`` around ``.ci/run``): the spec check 931 s and the fault check 303 s, the rest the tests, the builds and the five drawn cells' configurations. Its slowest runs were calib_fast at ss_cold (9.8 min), the agreement bench at ss_cold (8.7 min) and calib_slow at tt (6.7 min). An earlier clean-clone run of ced5e78, whose figures are the same but for hold_step's fifth digit, took 30.0 min and 146.4 CPU-minutes, with calib_fast at ss_cold 11.3 min, the agreement bench 12.3 min, calib_slow 8.6 min, the model at ss_cold 2.2 min and hold_step at ss_cold 2.9 min with every core busy, and each bench's time-out in the whole-circuit configuration is at least twice its slowest run there. In the CI run on 12da326 the spec check took 2606 s and the fault check 555 s. The model bench runs two block runs at a time, so a machine of two cores is not oversubscribed, and in that run its block runs took 305, 391 and 281 s of CPU at tt, ss_cold and ff_hot. The fault check reruns only short benches: schmitt_delay for the two string faults (seconds a corner), hold_step for the fine Cs fault (about 2 min a corner, the corners one after another), follower_loop for miller_tenth and the sequencer testbench for no_guard_cycle.
 
 Plots
 -----
@@ -1309,7 +1309,7 @@ The hold voltage from reset release to lock, and the output over the first whole
 
 .. image:: period_error.png
 
-The calibrated period error of each of the 13 periods after lock: calib_fast at each corner and at the two trim extremes (make crossings on 4d617e9, on netlists identical to the CI run's), calib_slow at tt, both with every analog cell extracted, and the model's 100 us range at each corner.
+The calibrated period error of each of the 13 periods after lock: calib_fast at each corner and at the two trim extremes (make crossings on 4d617e9, on netlists identical to those of the CI run on 7aadc2c), calib_slow at tt, both with every analog cell extracted, and the model's 100 us range at each corner.
 
 .. image:: histogram.png
 

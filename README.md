@@ -25,28 +25,28 @@ ribtriwave is a self-calibrating triangle-wave stimulus generator for the histog
 
 ## Results
 
-Every analog cell is drawn, and every whole-circuit run simulates the extracted tw_core, tw_schmitt, tw_follower, tw_lsup and tw_lsdn, with the kit's buffer sg13g2_buf_2 from the kit's layout. The figures below come from `.ci/run` on a clean clone of commit 7aadc2c (`signoff run signoff/ribtriwave.toml`), in which every row of the specification and every row of the project's own then defined was met. That run predates the gate line that switches the range legs' sink cascodes off in the 100 us range, and its figures were not taken again after that change. slope_slow_hot comes from calib_slow on commit 12da326. The limits are the specification's, rows marked own are the project's, and each value is the worst over the three corners.
+Every analog cell is drawn, and every whole-circuit run simulates the extracted tw_core, tw_schmitt, tw_follower, tw_lsup and tw_lsdn, with the kit's buffer sg13g2_buf_2 from the kit's layout. The figures below come from `.ci/run` on a clean clone of commit 12da326 (`signoff run signoff/ribtriwave.toml` and the other configurations), in which every row of the specification and of the project's own was met. That run ended SIGNOFF PASS for ribtriwave (spec 26 of 26, faults 5 of 5) and for ribtriwave_slow_hot, tw_core, tw_follower, tw_lsdn, tw_lsup and tw_schmitt. The limits are the specification's, rows marked own are the project's, and each value is the worst over the three corners.
 
 | row | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | calibrated period error, 10 us range | at most 2% | 0.166% | tt | every cell extracted | calib_fast |
-| period_fast | calibrated period error, 10 us range | at most 2% | 0.339% | ss_cold (tt 0.166%, ff_hot 0.192%) | every cell extracted | calib_fast |
-| period_slow | calibrated period error, 100 us range | at most 2% | 0.221% | tt | every cell extracted | calib_slow |
-| period_slow_model | calibrated period error, 100 us range | at most 2% | 0.468% | ss_cold | model | model |
+| function_typical | calibrated period error, 10 us range | at most 2% | 0.187% | tt | every cell extracted | calib_fast |
+| period_fast | calibrated period error, 10 us range | at most 2% | 0.361% | ss_cold (tt 0.187%, ff_hot 0.160%) | every cell extracted | calib_fast |
+| period_slow | calibrated period error, 100 us range | at most 2% | 0.238% | tt | every cell extracted | calib_slow |
+| period_slow_model | calibrated period error, 100 us range | at most 2% | 0.488% | ss_cold | model | model |
 | lock_time | reference periods from reset release to lock | at most 128 | 29.3 | ss_cold (tt 17.8, ff_hot 15.2) | every cell extracted | calib_fast |
-| lock_error | error of the first period after lock | at most 2% | 0.323% | ss_cold | every cell extracted | calib_fast |
-| slope | slope deviation from its line, central 90% | at most 0.05% of swing | 0.0134% | ff_hot | every cell extracted | calib_fast |
+| lock_error | error of the first period after lock | at most 2% | 0.345% | ss_cold | every cell extracted | calib_fast |
+| slope | slope deviation from its line, central 90% | at most 0.05% of swing | 0.0139% | ff_hot | every cell extracted | calib_fast |
 | swing | swing at the follower output | 43% to 49% of vdd | 46.36% to 46.45% | all three | every cell extracted | calib_fast |
-| inl | histogram INL of the model, 10 us range | at most 0.5 LSB | 0.228 LSB | ff_hot | model | model |
+| inl | histogram INL of the model with its noise estimate, worse range (10 us) | at most 0.5 LSB | 0.221 LSB | ff_hot | model | model |
 | supply_current | vdd, vddd and bias current after lock | at most 60 uA | 45.2 uA | tt | every cell extracted | calib_fast |
 | follower_stability | follower phase margin, 0.2 pF and 2 pF, five input levels | at least 60 deg | 66.2 deg | ff_hot, 2 pF | extracted tw_follower | follower_loop |
 | startup | supply at 90% to the fourth comparator transition | at most 60 us | 27.5 us | ss_cold | every cell extracted | startup |
-| model_agreement | mean calibrated period, model against transistors | at most 1% | 0.134% | ss_cold | model and circuit | agreement |
-| period_fast_mismatch | calibrated period error under mismatch | at most 2% | 0.304% | tt, 4 samples | every cell extracted | calib_fast |
-| lock_time_mismatch | reference periods to lock under mismatch | at most 128 | 19.0 | tt, 4 samples | every cell extracted | calib_fast |
+| model_agreement | mean calibrated period, model against transistors | at most 1% | 0.141% | ss_cold | model and circuit | agreement |
+| period_fast_mismatch | calibrated period error under mismatch | at most 2% | 0.420% | tt, 4 samples | every cell extracted | calib_fast |
+| lock_time_mismatch | reference periods to lock under mismatch | at most 128 | 21.6 | tt, 4 samples | every cell extracted | calib_fast |
 | sequencer_bench / sequencer_reset | failed checks, unknown outputs | 0 | 0 / 0 | logic | RTL | seq |
 | flow_violations / flow_slack_slow / flow_slack_fast | routed tw_seq | 0 / at least 0 ns | 0 / +0.318 ns / +0.102 ns | slow and fast Liberty | routed tw_seq | flow |
-| inl_any_position (own) | histogram INL at the worst of 16 positions within a code | at most 0.5 LSB | 0.256 LSB | ff_hot (tt 0.189, ss_cold 0.202) | every cell extracted | calib_fast |
+| inl_any_position (own) | histogram INL at the worst of 16 positions within a code | at most 0.5 LSB | 0.245 LSB | ff_hot (tt 0.185, ss_cold 0.197) | every cell extracted | calib_fast |
 | inl_any_position_model (own) | the same, on the model | at most 0.5 LSB | 0.261 LSB | ff_hot | model | model |
 | fine_step_model (own) | period change of one fine share at the lock level | at most 0.5% | 0.360% | ss_cold | model | model |
 | fine_step (own) | the same on the drawn core, at the hold voltage whose period is Tref | at most 0.5% | 0.350% | ss_cold | every cell extracted | hold_step |
