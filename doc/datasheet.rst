@@ -139,16 +139,16 @@ A calibration cycle is a restart of 8 clock cycles, a window of exactly 32 cycle
 
 Both lock and fail are raised by tw_seq on its clock, so without the reference clock neither is ever raised, and restart can be left high. The host must bound its wait on a time base of its own: lock comes within 128 reference periods of the release of rst_n, and fail after 255 periods at the latest. A host that has seen neither lock nor fail 256 reference periods after the release (2.56 ms in the 10 us range, 25.6 ms in the 100 us range) must treat the self-test as failed. tw_seq has no watchdog of its own yet.
 
-The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.265 V at the shortest untrimmed period, 2.365 V at the longest, calib_fast of make crossings). Each fine share moves the period by at most 0.5% wherever the hold locks. The fine Cs is a 2.0 um plate (7.5 fF), the least that the kit's Magic generator draws, beside 19.8 fF of wiring on its node. At the hold voltage whose free-running period is Tref it moves the period by 0.334%, 0.350% and 0.303% at tt, ss_cold and ff_hot (hold_step on the drawn core in the CI run on 12da326), and by at most 0.482% at the crossings (ss, 3.6 V, -40 C, wcs, 0.9 uA) (hold_step of make crossings). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
+The hold locks between 1.2 and 2.4 V over the crossings of the supply, temperature, process, passive and bias ranges (1.264 V at the shortest untrimmed period, 2.366 V at the longest, calib_fast of make crossings on 3c616a9). Each fine share moves the period by at most 0.5% wherever the hold locks. The fine Cs is a 2.0 um plate (7.5 fF), the least that the kit's Magic generator draws, beside 19.8 fF of wiring on its node. At the hold voltage whose free-running period is Tref it moves the period by 0.334%, 0.350% and 0.303% at tt, ss_cold and ff_hot (hold_step on the drawn core in the CI run on 12da326), and by at most 0.482% at the crossings (ss, 3.6 V, -40 C, wcs, 0.9 uA, hold_step of make crossings on 3c616a9). Near lock the hold dithers by one fine step, and the frozen hold can sit anywhere within that step, so a calibrated period error carries up to one whole fine step.
 
 The calibrated period holds at the supply and temperature at which lock was raised. The thresholds follow vdd while the currents come from ibias and the frozen hold, so the free-running period moves almost in proportion to vdd, and it moves with temperature too. A record must be taken at the supply and temperature of its calibration, or the calibration repeated after vdd or the temperature has moved.
 
 Follower
 --------
 
-tw_follower is a two-stage Miller amplifier with a PMOS input pair in unity gain. The pair drives a folded cascode, and a floating class-AB control sets the quiescent current of the push-pull output from two translinear loops. Its bias comes from nb through two Widlar stages, so its currents rise with temperature and hold the unity-gain frequency, and with it the lag behind the ramp, within 5.3 to 8.5 ns over the corners and crossings (extracted tw_follower, follower_loop). It draws 24.8 to 29.5 uA at tt over the input range (18.3 to 22.3 uA at ss_cold, 34.1 to 39.1 uA at ff_hot). The vertex correction C7 (a 2.1 um plate, about 7 fF, from the steering control to vint) cancels most of that lag at each turn in the 10 us range.
+tw_follower is a two-stage Miller amplifier with a PMOS input pair in unity gain. The pair drives a folded cascode, and a floating class-AB control sets the quiescent current of the push-pull output from two translinear loops. Its bias comes from nb through two Widlar stages, so its currents rise with temperature and hold the unity-gain frequency, and with it the lag behind the ramp, within 5.3 to 8.5 ns over the corners and crossings (extracted tw_follower, follower_loop in the CI run and make crossings on 3c616a9). It draws 24.8 to 29.5 uA at tt over the input range (18.3 to 22.3 uA at ss_cold, 34.1 to 39.1 uA at ff_hot). The vertex correction C7 (a 2.1 um plate, about 7 fF, from the steering control to vint) cancels most of that lag at each turn in the 10 us range.
 
-The converter's sampling capacitor must be given at least 250 ns of acquisition time after it connects to the output. Within that time the output is back within 0.2 mV of its track from either end of the range at every corner and crossing run (203 ns at the worst, at ff, 3.0 V, 125 C, wcs, 0.9 uA). A converter with a shorter acquisition time books its previous sample as nonlinearity.
+The converter's sampling capacitor must be given at least 250 ns of acquisition time after it connects to the output. Within that time the output is back within 0.2 mV of its track from either end of the range at every corner and crossing run (203 ns at the worst, at ff, 3.0 V, 125 C, wcs, 0.9 uA, follower_settle of make crossings on 3c616a9). A converter with a shorter acquisition time books its previous sample as nonlinearity.
 
 Characteristics
 ---------------
@@ -611,7 +611,7 @@ The block figures below are from ``make blocks`` on commit e496bb5, which runs e
 Crossings
 ---------
 
-``make crossings`` runs every block bench, the vertex bench, the model and calib_fast once at the crossings of the ranges: slow transistors at 3.6 V and -40 C, fast ones at 3.0 V and 125 C, each with the passives (res, cap, hbt) at both of their corners and the bias current at 0.9 and 1.1 uA, and at the two crossings that set the trim extremes. The longest untrimmed period comes with slow transistors at 3.6 V, wcs passives and 0.9 uA at 125 C (trim_long), the shortest with fast transistors at 3.0 V, bcs passives and 1.1 uA at -40 C (trim_short). The runs are on nominal devices, with every analog cell and the kit's buffer extracted, on commit 4d617e9 (hold_step on 6918852, whose netlists and layouts are the same). All 130 runs exited 0, and no block misses a budget of the architecture at any crossing: the comparator delay at vL stays within 40 to 120 ns, the untrimmed period within 0.75 to 1.5 Tref and the follower's phase margin above 60 deg. The untrimmed period and the hold level for Tref come from fixed_hold, a free-running loop at a fixed hold voltage, and the follower figures are the worst of five input levels (phase margin) and of both ends of the range (settling).
+``make crossings`` runs every block bench, the vertex bench, the model and calib_fast once at the crossings of the ranges: slow transistors at 3.6 V and -40 C, fast ones at 3.0 V and 125 C, each with the passives (res, cap, hbt) at both of their corners and the bias current at 0.9 and 1.1 uA, and at the two crossings that set the trim extremes. The longest untrimmed period comes with slow transistors at 3.6 V, wcs passives and 0.9 uA at 125 C (trim_long), the shortest with fast transistors at 3.0 V, bcs passives and 1.1 uA at -40 C (trim_short). The runs are on nominal devices, with every analog cell and the kit's buffer extracted, on commit 3c616a9, whose netlists and layouts, the gate line vncf included, are those of 12da326. All 130 runs exited 0, and no block misses a budget of the architecture at any crossing: the comparator delay at vL stays within 40 to 120 ns, the untrimmed period within 0.75 to 1.5 Tref and the follower's phase margin above 60 deg. The untrimmed period and the hold level for Tref come from fixed_hold, a free-running loop at a fixed hold voltage, and the follower figures are the worst of five input levels (phase margin) and of both ends of the range (settling).
 
 .. list-table::
    :header-rows: 1
@@ -646,7 +646,7 @@ Crossings
      - 111
    * - ss, 3.6 V, -40 C, bcs, 1.1 uA
      - 87.4
-     - 0.867
+     - 0.866
      - 1.605
      - 67.2
      - 5.3
@@ -668,7 +668,7 @@ Crossings
    * - ff, 3.0 V, 125 C, bcs, 0.9 uA
      - 98.6
      - 1.011
-     - 1.518
+     - 1.519
      - 64.9
      - 6.1
      - 168
@@ -707,79 +707,79 @@ calib_fast at every crossing, from the hold reset through lock and 13 frozen per
      - worst of 16 positions (LSB)
      - vertex bench, worst of 16 positions (LSB)
    * - ss, 3.6 V, -40 C, wcs, 0.9 uA
-     - 25.4
-     - 0.425% to 0.446%
+     - 25.5
+     - 0.448% to 0.469%
      - 2.021 V
      - 0.117
      - 0.142
-     - 0.112
+     - 0.116
    * - ss, 3.6 V, -40 C, wcs, 1.1 uA
-     - 19.1
-     - 0.157% to 0.175%
+     - 19.0
+     - 0.183% to 0.200%
      - 1.901 V
-     - 0.122
-     - 0.135
-     - 0.122
+     - 0.108
+     - 0.131
+     - 0.119
    * - ss, 3.6 V, -40 C, bcs, 0.9 uA
      - 10.1
-     - 0.182% to 0.204%
+     - 0.214% to 0.236%
      - 1.807 V
-     - 0.138
-     - 0.166
-     - 0.144
+     - 0.133
+     - 0.167
+     - 0.146
    * - ss, 3.6 V, -40 C, bcs, 1.1 uA
-     - 21.6
-     - 0.119% to 0.136%
-     - 1.657 V
-     - 0.143
+     - 17.8
+     - 0.387% to 0.405%
+     - 1.661 V
+     - 0.140
      - 0.172
-     - 0.139
+     - 0.140
    * - ff, 3.0 V, 125 C, wcs, 0.9 uA
      - 42.1
-     - 0.376% to 0.378%
-     - 1.875 V
-     - 0.245
+     - 0.388% to 0.389%
+     - 1.876 V
+     - 0.248
      - 0.262
-     - 0.213
+     - 0.212
    * - ff, 3.0 V, 125 C, wcs, 1.1 uA
-     - 22.9
-     - 0.102% to 0.104%
-     - 1.675 V
+     - 21.6
+     - 0.388% to 0.389%
+     - 1.670 V
      - 0.202
-     - 0.241
+     - 0.238
      - 0.216
    * - ff, 3.0 V, 125 C, bcs, 0.9 uA
      - 12.6
-     - 0.461% to 0.463%
-     - 1.570 V
-     - 0.228
-     - 0.260
-     - 0.249
+     - 0.393% to 0.394%
+     - 1.572 V
+     - 0.232
+     - 0.255
+     - 0.250
    * - ff, 3.0 V, 125 C, bcs, 1.1 uA
-     - 24.2
-     - 0.019% to 0.020%
+     - 28.0
+     - 0.036% to 0.037%
      - 1.303 V
-     - 0.218
-     - 0.256
-     - 0.267
+     - 0.220
+     - 0.263
+     - 0.269
    * - trim_long: ss, 3.6 V, 125 C, wcs, 0.9 uA
      - 52.4
-     - 0.469% to 0.470%
-     - 2.365 V
+     - 0.475% to 0.476%
+     - 2.366 V
      - 0.133
-     - 0.241
-     - 0.187
+     - 0.242
+     - 0.188
    * - trim_short: ff, 3.0 V, -40 C, bcs, 1.1 uA
-     - 30.6
-     - 0.183% to 0.185%
-     - 1.265 V
+     - 33.1
+     - 0.107% to 0.108%
+     - 1.264 V
+     - 0.171
+     - 0.176
      - 0.173
-     - 0.178
-     - 0.167
 
 The worst-position INL stays within 0.27 LSB at every crossing (0.5 LSB allowed), and lock comes within 52.4 reference periods (trim_long). The acquisition time of 250 ns covers the slowest settling (203 ns at ff, 3.0 V, 125 C, wcs, 0.9 uA). The shifters' delays are at most 4.15 ns (tw_lsup falling) at every crossing.
 
-The model at every crossing, both ranges, and hold_step's fine step on the drawn core at the hold voltage whose free-running period is Tref, with the trim gain there (make crossings, model on 4d617e9 and hold_step on 6918852). The model's worst-position INL is the worse of the two ranges.
+The model at every crossing, both ranges, and hold_step's fine step on the drawn core at the hold voltage whose free-running period is Tref, with the trim gain there (make crossings on 3c616a9). The model's worst-position INL is the worse of the two ranges.
 
 .. list-table::
    :header-rows: 1
@@ -793,87 +793,89 @@ The model at every crossing, both ranges, and hold_step's fine step on the drawn
      - hold_step fine step
      - trim gain (%/V)
    * - ss, 3.6 V, -40 C, wcs, 0.9 uA
-     - 0.318% to 0.397%
-     - 0.436% to 0.503%
-     - 0.146 / 0.063
-     - 0.169
-     - 0.435% / 0.430%
+     - 0.349% to 0.427%
+     - 0.117% to 0.184%
+     - 0.139 / 0.064
+     - 0.176
+     - 0.436% / 0.431%
      - 0.482%
      - 95.2
    * - ss, 3.6 V, -40 C, wcs, 1.1 uA
-     - 0.188% to 0.263%
-     - 0.177% to 0.242%
-     - 0.122 / 0.054
-     - 0.184
+     - 0.214% to 0.290%
+     - 0.192% to 0.257%
+     - 0.122 / 0.049
+     - 0.170
      - 0.374% / 0.374%
      - 0.386%
      - 81.6
    * - ss, 3.6 V, -40 C, bcs, 0.9 uA
-     - 0.240% to 0.319%
-     - 0.094% to 0.162%
-     - 0.177 / 0.064
-     - 0.177
+     - 0.271% to 0.350%
+     - 0.075% to 0.143%
+     - 0.178 / 0.075
+     - 0.178
      - 0.462% / 0.458%
      - 0.456%
-     - 87.4
+     - 87.5
    * - ss, 3.6 V, -40 C, bcs, 1.1 uA
-     - 0.290% to 0.365%
-     - 0.262% to 0.327%
-     - 0.144 / 0.056
-     - 0.173
-     - 0.393% / 0.387%
-     - 0.400%
+     - 0.261% to 0.336%
+     - 0.247% to 0.313%
+     - 0.144 / 0.062
+     - 0.174
+     - 0.393% / 0.386%
+     - 0.399%
      - 72.1
    * - ff, 3.0 V, 125 C, wcs, 0.9 uA
-     - 0.446% to 0.546%
-     - 0.398% to 0.484%
-     - 0.260 / 0.296
-     - 0.325
+     - 0.294% to 0.393%
+     - 0.380% to 0.466%
+     - 0.243 / 0.096
+     - 0.282
      - 0.298% / 0.296%
-     - 0.297%
-     - 63.0
+     - 0.298%
+     - 63.1
    * - ff, 3.0 V, 125 C, wcs, 1.1 uA
-     - 0.285% to 0.379%
-     - 0.341% to 0.423%
-     - 0.188 / 0.383
-     - 0.402
-     - 0.225% / 0.220%
+     - 0.308% to 0.402%
+     - 0.301% to 0.383%
+     - 0.202 / 0.081
+     - 0.271
+     - 0.226% / 0.219%
      - 0.227%
-     - 53.9
+     - 54.0
    * - ff, 3.0 V, 125 C, bcs, 0.9 uA
-     - 0.193% to 0.293%
-     - 0.272% to 0.360%
-     - 0.258 / 0.362
-     - 0.397
+     - 0.228% to 0.327%
+     - 0.263% to 0.352%
+     - 0.258 / 0.079
+     - 0.297
      - 0.277% / 0.270%
      - 0.273%
      - 59.3
    * - ff, 3.0 V, 125 C, bcs, 1.1 uA
-     - 0.043% to 0.137%
-     - 0.069% to 0.153%
-     - 0.231 / 0.411
-     - 0.481
+     - 0.001% to 0.094%
+     - 0.032% to 0.116%
+     - 0.253 / 0.051
+     - 0.296
      - 0.218% / 0.223%
      - 0.223%
-     - 45.6
+     - 45.7
    * - trim_long: ss, 3.6 V, 125 C, wcs, 0.9 uA
-     - 0.431% to 0.525%
-     - 0.344% to 0.426%
-     - 0.173 / 0.078
-     - 0.273
+     - 0.295% to 0.389%
+     - 0.368% to 0.450%
+     - 0.187 / 0.044
+     - 0.262
      - 0.333% / 0.333%
      - 0.337%
      - 56.5
    * - trim_short: ff, 3.0 V, -40 C, bcs, 1.1 uA
-     - 0.199% to 0.280%
-     - 0.018% to 0.087%
-     - 0.195 / 0.059
-     - 0.202
+     - 0.167% to 0.249%
+     - 0.002% to 0.067%
+     - 0.200 / 0.063
+     - 0.207
      - 0.313% / 0.313%
      - 0.315%
-     - 63.4
+     - 63.5
 
-The fine step is largest cold, where the trim gain is highest: 0.482% on hold_step and 0.462% on the model, both under the 0.5% of the project's rows. The model's largest worst-position INL is 0.481 LSB, in the 100 us range at ff, 3.0 V, 125 C, bcs, 1.1 uA, where the comparator's delay at vH is below zero (design notes, Comparator delay below zero). The 100 us range on transistors runs only at tt in CI and was not run at the crossings.
+The fine step is largest cold, where the trim gain is highest: 0.482% on hold_step and 0.462% on the model, both under the 0.5% of the project's rows. The model's largest worst-position INL is 0.297 LSB, in the 10 us range at ff, 3.0 V, 125 C, bcs, 0.9 uA. In the 100 us range it reaches 0.156 LSB at ff, 3.0 V, 125 C, bcs, 1.1 uA, where the comparator's delay at vH is below zero (design notes, Comparator delay below zero).
+
+``make crossings`` runs the 100 us range on the model only. calib_slow, the 100 us range of the whole circuit with every analog cell extracted, runs at tt in CI and at tt, 3.0 V, 125 C in the configuration ribtriwave_slow_hot. ``signoff sim`` also ran it on commit 12da326 at ss_cold, ff_hot and the four ff, 3.0 V, 125 C crossings of ``sweeps/crossings.toml``, and its slopes there are given under Characteristics.
 
 bridge_step gives the hold steps of the schematic tw_bridge, without the wiring of the drawn core, at 1.13 and 2.31 V, the ends of the lock range. The fine steps are 0.03% to 0.15% of the period and the coarse steps 0.94% to 2.56%. The drawn core's wiring on cs makes the fine step three to four times larger, so the fine steps that count are hold_step's and the model's, both from the drawn core at the lock level. The droop of a frozen hold over 1.3 ms is at most 0.97 mV (fast, hot crossings).
 
@@ -1305,14 +1307,14 @@ Plots
 
 .. image:: calib_fast_tt.png
 
-The hold voltage from reset release to lock, and the output over the first whole period after lock, from calib_fast at tt in the CI run on 7aadc2c, with every analog cell extracted.
+The hold voltage from reset release to lock, and the output over the first whole period after lock, from calib_fast at tt in the CI run on 12da326, with every analog cell extracted.
 
 .. image:: period_error.png
 
-The calibrated period error of each of the 13 periods after lock: calib_fast at each corner and at the two trim extremes (make crossings on 4d617e9, on netlists identical to those of the CI run on 7aadc2c), calib_slow at tt, both with every analog cell extracted, and the model's 100 us range at each corner.
+The calibrated period error of each of the 13 periods after lock: calib_fast at each corner (CI run on 12da326) and at the two trim extremes (make crossings on 3c616a9, whose netlists and layouts are those of 12da326), calib_slow at tt in the CI run, both with every analog cell extracted, and the model's 100 us range at each corner in the CI run.
 
 .. image:: histogram.png
 
-DNL and INL of the output record in the 10 us range at each corner, the extracted core (calib_fast's circuit in the agreement bench) beside the model without its noise estimate, from the agreement bench.
+DNL and INL of the output record in the 10 us range at each corner, the extracted core (calib_fast's circuit in the agreement bench) beside the model without its noise estimate, from the agreement bench in the CI run on 12da326.
 
-The plots are generated by ``doc/plots.py`` from the CI run's folder and the two crossing runs, and were drawn again from the CI run on 7aadc2c and the crossing runs on 4d617e9.
+The plots are generated by ``doc/plots.py`` from the CI run's folder and the two crossing runs, and were drawn again from the CI run on 12da326 and the crossing runs of make crossings on 3c616a9.
