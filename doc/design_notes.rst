@@ -19,7 +19,7 @@ Output range at ff_hot
    With 2u/2u cascodes the sink changed by 0.106% over vint at ff_hot. 3u/3u cascodes give 0.069% (0.041% at tt).
 
 Idle sink legs in the 100 us range
-   The cascodes of the nine range legs of the I sink (MN402 to MN410) stayed on vnc while their mirrors were off, so the nodes between them floated about a threshold below vnc (0.70 V at tt, 3.0 V, 125 C). Whenever vint fell below that level they discharged into it, and they charged again from it as vint rose, so charge moved to and from the 6 pF over the lowest quarter volt of every slope. Hot and at 3.0 V, where vL is lowest, that band reaches into the central 90%, and calib_slow at tt, 3.0 V, 125 C gave slope errors of up to 0.074%. The static sweep of core_slope cannot see charge moved by the ramp. The cascodes of the range legs now have a gate line of their own (vncf), joined to vnc by a transmission gate in the 10 us range and tied to vss by an NMOS in the 100 us range, so an idle leg is off at both devices. Free-running at a fixed hold on the schematic cells (a deck outside the project), the worst slope fell from 0.060% to 0.012% at tt, 3.0 V, 125 C and from 0.064% to 0.015% at ff, 3.0 V, 125 C, bcs, 1.1 uA, and the 10 us range kept its period and slopes to four digits. The idle source legs need no such switch, because src stays at least 0.14 V below their floating nodes px2 to px10, which moved by under 1 mV in the same runs.
+   The cascodes of the nine range legs of the I sink (MN402 to MN410) stayed on vnc while their mirrors were off, so the nodes between them floated about a threshold below vnc (0.70 V at tt, 3.0 V, 125 C). Whenever vint fell below that level they discharged into it, and they charged again from it as vint rose, so charge moved to and from the 6 pF over the lowest quarter volt of every slope. Hot and at 3.0 V, where vL is lowest, that band reaches into the central 90%, and calib_slow at tt, 3.0 V, 125 C gave slope errors of up to 0.074%. The static sweep of core_slope cannot see charge moved by the ramp. The cascodes of the range legs now have a gate line of their own (vncf), joined to vnc by a transmission gate in the 10 us range and tied to vss by an NMOS in the 100 us range, so an idle leg is off at both devices. Free-running at a fixed hold on the schematic cells (a deck outside the project), the worst slope fell from 0.060% to 0.012% at tt, 3.0 V, 125 C and from 0.064% to 0.015% at ff, 3.0 V, 125 C, bcs, 1.1 uA, and the 10 us range kept its period and slopes to four digits. The idle source legs need no such switch, because src stays at least 0.14 V below their floating nodes px2 to px10, which moved by under 1 mV in the same runs. The model, whose ramp comes from a block run of the extracted core, had shown the same fault without its cause being found: its 100 us INL at the four ff, 3.0 V, 125 C crossings fell from 0.30 to 0.41 LSB (make crossings on 4d617e9) to 0.05 to 0.10 LSB (make crossings on 3c616a9).
 
 Schmitt trigger and follower (tw_schmitt, tw_follower)
 ------------------------------------------------------
