@@ -1300,7 +1300,7 @@ CPU time
 
 One calib_fast run at tt on the extracted core simulates about 285 us (reset to lock and 14.5 periods after) in 34,354 accepted time points and 140,178 Newton iterations. Alone on this machine it took 220 s of CPU at tt, and 620 s at ss_cold (50,281 points, 209,296 iterations). Each Newton iteration costs about twice as long at ss_cold as at tt (2.9 against 1.6 ms). The whole-circuit runs are the bulk of CI: calib_fast at three corners and four mismatch samples, calib_slow at tt and the agreement bench at three corners.
 
-A clean-clone run of ``.ci/run`` on commit 0a55c48, whose circuit, benches and time-outs are those of the CI run on 12da326, took 56.9 min on 8 cores with nothing else running and 249.1 CPU-minutes (``/usr/bin/time`` around ``.ci/run``), which is over the project's budget of 150 CPU-minutes. A second such run, on commit bb130a0 with the time-outs below, took 71.0 min and 305.9 CPU-minutes with the same figures, so the machine's speed varied by a fifth between the two. The spec check of ribtriwave took 1843 s, its fault check 613 s and the spec check of ribtriwave_slow_hot 808 s, and the slowest runs were calib_fast at ss_cold (19.6 min), the agreement bench at ss_cold (16.9 min) and calib_slow at tt (14.2 min). The same benches took about half that CPU time in the CI run on 7aadc2c (116.6 CPU-minutes, the model's block runs 154 s at tt against 319 s now), on a machine that was faster. The gate line vncf is not the cause: calib_fast at tt took 37,244 accepted time points and 1085 s on commit 1728b73, before it, and 37,243 points and 1101 s on the current commit, side by side on the same machine (``signoff sim``). Each bench's time-out is at least twice its slowest run in the CI run on 12da326, which ran beside up to seven other whole-circuit runs on 8 cores: calib_fast 32.6 min (ss_cold), calib_slow 26.4 min, the agreement bench 18.0 min, the model 8.0 min and startup 4.4 min. The model bench runs two block runs at a time, so a machine of two cores is not oversubscribed, and in the run on 0a55c48 its block runs took 319, 383 and 300 s of CPU at tt, ss_cold and ff_hot. The fault check reruns only short benches: schmitt_delay for the two string faults (seconds a corner), hold_step for the fine Cs fault (about 2 min a corner, the corners one after another), follower_loop for miller_tenth and the sequencer testbench for no_guard_cycle.
+A clean-clone run of ``.ci/run`` on commit 0a55c48, whose circuit, benches and time-outs are those of the CI run on 12da326, took 56.9 min on 8 cores with nothing else running and 249.1 CPU-minutes (``/usr/bin/time`` around ``.ci/run``), which is over the project's budget of 150 CPU-minutes. A second such run, on commit bb130a0 with the time-outs below, took 71.0 min and 305.9 CPU-minutes with the same figures, so the machine's speed varied by a fifth between the two. The spec check of ribtriwave took 1843 s, its fault check 613 s and the spec check of ribtriwave_slow_hot 808 s, and the slowest runs were calib_fast at ss_cold (19.6 min), the agreement bench at ss_cold (16.9 min) and calib_slow at tt (14.2 min). The same benches took about half that CPU time in the CI run on 7aadc2c (116.6 CPU-minutes, the model's block runs 154 s at tt against 319 s now), on a machine that was faster. The gate line vncf is not the cause: calib_fast at tt took 37,244 accepted time points and 1085 s on commit 1728b73, before it, and 37,243 points and 1101 s on the current commit, side by side on the same machine (``signoff sim``). Each bench's time-out is at least twice its slowest run on 8 cores, taken from the CI runs on 12da326, which ran beside up to seven other whole-circuit runs, and on bb130a0, and that run stands beside the time-out in the configuration. The model bench runs two block runs at a time, so a machine of two cores is not oversubscribed. The fault check reruns only short benches: schmitt_delay for the two string faults (seconds a corner), hold_step for the fine Cs fault (about 2 min a corner, the corners one after another), follower_loop for miller_tenth and the sequencer testbench for no_guard_cycle.
 
 Plots
 -----
